@@ -1,0 +1,80 @@
+"""Stability margins of a negative-feedback loop from its loop gain T(f).
+
+The closed loop goes as 1/(1+T); instability is at T = -1.  Crossings are
+located by linear interpolation in log10(f) of log10|T| and of the unwrapped
+phase.  Every problem raises ValueError with a message.
+"""
+
+import numpy as np
+
+
+def wrap_deg(p):
+    """Phase in degrees wrapped to (-180, 180]."""
+    return -((180 - np.asarray(p, float)) % 360 - 180)
+
+
+def margins(f, t):
+    """Margins of loop gain t (complex array) at frequencies f (Hz, increasing).
+
+    Returns (figures, notes): figures in print order
+      phase_margin_deg  least 180 - |wrapped phase of T| over every unity crossing of |T|
+                        (180 when |T| < 1 at every frequency)
+      pm_freq_hz        frequency of the crossing that sets it (absent with no crossing)
+      unity_crossings   number of unity crossings
+      gain_margin_db    least -20 log10|T| where the unwrapped phase crosses an odd
+                        multiple of 180 deg; with no such crossing, -20 log10|T| at the
+                        last frequency
+      gain_margin_bound 1 for that last-frequency bound, 0 for a crossing
+    and notes, plain lines for stderr.  |T| > 1 at every frequency is an error.
+    """
+    f = np.asarray(f, float)
+    t = np.asarray(t, complex)
+    if f.ndim != 1 or f.shape != t.shape or len(f) < 2:
+        raise ValueError("need at least two frequencies, one loop gain per frequency")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t))):
+        raise ValueError("frequency or loop gain has NaN or infinite values")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    if np.any(t == 0):
+        raise ValueError("loop gain is exactly zero at some frequency")
+    lf = np.log10(f)
+    lm = np.log10(np.abs(t))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    figs, notes = {}, []
+
+    above = lm > 0
+    i = np.nonzero(above[:-1] != above[1:])[0]
+    if len(i) == 0:
+        if above[0]:
+            raise ValueError(f"|T| > 1 at every frequency from {f[0]:.6g} to {f[-1]:.6g} Hz: "
+                             "no unity crossing, extend the sweep")
+        figs["phase_margin_deg"] = 180.0
+        notes.append("|T| < 1 at every frequency: no unity crossing, "
+                     "phase_margin_deg = 180 (unconditionally stable)")
+    else:
+        a = lm[i] / (lm[i] - lm[i + 1])
+        fc = 10 ** (lf[i] + a * (lf[i + 1] - lf[i]))
+        pc = ph[i] + a * (ph[i + 1] - ph[i])
+        pm = 180 - np.abs(wrap_deg(pc))
+        j = int(np.argmin(pm))
+        for fx, px in zip(fc, pc):
+            if abs(px) > 180:
+                notes.append(f"at the unity crossing at {fx:.6g} Hz the unwrapped phase is {px:.1f} deg, "
+                             "past 180: the wrapped margin hides it, the loop is likely unstable")
+        figs["phase_margin_deg"] = float(pm[j])
+        figs["pm_freq_hz"] = float(fc[j])
+    figs["unity_crossings"] = len(i)
+
+    m = np.floor((ph - 180) / 360)          # odd multiples of 180 lie between these steps
+    i = np.nonzero(m[:-1] != m[1:])[0]
+    if len(i) == 0:
+        figs["gain_margin_db"] = float(-20 * lm[-1])
+        figs["gain_margin_bound"] = 1
+        notes.append(f"the phase of T never crosses +-180 deg up to {f[-1]:.6g} Hz: "
+                     "gain_margin_db is -20 log10|T| at the last frequency, a bound, not a crossing")
+    else:
+        level = 180 + 360 * np.maximum(m[i], m[i + 1])
+        a = (level - ph[i]) / (ph[i + 1] - ph[i])
+        figs["gain_margin_db"] = float(np.min(-20 * (lm[i] + a * (lm[i + 1] - lm[i]))))
+        figs["gain_margin_bound"] = 0
+    return figs, notes

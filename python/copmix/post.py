@@ -1,0 +1,83 @@
+"""Post scripts of the Copmix benches.
+
+    SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop
+
+Reads the files the bench wrote into the run folder and prints one figure a
+line, exactly `name = number`.  On any problem it prints a message to stderr,
+prints no figure and exits 1 (2 for a bad command line).
+"""
+
+import math
+import sys
+
+from copmix import loop, spectrum, wrdata
+
+
+def chain_run(stem):
+    """Chain figures from <stem>.txt and <stem>.par in the run folder."""
+    txt, parfile = wrdata.run_file(stem + ".txt"), wrdata.run_file(stem + ".par")
+    cols = wrdata.read_table(txt)
+    wrdata.need(cols, spectrum.CHAIN_COLUMNS, txt)
+    par = wrdata.read_par(parfile)
+    wrdata.need(par, spectrum.CHAIN_PARAMS, parfile)
+    try:
+        return spectrum.chain_figures(cols["time"], cols, par)
+    except ValueError as e:
+        raise ValueError(f"{txt}: {e}") from None
+
+
+def chain():
+    return chain_run("chain"), []
+
+
+def lo_drive():
+    hi, lo = chain_run("lo_hi"), chain_run("lo_lo")
+    return {
+        "cg_hi_db": hi["cg_db"],
+        "cg_lo_db": lo["cg_db"],
+        "gain_delta_db": abs(hi["cg_db"] - lo["cg_db"]),
+        "vds_min_q1_hi": hi["vds_min_q1"],
+        "vds_min_q1_lo": lo["vds_min_q1"],
+    }, []
+
+
+def loop_gain():
+    path = wrdata.run_file("loop.txt")
+    cols = wrdata.read_table(path)
+    wrdata.need(cols, ("frequency", "t_re", "t_im"), path)
+    try:
+        return loop.margins(cols["frequency"], cols["t_re"] + 1j * cols["t_im"])
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+
+
+KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print("usage: SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop",
+              file=sys.stderr)
+        return 2
+    kind = argv[0]
+    try:
+        figs, notes = KINDS[kind]()
+        for name, value in figs.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not a finite number ({value})")
+    except FileNotFoundError as e:
+        print(f"copmix.post {kind}: error: missing file {e.filename}", file=sys.stderr)
+        return 1
+    except (OSError, ValueError) as e:
+        print(f"copmix.post {kind}: error: {e}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"copmix.post {kind}: {note}", file=sys.stderr)
+    for name, value in figs.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Readers for the files the Copmix benches write.
+
+Tables come from ngspice ``wrdata`` with ``set wr_singlescale`` and
+``set wr_vecnames``: one header line of column names, then rows of floats.
+Parameter files hold ``key value`` lines.  Every problem raises ValueError
+(or OSError for a file that cannot be opened) with a message that names the
+file and the line.
+"""
+
+import math
+import os
+
+import numpy as np
+
+
+def _isnum(s):
+    try:
+        float(s)
+        return True
+    except ValueError:
+        return False
+
+
+def read_table(path):
+    """Read a wrdata table; return {column name: 1-D float array} in file order."""
+    with open(path) as f:
+        text = f.read()
+    lines = text.splitlines()
+    if not text.strip():
+        raise ValueError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: last line is cut short (no newline at the end of the file)")
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column name in header {names} "
+                         "(a complex vector? write real() and imag() as separate vectors)")
+    if _isnum(names[0]):
+        raise ValueError(f"{path}: first line is numbers, not a header of column names")
+    rows = []
+    for n, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{n}: {len(fields)} fields, header has {len(names)}: {line.strip()!r}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{n}: unparseable line {line.strip()!r}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path}:{n}: NaN or infinite value: {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: header only, no data rows")
+    data = np.array(rows)
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def read_par(path):
+    """Read a ``key value`` parameter file; return {key: float}."""
+    par = {}
+    with open(path) as f:
+        lines = f.read().splitlines()
+    for n, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{n}: expected 'key value', got {line.strip()!r}")
+        key, value = fields
+        try:
+            x = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{n}: value of {key} is not a number: {value!r}") from None
+        if not math.isfinite(x):
+            raise ValueError(f"{path}:{n}: value of {key} is not finite: {value!r}")
+        if key in par:
+            raise ValueError(f"{path}:{n}: key {key} given twice")
+        par[key] = x
+    if not par:
+        raise ValueError(f"{path}: empty parameter file")
+    return par
+
+
+def need(mapping, keys, path):
+    """Raise ValueError naming the file if any of keys is missing from mapping."""
+    missing = [k for k in keys if k not in mapping]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)} (has {', '.join(mapping)})")
+
+
+def run_file(name):
+    """Path of a file in the run folder named by SIGNOFF_DIR."""
+    d = os.environ.get("SIGNOFF_DIR", "")
+    if not d:
+        raise ValueError("SIGNOFF_DIR is not set (it must name the run folder)")
+    if not os.path.isdir(d):
+        raise ValueError(f"SIGNOFF_DIR={d} is not a directory")
+    return os.path.join(d, name)

@@ -1,0 +1,22 @@
+* Copmix test input: a loop-format file written by ngspice itself
+* T = 4 / (1 + s/p)^3, p = 2 pi 1 MHz: phase -180 deg at sqrt(3) MHz where |T| = 1/2, so gain_margin_db = 6.0206
+Vin in 0 dc 0 ac 1
+E0 a0 0 in 0 4
+R1 a0 b1 1k
+C1 b1 0 159.15494p
+E1 a1 0 b1 0 1
+R2 a1 b2 1k
+C2 b2 0 159.15494p
+E2 a2 0 b2 0 1
+R3 a2 b3 1k
+C3 b3 0 159.15494p
+.ac dec 50 1e3 1e10
+.control
+run
+let t_re = real(v(b3))
+let t_im = imag(v(b3))
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt t_re t_im
+.endc
+.end
