@@ -9,11 +9,13 @@ Copmix whole chain, conversion gain at two LO drive levels
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set pass = 0
 foreach level hi lo
-  if $level eq lo
+  if $pass > 0
     alterparam vlo=0.2
     reset
   end
+  set pass = 1
   tran 5p 250n 0 $&tmax
   linearize
   let ifp = v(if_p)
@@ -25,13 +27,13 @@ foreach level hi lo
   let vds_s2 = v(if_n) - v(xdut.xmixer.sa)
   let vds_s3 = v(if_n) - v(xdut.xmixer.sb)
   let vds_s4 = v(if_p) - v(xdut.xmixer.sb)
-  wrdata lo_$level.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4
-  echo "frf $&frf" > lo_$level.par
-  echo "flo $&flo" >> lo_$level.par
-  echo "vs $&vs" >> lo_$level.par
-  echo "vdd $&supply" >> lo_$level.par
-  echo "tstart $&tstart" >> lo_$level.par
-  echo "tstop $&tstop" >> lo_$level.par
+  wrdata lo_{$level}.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4
+  echo "frf $&frf" > lo_{$level}.par
+  echo "flo $&flo" >> lo_{$level}.par
+  echo "vs $&vs" >> lo_{$level}.par
+  echo "vdd $&supply" >> lo_{$level}.par
+  echo "tstart $&tstart" >> lo_{$level}.par
+  echo "tstop $&tstop" >> lo_{$level}.par
 end
 .endc
 .end

@@ -1,4 +1,3 @@
-* Copmix receiver front end, top level. Wiring only.
 .subckt copmix RF_IN LO_P LO_N IF_P IF_N VDD VSS
 Xlna RF_IN lna_out lna_out vb_lna VDD VSS copmix_lna
 Xmixer lna_out lo_bp lo_bn IF_P IF_N vb_cg vb_sw VDD VSS copmix_mixer

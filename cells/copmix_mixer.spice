@@ -1,4 +1,3 @@
-* Mixer core: micromixer input stage and switching quad, the block that is drawn.
 .include copmix_micromixer.spice
 .include copmix_quad.spice
 

@@ -1,23 +1,23 @@
-* NMOS switching quad with RC-loaded IF outputs. Each switch pair sits in an isolated p-well tied to its common source.
 .subckt copmix_quad SA SB LOP LON IFP IFN VBSW VDD VSS
 
 * LO COUPLING AND GATE BIAS
 * 1 pF against about 60 fF of gates loses 0.5 dB of LO swing
-XClop LOP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XClon LON GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* bottom plates, about 8 % of the MIM value
-Cbp_lop LOP VSS 80f
-Cbp_lon LON VSS 80f
+XClop GP LOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XClon GN LON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* bottom plates face the buffer, 2 % of the MIM value
+Cbp_lop LOP VSS 20f
+Cbp_lon LON VSS 20f
 * 20 kohm keeps the bias corner near 8 MHz, far below the LO
 XRgp VBSW GP VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRgn VBSW GN VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
 * SWITCHES
+* each pair sits in an isolated p-well tied to its common source
 * 4 x 10 um: crossing Vgs near 0.63 V at 0.125 mA keeps VB_SW low
-XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=2.32 ps=21.7
-XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=2.32 ps=21.7
-XM3 IFN GP SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=2.32 ps=21.7
-XM4 IFP GN SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=2.32 ps=21.7
+XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM3 IFN GP SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM4 IFP GN SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * p-well to deep n-well junction, from the kit pw2dn diode at 1 V reverse; its diode model stalls the transient
 Cpwa SA VDD 35f
 Cpwb SB VDD 35f
