@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was a concrete failing case.
+DR1 to DR10 come from the first review, SR1 from a second reading of the plan.
 The table keeps the case, its severity, what we did about it and the test or
 run that covers it now. A covering run that is not built yet is named as such
 and stands on the pending list (``signoff/pending``).
@@ -39,7 +40,9 @@ and stands on the pending list (``signoff/pending``).
      - Q1, Q4, the quad and their replicas have the body tied to the source
        in isolated p-wells. Headroom is budgeted at slow_cold and slow_hot.
      - ``chain`` prints the least Vds of Q1, Q4 and the switches at every
-       corner. The crossing run at ss, 85 C, 1.62 V is not run yet.
+       corner. At slow_cold VB_SW still sits 60 mV under the crossing state,
+       so Q1 keeps 0.06 V at rest. That is listed as pending. The crossing
+       runs are done for ``bias_startup`` only.
    * - DR4
      - With the LO at rest both switches carry half the current, the common
        source dips and Q1 enters triode in the AC and noise benches.
@@ -73,7 +76,10 @@ and stands on the pending list (``signoff/pending``).
        at 30 GHz, printed as a bound. The sweep starts at 1 kHz.
      - ``lna_loop`` (rows ``lna_phase_margin``, ``lna_gain_margin``). Unit
        tests of the margin code on loops with a known margin, with no
-       crossover and with two unity crossings in both orders.
+       crossover and with two unity crossings in both orders. Note that a
+       wrapped phase reads a positive PM for a loop already past -180
+       degrees at crossover. The gain margin row catches that case, and the
+       measurement code prints a note.
    * - DR8
      - The Friis cascade assumed 12 dB of LNA gain where the power gain into
        the micromixer is near 1.6 dB.
@@ -96,7 +102,7 @@ and stands on the pending list (``signoff/pending``).
        row. The model fault is a slip that costs linearity first (R_IF
        entered 50 % high).
      - The ``[[fault]]`` entries, not planted yet and on the pending list.
-   * - DR11
+   * - SR1
      - The reference voltage of the conversion gain was not stated. Dividing
        the IF by the voltage at RF_IN instead of the voltage at a matched
        input reads 4.4 dB high with a 21.5 ohm input that still passes S11.

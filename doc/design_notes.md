@@ -1,0 +1,86 @@
+# Design notes
+
+These notes keep the budgets as they came out at tt and each design failure met on the way, with its cause and fix. Every figure names its run. All figures are from the schematic netlists (no block is drawn yet) and from `signoff sim signoff/copmix.toml BENCH --corner tt --samples 0` unless a line says otherwise.
+
+## Gain at tt, 2.45 GHz
+
+| Term | Plan | Now | Run |
+|---|---|---|---|
+| LNA voltage gain into the micromixer | about 3 | 4.0 (11.9 dB), 4.1 at 0.4 GHz | `lna_ac` (av_2450mhz_db) |
+| Micromixer input resistance | about 130 ohm | about 120 ohm (gm of Q1 and Q2 near 4 mS each) | operating point of the mixer alone with ideal bias, scratch run |
+| Branch current | 0.25 mA | 0.2495 mA | bias helper run with the mixer at tt, scratch run |
+| IF pole | 55 to 70 MHz | about 64 MHz (1.28 kohm, 0.98 pF + 1 pF load + drains) | hand calculation from the netlist values |
+| Conversion gain | 19 dB | 25.2 dB | `chain`, frf = 2.45 GHz |
+
+The LNA gain came out higher than planned because 7 mA gives about 113 mS of combined nfet and pfet gm. That helps the noise figure and the conversion gain, and it costs compression (below).
+
+Conversion gain at tt, `chain`: 29.3 dB at 0.4 GHz, 28.7 dB at 0.9 GHz, 25.2 dB at 2.45 GHz and 23.7 dB at 3 GHz.
+
+## Single-tone compression at 2.45 GHz, tt
+
+`make compression` (the chain bench at tt with the source EMF stepped, LO at 400 mVpp), run once.
+
+| Available power (dBm) | -40 | -30 | -25 | -20 | -18 | -17 | -16 | -15 | -10 |
+|---|---|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | 25.25 | 25.33 | 25.47 | 25.11 | 24.10 | 23.23 | 21.98 | 20.26 | 5.23 |
+| Least Vds of Q1 (V) | 0.189 | 0.156 | 0.123 | 0.094 | 0.006 | -0.039 | -0.075 | -0.107 | -0.251 |
+
+The input 1 dB compression point is near -18.3 dBm. Compression starts where Q1 runs out of drain-source voltage, because the LNA output swing at the micromixer input then reaches the switch common source. The class AB input stage itself is not what limits. The model's cubic term will be fitted to this sweep.
+
+## Headroom at tt and slow_cold
+
+Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.187 V, Q4 0.191 V, switches 0.389 V at tt. With the LO at rest the bias gives Q1 a Vds of 0.117 V at tt.
+
+| Corner | VB_CG needed / made | VB_SW needed / made | Q1 Vds at rest | Branch current |
+|---|---|---|---|---|
+| tt | 1.395 / 1.390 V | 1.445 / 1.460 V | 0.117 V | 249.5 uA |
+| slow_cold | 1.546 / 1.538 V | 1.617 / 1.558 V | 0.060 V | 218 uA |
+| slow_hot | 1.424 / 1.416 V | 1.496 / 1.499 V | 0.110 V | 338 uA |
+| fast_cold | 1.401 / 1.399 V | 1.428 / 1.433 V | 0.106 V | 183 uA |
+
+"Needed" is the level that gives five times the reference current with Q1 at 0.10 V, found with ideal sources in a scratch run of the mixer. "Made" is from `bias_startup` at each corner. At slow_cold VB_SW would have to sit 3 mV under VDD, so the replica's PMOS drops into triode and the stacks run at 77 and 86 % of their current. The plan's headroom table puts VB_CG and VB_SW at slow_cold near 1.40 and 1.47 V, which is about 0.15 V low for these devices (Vgs of Q2 is 0.75 V there, not 0.70 V). Every row still passes at slow_cold, and the case stays on the pending list until the corners are closed.
+
+## Noise at tt
+
+`lna_noise` at tt: NF 3.20 dB at 0.4 GHz, 2.93 dB at 0.9 GHz, 2.87 dB at 2.45 GHz. At slow_hot the worst is 3.80 dB at 0.4 GHz. Shares of F - 1 at 2.45 GHz, from the same .noise runs:
+
+| Contributor | tt | slow_hot |
+|---|---|---|
+| M_LNA | 0.39 | 0.52 |
+| R_f | 0.26 | 0.36 |
+| current-reuse pfet | 0.145 | 0.18 |
+| L_g series loss | 0.093 | 0.11 |
+| micromixer | 0.035 | 0.06 |
+| gate bias resistors | 0.008 | 0.011 |
+| LO buffer and bias | 0.002 or less | 0.002 or less |
+
+F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. With one contact per 4 um finger it would add about 6 ohm and about 0.5 dB. The worst noise figure sits at 0.4 GHz, where flicker noise of M_LNA is 12 % of its share.
+
+## Power at tt
+
+`chain` at 2.45 GHz: 19.6 mW with the LO running. `bias_startup` at rest: 10.66 mA. The LNA takes 7.24 mA, the LO buffer 2.5 mA, the mixer 0.5 mA and the bias, replicas and start-up 0.38 mA.
+
+## Run times
+
+The chain transient at 2.45 GHz takes 12.1 s of one core (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took 55 s on 8 cores and 6.2 CPU-minutes.
+
+## Checks made once
+
+- S11 with the LO running: the chain transient at tt and 2.45 GHz, with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
+- The planned R_f fault (w and l exchanged, 801 ohm) was run on a scratch copy of the LNA. It trips S11 at every corner: -6.2, -7.3, -6.6 and -5.6 dB at tt, slow_cold, slow_hot and fast_cold. It is not a `[[fault]]` entry yet.
+- The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone in a scratch folder. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
+
+## Design failures
+
+- The kit's p-well to deep n-well diode (`diode_pw2dn`) stalls the transient at the first step ("timestep too small"). We model each isolated p-well junction as a fixed capacitor taken from the kit diode at 1 V reverse (35 to 40 fF).
+- MIM bottom plates at 10 % of the value put 2 pF across the LNA input and S11 near -4 dB at 2.5 GHz. The kit's own extraction rules give met3 to substrate near 0.8 % of the MIM value, so every MIM now carries 2 %, on its bottom-plate node.
+- Two MIMs had their bottom-plate capacitance on the top-plate node (the LO coupling capacitors and the LNA's C_c). The kit's cap_mim_m3_1 has the top plate first, and each instance now puts its bottom plate on the driven side.
+- L_g of 1 nH left the input capacitive (-j17 ohm) at 2.45 GHz, because the gate node holds about 0.9 pF of gates, Miller capacitance and bottom plates. L_g is now 2 nH, which still only cancels that reactance rather than resonating the gate.
+- M_LNA at 280 um drew 6.6 mA, because its Vds (0.77 V) sits below the replica's. It is now 296 um for 7.2 mA.
+- Drain and source perimeters left out the gate edge, while the kit sets permod = 1. Every device now gives the full perimeter.
+- The bias start-up device first joined pgate to ngate, and at slow_cold both settled near 0.58 V with almost no current. A kick device now pulls pgate to VSS while ngate is low.
+- The mixer branch was starved at slow_cold (191 uA) with narrow PMOS mirror fingers. Wider PMOS devices raised it to 218 uA.
+- With the LO buffer tail mirrored from the beta multiplier, the tail rose 1.4 times at slow_hot, the quad gates saw 1.82 Vpp at a 1.2 Vpp LO, and the gain fell 3.2 dB. The tail bias is now fed from VDD through a resistor, which holds the tail at 2.3 to 2.7 mA.
+- The LO buffer first fell short of 1.2 Vpp at the quad gates. A cross-coupled load made it worse. A longer pair (0.18 um) with its body tied to the tail, and the smaller quad bottom plates, brought tt to 1.20 Vpp.
+- In the noise bench, `meas` does not read noise plots, and a save list without `onoise_total` shifts the plot numbering. The noise figure is computed in the AC plot, and both noise vectors are saved.
+- A resistor's `temp=` did not set its noise temperature. The source resistor is `noisy=0`, and the 290 K source term is added from the transfer of an AC run.
