@@ -23,11 +23,12 @@ Cpwa SA VDD 35f
 Cpwb SB VDD 35f
 
 * IF LOADS
-* 1.2 kohm with C_IF, the 1 pF output load and the drains puts the pole near 62 MHz
+* R_IF is 1.2 kohm, but the switch drains leave about 930 ohm a side for the differential IF. C_IF of 1.7 pF
+* with the 1 pF output load and the drains puts the pole near 62 MHz at tt.
 XRifp VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRifn VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
-XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * WIRE LOADS
 Cw_sa SA VSS 5f

@@ -1,5 +1,3 @@
-"""Loop margins on analytic loop gains with closed-form or independently solved answers."""
-
 import math
 
 import numpy as np

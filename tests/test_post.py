@@ -1,5 +1,3 @@
-"""python -m copmix.post through subprocess: figures on good runs, non-zero exit and no figure on bad ones."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Chain figures on synthetic signals with known answers."""
-
 import math
 
 import numpy as np

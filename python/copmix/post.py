@@ -1,12 +1,3 @@
-"""Post scripts of the Copmix benches.
-
-    SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop
-
-Reads the files the bench wrote into the run folder and prints one figure a
-line, exactly `name = number`.  On any problem it prints a message to stderr,
-prints no figure and exits 1 (2 for a bad command line).
-"""
-
 import math
 import sys
 

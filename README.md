@@ -28,22 +28,22 @@ From `signoff run signoff/copmix.toml` on the schematic netlists (every block is
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 24.0 dB | slow_cold, 2.45 GHz | schematic |
+| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 23.9 dB | slow_cold, 2.45 GHz | schematic |
 | S11, 0.4 to 2.5 GHz | at most -8 dB | -10.1 dB | slow_hot | schematic |
 | LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.80 dB | slow_hot | schematic |
-| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.58 dB | fast_cold | schematic |
-| IF imbalance at 2.45 GHz | at most 1 dB | 0.009 dB | fast_cold | schematic |
-| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.30 dB | tt | schematic |
+| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.60 dB | fast_cold | schematic |
+| IF imbalance at 2.45 GHz | at most 1 dB | 0.010 dB | fast_cold | schematic |
+| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.28 dB | tt | schematic |
 | Supply power, tt, 1.8 V, 27 C | at most 22 mW | 19.6 mW | tt | schematic |
-| IF line over the largest other line, tt | at least 30 dB | 34.3 dB | tt | schematic |
-| IF line over the largest other line | at least 30 dB | 32.4 dB | slow_cold | schematic |
+| IF line over the largest other line, tt | at least 30 dB | 36.7 dB | tt | schematic |
+| IF line over the largest other line | at least 30 dB | 34.7 dB | slow_cold | schematic |
 | LNA loop phase margin | at least 45 deg | 124 deg | slow_cold | schematic |
 | LNA loop gain margin | at least 10 dB | 38.3 dB (bound at 30 GHz) | slow_cold | schematic |
 | Bias reference current after the supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic |
 | Bias settling from the ramp start | at most 120 us | 94.6 us | slow_cold | schematic |
 | Receiver IIP3 at 2.45 GHz | at least -15 dBm | not measured (model not built) | | |
 | Model against transistors | at most 1 dB | not measured (model not built) | | |
-| Conversion gain at 3 GHz (stretch) | at least 14 dB | 22.7 dB | slow_cold | schematic |
+| Conversion gain at 3 GHz (stretch) | at least 14 dB | 22.5 dB | slow_cold | schematic |
 | Cascade noise figure (stretch) | at most 5.5 dB | not measured | | |
 
 The mixer core is not drawn yet, so no figure above comes from an extracted layout. Everything that is not built or not met stands in `signoff/pending`, which CI prints.

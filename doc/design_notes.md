@@ -9,12 +9,14 @@ These notes keep the budgets as they came out at tt and each design failure met 
 | LNA voltage gain into the micromixer | about 3 | 4.0 (11.9 dB), 4.1 at 0.4 GHz | `lna_ac` (av_2450mhz_db) |
 | Micromixer input resistance | about 130 ohm | about 120 ohm (gm of Q1 and Q2 near 4 mS each) | operating point of the mixer alone with ideal bias, scratch run |
 | Branch current | 0.25 mA | 0.2495 mA | bias helper run with the mixer at tt, scratch run |
-| IF pole | 55 to 70 MHz | about 64 MHz (1.28 kohm, 0.98 pF + 1 pF load + drains) | hand calculation from the netlist values |
-| Conversion gain | 19 dB | 25.2 dB | `chain`, frf = 2.45 GHz |
+| IF pole | 55 to 70 MHz | 62.4 MHz (930 ohm a side, differential) | `if_pole` |
+| Conversion gain | 19 dB | 25.0 dB | `chain`, frf = 2.45 GHz |
 
 The LNA gain came out higher than planned because 7 mA gives about 113 mS of combined nfet and pfet gm. That helps the noise figure and the conversion gain, and it costs compression (below).
 
-Conversion gain at tt, `chain`: 29.3 dB at 0.4 GHz, 28.7 dB at 0.9 GHz, 25.2 dB at 2.45 GHz and 23.7 dB at 3 GHz.
+Conversion gain at tt, `chain`: 29.0 dB at 0.4 GHz, 28.4 dB at 0.9 GHz, 25.0 dB at 2.45 GHz and 23.5 dB at 3 GHz. The IF line stands 36.7 dB over the largest other line at 2.45 GHz, which is the f_RF + f_LO line. The LO line is 43.3 dB down.
+
+The IF pole from `if_pole` is 62.4 MHz at tt, 76.4 MHz at slow_cold, 76.0 MHz at slow_hot and 50.8 MHz at fast_cold, as the low R and C corners move it.
 
 ## Single-tone compression at 2.45 GHz, tt
 
@@ -22,14 +24,14 @@ Conversion gain at tt, `chain`: 29.3 dB at 0.4 GHz, 28.7 dB at 0.9 GHz, 25.2 dB 
 
 | Available power (dBm) | -40 | -30 | -25 | -20 | -18 | -17 | -16 | -15 | -10 |
 |---|---|---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | 25.25 | 25.33 | 25.47 | 25.11 | 24.10 | 23.23 | 21.98 | 20.26 | 5.23 |
-| Least Vds of Q1 (V) | 0.189 | 0.156 | 0.123 | 0.094 | 0.006 | -0.039 | -0.075 | -0.107 | -0.251 |
+| Conversion gain (dB) | 25.02 | 25.10 | 25.24 | 24.92 | 23.94 | 23.10 | 21.87 | 20.16 | 5.24 |
+| Least Vds of Q1 (V) | 0.189 | 0.156 | 0.123 | 0.093 | 0.004 | -0.042 | -0.079 | -0.111 | -0.254 |
 
-The input 1 dB compression point is near -18.3 dBm. Compression starts where Q1 runs out of drain-source voltage, because the LNA output swing at the micromixer input then reaches the switch common source. The class AB input stage itself is not what limits. The model's cubic term will be fitted to this sweep.
+The input 1 dB compression point is near -18.2 dBm. Compression starts where Q1 runs out of drain-source voltage, because the LNA output swing at the micromixer input then reaches the switch common source. The class AB input stage itself is not what limits. The model's cubic term will be fitted to this sweep.
 
 ## Headroom at tt and slow_cold
 
-Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.187 V, Q4 0.191 V, switches 0.389 V at tt. With the LO at rest the bias gives Q1 a Vds of 0.117 V at tt.
+Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.189 V, Q4 0.193 V, switches 0.386 V at tt. With the LO at rest the bias gives Q1 a Vds of 0.117 V at tt.
 
 | Corner | VB_CG needed / made | VB_SW needed / made | Q1 Vds at rest | Branch current |
 |---|---|---|---|---|
@@ -62,15 +64,17 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 ## Run times
 
-The chain transient at 2.45 GHz takes 12.1 s of one core (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took 55 s on 8 cores and 6.2 CPU-minutes.
+The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took about 1 minute on 8 cores and 6.2 CPU-minutes.
 
 ## Checks made once
 
-- S11 with the LO running: the chain transient at tt and 2.45 GHz, with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
+- S11 with the LO running: the chain transient at tt and 2.45 GHz (before C_IF was raised to 1.7 pF, which does not touch the input), with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
 - The planned R_f fault (w and l exchanged, 801 ohm) was run on a scratch copy of the LNA. It trips S11 at every corner: -6.2, -7.3, -6.6 and -5.6 dB at tt, slow_cold, slow_hot and fast_cold. It is not a `[[fault]]` entry yet.
 - The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone in a scratch folder. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
 
 ## Design failures
+
+- The IF pole first sat at 84 MHz, because the switch drains pull the IF load from 1.2 kohm down to about 930 ohm a side. C_IF went from 1 pF to 1.7 pF, which puts it at 62 MHz and takes the f_RF + f_LO line from 34.3 to 36.7 dB under the IF line at tt.
 
 - The kit's p-well to deep n-well diode (`diode_pw2dn`) stalls the transient at the first step ("timestep too small"). We model each isolated p-well junction as a fixed capacitor taken from the kit diode at 1 V reverse (35 to 40 fF).
 - MIM bottom plates at 10 % of the value put 2 pF across the LNA input and S11 near -4 dB at 2.5 GHz. The kit's own extraction rules give met3 to substrate near 0.8 % of the MIM value, so every MIM now carries 2 %, on its bottom-plate node.
