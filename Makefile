@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff chain compression clean
+.PHONY: setup test pytest signoff modcheck chain compression clean
 
 setup: $(VENV)/.done
 
@@ -14,7 +14,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e .
 	touch $@
 
-test: pytest signoff
+test: pytest signoff modcheck
 
 pytest: setup
 	$(VENV)/bin/pytest -q tests
@@ -22,6 +22,21 @@ pytest: setup
 signoff: setup
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# signoff runs ngspice with ng_nomodcheck, which lets a device in an invalid model bin simulate silently.
+# This reruns the whole chain's AC bench at each corner with the model check on.
+modcheck:
+	@mkdir -p build/modcheck
+	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/modcheck/.spiceinit
+	@runs=$$(ls -d build/signoff/copmix/spec/lna_ac/*/ 2>/dev/null); \
+	[ -n "$$runs" ] || { echo "modcheck: no lna_ac runs of signoff to check" >&2; exit 1; }; \
+	for run in $$runs; do \
+	  (cd $$run && SPICE_USERINIT_DIR=$(CURDIR)/build/modcheck ngspice -b run.sp) > build/modcheck/log 2>&1; \
+	  if grep -q 'Fatal' build/modcheck/log || ! grep -q 's11_max_db *=' build/modcheck/log; then \
+	    echo "modcheck: $$run fails the model parameter check" >&2; grep -m3 'Fatal' build/modcheck/log >&2; exit 1; \
+	  fi; \
+	  echo "modcheck: $$run passes the model parameter check"; \
+	done
 
 chain: setup
 	signoff sim signoff/copmix.toml chain --corner tt --samples 0

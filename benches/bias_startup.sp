@@ -27,27 +27,19 @@ let error = abs(iref / iref_final - 1)
 meas tran settle when error=0.02 cross=last
 
 * FINAL STATE
-meas tran vb_lna find v(xdut.vb_lna) at=300u
-meas tran vb_cg find v(xdut.vb_cg) at=300u
-meas tran vb_sw find v(xdut.vb_sw) at=300u
-meas tran vb_tail find v(xdut.vb_tail) at=300u
-meas tran idd avg i(vdd) from=290u to=300u
+meas tran vb_lna_v find v(xdut.vb_lna) at=300u
+meas tran vb_cg_v find v(xdut.vb_cg) at=300u
+meas tran vb_sw_v find v(xdut.vb_sw) at=300u
+meas tran vb_tail_v find v(xdut.vb_tail) at=300u
+meas tran idd_avg avg i(vdd) from=290u to=300u
 
 * FIGURES
 * Each line reads a measure, so a failed one leaves an undefined vector and an error, never a number.
 let iref_ua = iref_150 * 1e6
 let settle_us = settle * 1e6
-let vb_lna_v = vb_lna
-let vb_cg_v = vb_cg
-let vb_sw_v = vb_sw
-let vb_tail_v = vb_tail
-let idd_ma = -idd * 1e3
+let idd_ma = -idd_avg * 1e3
 echo "iref_ua = $&iref_ua"
 echo "settle_us = $&settle_us"
-echo "vb_lna_v = $&vb_lna_v"
-echo "vb_cg_v = $&vb_cg_v"
-echo "vb_sw_v = $&vb_sw_v"
-echo "vb_tail_v = $&vb_tail_v"
 echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -12,10 +12,12 @@ XMn2 pgate ngate rb VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd
 XRb rb VSS VSS sky130_fd_pr__res_high_po w=2 l=7.3
 
 * START-UP
-* The pull-up draws under 1 uA. While ngate is low, kick stays high and Mkick pulls pgate down, which forces
-* current into Mn1. Without Mkick the core stays at zero current from a 100 us ramp.
-XMpu kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-up draws about 2 uA. At 20 um long it falls in a pfet bin with a negative Pclm at ss.
+* While ngate is low, kick stays high and Mkick pulls pgate down, which forces current into Mn1.
+* Without Mkick the core stays at zero current from a 100 us ramp. Msense must sink the pull-up
+* at fast_cold, or Mkick leaks into pgate and raises the reference.
+XMpu kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMkick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LNA BIAS

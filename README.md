@@ -65,7 +65,7 @@ make chain    # the whole chain at tt: 0.4, 0.9, 2.45 and 3 GHz RF, printing its
 make test     # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs. It ends with the verdict of `signoff run`, which is SIGNOFF OPEN while the pending list holds items.
+`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench at each corner with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It ends with the verdict of `signoff run`, which is SIGNOFF OPEN while the pending list holds items.
 
 ## Layout of the repository
 

@@ -8,7 +8,7 @@ These notes keep the budgets as they came out at tt and each design failure met 
 |---|---|---|---|
 | LNA voltage gain into the micromixer | about 3 | 4.0 (11.9 dB), 4.1 at 0.4 GHz | `lna_ac` (av_2450mhz_db) |
 | Micromixer input resistance | about 130 ohm | about 120 ohm (gm of Q1 and Q2 near 4 mS each) | operating point of the mixer alone with ideal bias, scratch run |
-| Branch current | 0.25 mA | 0.2495 mA | bias helper run with the mixer at tt, scratch run |
+| Branch current | 0.25 mA | 0.2495 mA | scratch transient of the bias with the mixer at tt |
 | IF pole | 55 to 70 MHz | 62.4 MHz (930 ohm a side, differential) | `if_pole` |
 | Conversion gain | 19 dB | 25.0 dB | `chain`, frf = 2.45 GHz |
 
@@ -44,7 +44,7 @@ Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.189 V, Q4 0
 
 ## Noise at tt
 
-`lna_noise` at tt: NF 3.20 dB at 0.4 GHz, 2.93 dB at 0.9 GHz, 2.87 dB at 2.45 GHz. At slow_hot the worst is 3.80 dB at 0.4 GHz. Shares of F - 1 at 2.45 GHz, from the same .noise runs:
+`lna_noise` at tt: NF 3.20 dB at 0.4 GHz, 2.93 dB at 0.9 GHz, 2.87 dB at 2.45 GHz. At slow_hot the worst is 3.80 dB at 0.4 GHz. Shares of F - 1 at 2.45 GHz, from the .noise runs of `lna_noise` at tt and slow_hot (the bench prints shares of the output noise, converted here):
 
 | Contributor | tt | slow_hot |
 |---|---|---|
@@ -60,7 +60,7 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 ## Power at tt
 
-`chain` at 2.45 GHz: 19.6 mW with the LO running. `bias_startup` at rest: 10.66 mA. The LNA takes 7.24 mA, the LO buffer 2.5 mA, the mixer 0.5 mA and the bias, replicas and start-up 0.38 mA.
+`chain` at 2.45 GHz: 19.6 mW with the LO running. `bias_startup` at rest: 10.66 mA. Of that, the LNA takes 7.24 mA, the LO buffer 2.5 mA, the mixer 0.5 mA and the bias, replicas and start-up 0.38 mA, read from device currents in scratch transients at tt.
 
 ## Run times
 
@@ -70,9 +70,12 @@ The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`t
 
 - S11 with the LO running: the chain transient at tt and 2.45 GHz (before C_IF was raised to 1.7 pF, which does not touch the input), with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
 - The planned R_f fault (w and l exchanged, 801 ohm) was run on a scratch copy of the LNA. It trips S11 at every corner: -6.2, -7.3, -6.6 and -5.6 dB at tt, slow_cold, slow_hot and fast_cold. It is not a `[[fault]]` entry yet.
-- The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone in a scratch folder. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
+- The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone, in a scratch folder with the signoff deck and the kit's corner files swapped, after the start-up fix below. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
 
 ## Design failures
+
+- The start-up pull-up was a pfet 0.42 um by 20 um. At ss its model bin has a negative Pclm, which BSIM4 rejects as fatal, but signoff runs ngspice with `ng_nomodcheck` and the device simulated without a word. We found it by running a bench by hand. The pull-up is now 10 um long, which passes the check at every corner, and `make modcheck` (part of `make test`) reruns the whole chain's AC bench at each corner with the model check on.
+- With the shorter pull-up, its 1.9 uA was more than the sense device (1 um by 0.5 um) could sink at fast_cold. The kick node sat at 0.72 V, the kick device leaked 2.2 uA into pgate and iref rose 12 %. The sense device is now 4 um wide, and the kick node rests under 15 mV at every corner.
 
 - The IF pole first sat at 84 MHz, because the switch drains pull the IF load from 1.2 kohm down to about 930 ohm a side. C_IF went from 1 pF to 1.7 pF, which puts it at 62 MHz and takes the f_RF + f_LO line from 34.3 to 36.7 dB under the IF line at tt.
 
