@@ -1,9 +1,12 @@
-LNA feedback loop gain by double injection at the FB port
+LNA feedback loop gain by double injection at the FB port, 50 ohm source and open input
 
 * SOURCES
+* rsrc is the RF source resistance. The open input (an unplugged antenna) is 1 Gohm, which keeps
+* the DC level of RF_IN defined and raises the loop gain to about the LNA's voltage gain.
+.param rsrc=50
 Vdd vdd 0 {vdd}
 Vrf rf_src 0 dc 0 ac 0
-Rrf rf_src rf_in 50
+Rrf rf_src rf_in {rsrc}
 Vlop lo_psrc 0 0
 Vlon lo_nsrc 0 0
 Rlop lo_psrc lo_p 50
@@ -22,26 +25,38 @@ Cifn if_n 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(fb) v(lna_out) i(vinj)
 
-* VOLTAGE INJECTION
+* 50 OHM SOURCE
 ac dec 50 1e3 3e10
 let tv = -v(lna_out)/v(fb)
-
-* CURRENT INJECTION
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 1e3 3e10
 let i_feedback = -i(vinj)
 let ti = (1 - i_feedback)/i_feedback
-
-* LOOP GAIN
 * Closed loop goes as 1/(1 + T).
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let t_re = real(t)
 let t_im = imag(t)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt t_re t_im
+wrdata loop_50ohm.txt t_re t_im
+
+* OPEN INPUT
+* reset puts both injection sources back to their netlist values.
+alterparam rsrc=1e9
+reset
+ac dec 50 1e3 3e10
+let tv = -v(lna_out)/v(fb)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 50 1e3 3e10
+let i_feedback = -i(vinj)
+let ti = (1 - i_feedback)/i_feedback
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata loop_open.txt t_re t_im
 .endc
 .end

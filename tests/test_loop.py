@@ -124,3 +124,63 @@ def test_bad_input():
         loop.margins(F[::-1], 1 / (1 + S))
     with pytest.raises(ValueError):
         loop.margins(F, np.where(F > 1e6, np.nan, 1.0))
+
+
+# SOURCE STATES
+# Small phase margin, no phase crossing, so a large gain-margin bound
+LOW_PM = 1e4 / ((1 + S / W(1e3)) * (1 + S / W(1e6)))
+# 1.5/(1 + s/p)^3: PM 92.6 deg, GM 20 log10(8/1.5) = 14.5 dB at a real crossing
+LOW_GM = 1.5 / (1 + S / W(1e6)) ** 3
+
+
+@pytest.mark.parametrize("first, second", [(LOW_PM, LOW_GM), (LOW_GM, LOW_PM)])
+def test_least_margins_take_each_figure_from_its_worse_state(first, second):
+    states = {"50ohm": (F, first), "open": (F, second)}
+    own = {k: loop.margins(F, t)[0] for k, (f, t) in states.items()}
+    pm_state = "50ohm" if first is LOW_PM else "open"
+    gm_state = "open" if first is LOW_PM else "50ohm"
+    r, notes = loop.least_margins(states)
+    assert r["phase_margin_deg"] == own[pm_state]["phase_margin_deg"]
+    assert r["pm_freq_hz"] == own[pm_state]["pm_freq_hz"]
+    assert r["gain_margin_db"] == own[gm_state]["gain_margin_db"]
+    assert r["gain_margin_db"] == pytest.approx(20 * math.log10(8 / 1.5), abs=0.01)
+    assert r["gain_margin_bound"] == 0
+    assert r["phase_margin_deg"] < 30
+    for k in states:
+        assert r[f"phase_margin_{k}_deg"] == own[k]["phase_margin_deg"]
+        assert r[f"gain_margin_{k}_db"] == own[k]["gain_margin_db"]
+        assert r[f"gain_margin_bound_{k}"] == own[k]["gain_margin_bound"]
+    assert f"phase_margin_deg is that of state {pm_state}" in notes[0]
+    assert f"gain_margin_db that of state {gm_state}" in notes[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_phase_margin_with_one_state_under_unity(order):
+    # The 50 ohm source can keep |T| under 1, so its PM reads 180; the other state sets it.
+    pair = [("50ohm", 0.5 / (1 + S / W(1e6))), ("open", 4 / (1 + S / W(1e6)) ** 3)][::order]
+    r, notes = loop.least_margins({k: (F, t) for k, t in pair})
+    assert r["phase_margin_deg"] == pytest.approx(180 - 3 * atand(math.sqrt(4 ** (2 / 3) - 1)), abs=0.01)
+    assert r["pm_freq_hz"] == pytest.approx(math.sqrt(4 ** (2 / 3) - 1) * 1e6, rel=1e-3)
+    assert r["phase_margin_50ohm_deg"] == 180 and "pm_freq_50ohm_hz" not in r
+    assert r["unity_crossings_50ohm"] == 0 and r["unity_crossings_open"] == 1
+    assert r["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_least_margins_with_no_crossing_in_either_state():
+    r, _ = loop.least_margins({"50ohm": (F, 0.5 / (1 + S / W(1e6))), "open": (F, 0.8 / (1 + S / W(1e6)))})
+    assert r["phase_margin_deg"] == 180
+    assert "pm_freq_hz" not in r
+    assert r["gain_margin_bound"] == 1
+    assert r["gain_margin_db"] == pytest.approx(-20 * math.log10(0.8 / abs(1 + S[-1] / W(1e6))), abs=1e-9)
+
+
+def test_least_margins_bad_states():
+    t = 4 / (1 + S / W(1e6)) ** 3
+    with pytest.raises(ValueError, match="two"):
+        loop.least_margins({"50ohm": (F, t)})
+    with pytest.raises(ValueError, match="state open"):
+        loop.least_margins({"50ohm": (F, t), "open": (F[:500], t[:500])})
+    with pytest.raises(ValueError, match="state open"):
+        loop.least_margins({"50ohm": (F, t), "open": (F * 1.01, t)})
+    with pytest.raises(ValueError, match="state open"):
+        loop.least_margins({"50ohm": (F, t), "open": (F, 1e12 / (1 + S / W(1e3)))})

@@ -33,8 +33,11 @@ def write_chain(d, stem="chain", par=PAR, **kw):
     (d / f"{stem}.par").write_text(par)
 
 
-def write_loop(d, t, f):
-    write_table(d / "loop.txt", {"frequency": f, "t_re": t.real, "t_im": t.imag})
+def write_loop(d, t, f, t_open=None):
+    """Both source states of the loop bench; the open input repeats t unless given."""
+    t_open = t if t_open is None else t_open
+    for label, x in (("50ohm", t), ("open", t_open)):
+        write_table(d / f"loop_{label}.txt", {"frequency": f, "t_re": x.real, "t_im": x.imag})
 
 
 def post(kind, d, env_dir=True):
@@ -97,10 +100,13 @@ def test_loop_crossing_and_bound(tmp_path):
     write_loop(tmp_path, 4 / (1 + s / 2 / np.pi / 1e6) ** 3, f)
     p = post("loop", tmp_path)
     r = figures(p)
-    assert list(r) == ["phase_margin_deg", "pm_freq_hz", "unity_crossings", "gain_margin_db",
-                       "gain_margin_bound"]
+    assert list(r) == ["phase_margin_deg", "pm_freq_hz", "gain_margin_db", "gain_margin_bound",
+                       "phase_margin_50ohm_deg", "pm_freq_50ohm_hz", "unity_crossings_50ohm",
+                       "gain_margin_50ohm_db", "gain_margin_bound_50ohm",
+                       "phase_margin_open_deg", "pm_freq_open_hz", "unity_crossings_open",
+                       "gain_margin_open_db", "gain_margin_bound_open"]
     assert r["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
-    assert r["gain_margin_bound"] == 0 and r["unity_crossings"] == 1
+    assert r["gain_margin_bound"] == 0 and r["unity_crossings_open"] == 1
     write_loop(tmp_path, 1000 / (1 + s / 2 / np.pi / 1e4), f)
     p = post("loop", tmp_path)
     r = figures(p)
@@ -113,7 +119,7 @@ def test_loop_below_unity(tmp_path):
     write_loop(tmp_path, 0.5 / (1 + 2j * np.pi * f / 1e7), f)
     p = post("loop", tmp_path)
     r = figures(p)
-    assert r["phase_margin_deg"] == 180 and r["unity_crossings"] == 0
+    assert r["phase_margin_deg"] == 180 and r["unity_crossings_50ohm"] == 0
     assert "180" in p.stderr
 
 
@@ -126,9 +132,13 @@ def test_files_written_by_ngspice(tmp_path):
     assert r["cg_db"] == pytest.approx(20.0, abs=0.01)
     assert r["power_mw"] == pytest.approx(18.0, rel=1e-4)
     assert r["lo_line_dbc"] == pytest.approx(-40.0, abs=0.5)   # linearize of a 2.43 GHz line
+    # loop_synth.sp writes T for the 50 ohm state and 1.5 T for the open input
     r = figures(post("loop", tmp_path))
-    assert r["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
-    assert r["phase_margin_deg"] == pytest.approx(27.14, abs=0.1)
+    assert r["gain_margin_50ohm_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert r["phase_margin_50ohm_deg"] == pytest.approx(27.14, abs=0.1)
+    assert r["gain_margin_db"] == pytest.approx(20 * math.log10(8 / 6), abs=0.01)
+    assert r["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(6 ** (2 / 3) - 1))),
+                                                  abs=0.1)
 
 
 def truncate_rows(d):
@@ -213,15 +223,70 @@ def test_bad_command_line(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["above_unity", "missing_column", "empty", "garbled"])
-def test_bad_loop_run(tmp_path, case):
+@pytest.mark.parametrize("state", ["50ohm", "open"])
+def test_bad_loop_run(tmp_path, case, state):
     f = np.logspace(2, 11, 451)
-    t = 1e15 / (1 + 2j * np.pi * f / 1e3) if case == "above_unity" else 4 / (1 + 2j * f / 1e6) ** 3
-    write_loop(tmp_path, t, f)
-    path = tmp_path / "loop.txt"
+    t = 4 / (1 + 2j * f / 1e6) ** 3
+    bad = 1e15 / (1 + 2j * np.pi * f / 1e3) if case == "above_unity" else t
+    write_loop(tmp_path, *((bad, f, t) if state == "50ohm" else (t, f, bad)))
+    path = tmp_path / f"loop_{state}.txt"
     if case == "missing_column":
         write_table(path, {"frequency": f, "t_re": t.real})
     elif case == "empty":
         path.write_text("")
     elif case == "garbled":
         path.write_text(path.read_text().replace("\n 1.", "\n 1.2.3", 1))
-    fails(post("loop", tmp_path))
+    p = post("loop", tmp_path)
+    fails(p)
+    assert f"loop_{state}.txt" in p.stderr
+
+
+def loop_rows_cut(d):
+    path = d / "loop_open.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:len(lines) // 2]))
+
+
+def loop_line_cut(d):
+    path = d / "loop_open.txt"
+    path.write_text(path.read_text()[:-9])
+
+
+BAD_SECOND_LOOP = {
+    "missing": lambda d: (d / "loop_open.txt").unlink(),
+    "truncated_rows": loop_rows_cut,
+    "cut_last_line": loop_line_cut,
+    "header_only": lambda d: (d / "loop_open.txt").write_text(
+        (d / "loop_open.txt").read_text().splitlines()[0] + "\n"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_SECOND_LOOP)
+def test_second_loop_state_missing_or_truncated(tmp_path, case):
+    f = np.logspace(2, 11, 451)
+    write_loop(tmp_path, 4 / (1 + 2j * f / 1e6) ** 3, f)
+    assert figures(post("loop", tmp_path))["gain_margin_db"] > 0
+    BAD_SECOND_LOOP[case](tmp_path)
+    p = post("loop", tmp_path)
+    fails(p)
+    assert "loop_open.txt" in p.stderr
+
+
+@pytest.mark.parametrize("open_worse", [False, True])
+def test_loop_files_least_of_both_states_in_either_order(tmp_path, open_worse):
+    f = np.logspace(2, 11, 451)
+    s = 2j * np.pi * f
+    low_pm = 1e4 / ((1 + s / 2 / np.pi / 1e3) * (1 + s / 2 / np.pi / 1e6))
+    low_gm = 1.5 / (1 + s / 2 / np.pi / 1e6) ** 3
+    for worse, better in ((low_pm, low_gm), (low_gm, low_pm)):
+        write_loop(tmp_path, *((better, f, worse) if open_worse else (worse, f, better)))
+        r = figures(post("loop", tmp_path))
+        state = "open" if open_worse else "50ohm"
+        other = "50ohm" if open_worse else "open"
+        if worse is low_pm:
+            assert r["phase_margin_deg"] == r[f"phase_margin_{state}_deg"] < r[f"phase_margin_{other}_deg"]
+            assert r["gain_margin_db"] == r[f"gain_margin_{other}_db"]
+        else:
+            assert r["gain_margin_db"] == r[f"gain_margin_{state}_db"] < r[f"gain_margin_{other}_db"]
+            assert r["gain_margin_db"] == pytest.approx(20 * math.log10(8 / 1.5), abs=0.01)
+            assert r["phase_margin_deg"] == r[f"phase_margin_{other}_deg"]

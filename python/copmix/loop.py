@@ -78,3 +78,50 @@ def margins(f, t):
         figs["gain_margin_db"] = float(np.min(-20 * (lm[i] + a * (lm[i + 1] - lm[i]))))
         figs["gain_margin_bound"] = 0
     return figs, notes
+
+
+def least_margins(states):
+    """Least margins over several source states of one loop.
+
+    states maps a label (a word, such as "50ohm" or "open") to (f, t), every state on the same
+    frequencies.  Returns (figures, notes) like margins(): phase_margin_deg, pm_freq_hz where
+    the state that sets it has a crossing, gain_margin_db and gain_margin_bound are those of the
+    state with the least margin (the first state on a tie), followed by each state's own
+    phase_margin_<label>_deg, pm_freq_<label>_hz, unity_crossings_<label>,
+    gain_margin_<label>_db and gain_margin_bound_<label>.
+    """
+    if len(states) < 2:
+        raise ValueError("need at least two source states")
+    results = {}
+    f0 = None
+    for label, (f, t) in states.items():
+        f = np.asarray(f, float)
+        if f0 is None:
+            f0 = f
+        elif f.shape != f0.shape or not np.allclose(f, f0, rtol=1e-9, atol=0):
+            raise ValueError(f"state {label} has {len(f)} frequencies from {f[0]:.6g} to {f[-1]:.6g} Hz, "
+                             f"not the {len(f0)} from {f0[0]:.6g} to {f0[-1]:.6g} Hz of the first state")
+        try:
+            results[label] = margins(f, t)
+        except ValueError as e:
+            raise ValueError(f"state {label}: {e}") from None
+
+    pm_state = min(results, key=lambda k: results[k][0]["phase_margin_deg"])
+    gm_state = min(results, key=lambda k: results[k][0]["gain_margin_db"])
+    pm, gm = results[pm_state][0], results[gm_state][0]
+    figs = {"phase_margin_deg": pm["phase_margin_deg"]}
+    if "pm_freq_hz" in pm:
+        figs["pm_freq_hz"] = pm["pm_freq_hz"]
+    figs["gain_margin_db"] = gm["gain_margin_db"]
+    figs["gain_margin_bound"] = gm["gain_margin_bound"]
+    notes = [f"phase_margin_deg is that of state {pm_state}, gain_margin_db that of state {gm_state}"]
+
+    for label, (r, state_notes) in results.items():
+        figs[f"phase_margin_{label}_deg"] = r["phase_margin_deg"]
+        if "pm_freq_hz" in r:
+            figs[f"pm_freq_{label}_hz"] = r["pm_freq_hz"]
+        figs[f"unity_crossings_{label}"] = r["unity_crossings"]
+        figs[f"gain_margin_{label}_db"] = r["gain_margin_db"]
+        figs[f"gain_margin_bound_{label}"] = r["gain_margin_bound"]
+        notes += [f"state {label}: {n}" for n in state_notes]
+    return figs, notes

@@ -32,14 +32,21 @@ def lo_drive():
     }, []
 
 
+LOOP_STATES = ("50ohm", "open")
+
+
 def loop_gain():
-    path = wrdata.run_file("loop.txt")
-    cols = wrdata.read_table(path)
-    wrdata.need(cols, ("frequency", "t_re", "t_im"), path)
+    states, paths = {}, []
+    for label in LOOP_STATES:
+        path = wrdata.run_file(f"loop_{label}.txt")
+        cols = wrdata.read_table(path)
+        wrdata.need(cols, ("frequency", "t_re", "t_im"), path)
+        states[label] = (cols["frequency"], cols["t_re"] + 1j * cols["t_im"])
+        paths.append(path)
     try:
-        return loop.margins(cols["frequency"], cols["t_re"] + 1j * cols["t_im"])
+        return loop.least_margins(states)
     except ValueError as e:
-        raise ValueError(f"{path}: {e}") from None
+        raise ValueError(f"{' and '.join(paths)}: {e}") from None
 
 
 KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain}

@@ -13,10 +13,14 @@ C3 b3 0 159.15494p
 .ac dec 50 1e3 1e10
 .control
 run
-let t_re = real(v(b3))
-let t_im = imag(v(b3))
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt t_re t_im
+let t_re = real(v(b3))
+let t_im = imag(v(b3))
+wrdata loop_50ohm.txt t_re t_im
+* open input state: 1.5 T, so |T| = 3/4 at the phase crossing and gain_margin_db = 2.4988
+let t_re = 1.5*real(v(b3))
+let t_im = 1.5*imag(v(b3))
+wrdata loop_open.txt t_re t_im
 .endc
 .end
