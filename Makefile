@@ -54,3 +54,28 @@ compression: setup
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's shortest bench once at the five crossing corners, outside CI. The whole output of every
+# run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
+# end and fails the target, after the other runs have been made.
+CROSSING_CORNERS := ss_cold_high_rc ff_hot_low_rc ff_hot_high_rc tt_low_rc tt_high_rc
+CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain
+
+.PHONY: crossings
+
+crossings: setup
+	@mkdir -p build/crossings
+	@: > build/crossings/crossings.log
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  at=""; [ $$bench = chain ] && at="--at frf=2.45e9"; \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "== signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$at" >> build/crossings/crossings.log; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$at > build/crossings/run.out 2>&1 \
+	      || failed="$$failed $$bench/$$corner"; \
+	    cat build/crossings/run.out >> build/crossings/crossings.log; \
+	    grep "^$$bench $$corner" build/crossings/run.out || echo "$$bench $$corner: no figures"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: missed a row or gave no figure:$$failed" >&2; exit 1; fi
