@@ -21,7 +21,11 @@
 * 400 mVpp differential at the pins needs 0.2 V peak EMF a side behind 50 ohm.
 .param vlo=0.2
 Vdd vdd 0 {vdd}
-Vrf rf_src 0 dc 0 sin(0 {vs} {frf})
+* A second tone in series with the first, silent unless the deck sets vs2
+.param vs2=0
+.param frf2={frf}
+Vrf rf_src rf_tone2 dc 0 sin(0 {vs} {frf})
+Vrf2 rf_tone2 0 dc 0 sin(0 {vs2} {frf2})
 Rrf rf_src rf_in 50
 Vlop lo_psrc 0 dc 0 sin(0 {vlo} {flo})
 Vlon lo_nsrc 0 dc 0 sin(0 {-vlo} {flo})

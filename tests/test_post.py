@@ -63,7 +63,8 @@ def test_chain(tmp_path):
     write_chain(tmp_path, a_p=0.3, a_n=0.25, lines=[(FLO, dbc(-40)), (FRF + FLO, dbc(-45))])
     r = figures(post("chain", tmp_path))
     assert list(r) == ["cg_db", "if_imbalance_db", "if_sfdr_db", "power_mw", "lo_line_dbc",
-                       "sum_line_dbc", "vds_min_q1", "vds_min_q4", "vds_min_sw", "if_amp_mv"]
+                       "sum_line_dbc", "vds_min_q1", "vds_min_q4", "vds_min_sw", "if_amp_mv",
+                       "if_phase_deg"]
     assert r["cg_db"] == pytest.approx(20 * math.log10(0.55 / 0.05), abs=0.01)
     assert r["if_imbalance_db"] == pytest.approx(20 * math.log10(1.2), abs=0.01)
     assert r["if_sfdr_db"] == pytest.approx(40 + 20 * math.log10(1.1), abs=0.01)

@@ -119,6 +119,17 @@ def test_window_errors():
         spectrum.chain_figures(*chain(dt=100e-12), PAR)
 
 
+@pytest.mark.parametrize("phase", [-120.0, 35.0, 170.0])
+def test_if_phase_against_the_sources(phase):
+    t, cols = chain()
+    shift = np.cos(2 * np.pi * FIF * t + math.radians(phase)) - np.cos(2 * np.pi * FIF * t)
+    cols["ifp"] = cols["ifp"] + 0.25 * shift
+    cols["ifn"] = cols["ifn"] - 0.25 * shift
+    r = spectrum.chain_figures(t, cols, PAR)
+    assert r["if_phase_deg"] == pytest.approx(phase, abs=0.01)
+    assert r["cg_db"] == pytest.approx(20.0, abs=0.01)
+
+
 def test_tone_bin():
     assert spectrum.tone_bin(20e6, 100e-9) == 2
     assert spectrum.tone_bin(2.43e9, 100.002e-9) == 243

@@ -1,7 +1,7 @@
 import math
 import sys
 
-from copmix import loop, spectrum, wrdata
+from copmix import loop, spectrum, twotone, wrdata
 
 
 def chain_run(stem):
@@ -32,6 +32,18 @@ def lo_drive():
     }, []
 
 
+def two_tone():
+    txt, parfile = wrdata.run_file("two_tone.txt"), wrdata.run_file("two_tone.par")
+    cols = wrdata.read_table(txt)
+    wrdata.need(cols, twotone.TWO_TONE_COLUMNS, txt)
+    par = wrdata.read_par(parfile)
+    wrdata.need(par, twotone.TWO_TONE_PARAMS, parfile)
+    try:
+        return twotone.two_tone_figures(cols["time"], cols, par), []
+    except ValueError as e:
+        raise ValueError(f"{txt}: {e}") from None
+
+
 def loop_gain():
     path = wrdata.run_file("loop.txt")
     cols = wrdata.read_table(path)
@@ -42,13 +54,13 @@ def loop_gain():
         raise ValueError(f"{path}: {e}") from None
 
 
-KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain}
+KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain, "two_tone": two_tone}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in KINDS:
-        print("usage: SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop",
+        print("usage: SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop|two_tone",
               file=sys.stderr)
         return 2
     kind = argv[0]

@@ -71,6 +71,14 @@ def line_amplitudes(x):
     return 2 * np.abs(np.fft.rfft(x)) / len(x)
 
 
+def line_phase_deg(x, k, t0, f):
+    """Phase in degrees, wrapped to (-180, 180], of the line at bin k and frequency f
+    of x sampled from time t0, referred to t = 0: x = A cos(2 pi f t + phase)."""
+    x = np.asarray(x, float)
+    p = np.angle(np.fft.rfft(x)[k]) - 2 * np.pi * f * t0
+    return float(-((180 - np.degrees(p)) % 360 - 180))
+
+
 def db20(a, b, what):
     """20 log10(a/b); ValueError unless both are positive and finite."""
     if not (a > 0 and b > 0 and math.isfinite(a) and math.isfinite(b)):
@@ -99,7 +107,9 @@ def chain_figures(t, cols, par):
     |20 log10(A_ifp/A_ifn)| at fif, if_sfdr_db (IF line over the largest other
     bin from 10 MHz to 8 GHz), power_mw, lo_line_dbc and sum_line_dbc (the flo
     and frf+flo lines of ifp - ifn relative to the IF line), vds_min_q1,
-    vds_min_q4, vds_min_sw (least over the window) and if_amp_mv.
+    vds_min_q4, vds_min_sw (least over the window), if_amp_mv and
+    if_phase_deg (see line_phase_deg; the RF and LO sources both start at zero
+    phase, so it is the mixer's phase against the sources).
     """
     t = np.asarray(t, float)
     for name in CHAIN_COLUMNS[1:]:
@@ -147,4 +157,5 @@ def chain_figures(t, cols, par):
         "vds_min_q4": float(np.min(vds["vds_q4"])),
         "vds_min_sw": float(min(np.min(vds[k]) for k in ("vds_s1", "vds_s2", "vds_s3", "vds_s4"))),
         "if_amp_mv": a_if * 1000,
+        "if_phase_deg": line_phase_deg(ifp - ifn, kif, t[w.start], fif),
     }
