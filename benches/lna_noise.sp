@@ -47,7 +47,8 @@ let noise_mlna_pct = 100*onoise.m.xdut.xlna.xmlna.msky130_fd_pr__nfet_01v8^2/tot
 let noise_load_pct = 100*onoise.m.xdut.xlna.xmload.msky130_fd_pr__pfet_01v8^2/total
 let noise_lg_pct = 100*onoise_r.xdut.xlna.xlg.r1^2/total
 let noise_bias_r_pct = 100*(onoise_r.xdut.xlna.xrbias.rbody^2 + onoise_r.xdut.xlna.xrbias.rhead^2 + onoise_r.xdut.xlna.xrpg.rbody^2 + onoise_r.xdut.xlna.xrpg.rhead^2)/total
-let noise_rest_pct = 100 - noise_rf_pct - noise_mlna_pct - noise_load_pct - noise_lg_pct - noise_bias_r_pct
-print noise_rf_pct noise_mlna_pct noise_load_pct noise_lg_pct noise_bias_r_pct noise_rest_pct
+let noise_rg_pct = 100*onoise_r.xdut.xlna.rg_lna^2/total
+let noise_rest_pct = 100 - noise_rf_pct - noise_mlna_pct - noise_load_pct - noise_lg_pct - noise_bias_r_pct - noise_rg_pct
+print noise_rf_pct noise_mlna_pct noise_load_pct noise_lg_pct noise_bias_r_pct noise_rg_pct noise_rest_pct
 .endc
 .end

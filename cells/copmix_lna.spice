@@ -12,7 +12,7 @@ XRbias VB gate VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * AMPLIFIER
 * 74 fingers of 4 um, the replica's finger, at 25 uA/um for 7 mA
-XMlna drain gate VSS VSS sky130_fd_pr__nfet_01v8 w=296 l=0.15 nf=74 ad=42.92 as=44.08 pd=317.5 ps=326.0
+XMlna drain gate_poly VSS VSS sky130_fd_pr__nfet_01v8 w=296 l=0.15 nf=74 ad=42.92 as=44.08 pd=317.5 ps=326.0
 * current-reuse load, 80 fingers of 4 um, with its gate AC-coupled to the input
 XMload drain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 XCpg gate pgate sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
@@ -34,6 +34,12 @@ Cbp_in input VSS 400f
 Cbp_pg pgate VSS 80f
 Cbp_f FB VSS 300f
 Cbp_c drain VSS 240f
+
+* GATE RESISTANCE
+* Estimate for M_LNA with each 4 um finger contacted at both ends: poly at 48.2 ohm/sq gives W/(12L) of it, 107 ohm,
+* and one 152 ohm poly contact at each end adds 76 ohm, so 183 ohm a finger and 2.5 ohm for 74 fingers.
+* Rounded up to 3 ohm for the high-R corner and the hot end.
+Rg_lna gate gate_poly 3
 
 * WIRE LOADS
 Cw_input input VSS 10f
