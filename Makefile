@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest signoff modcheck chain compression clean
+.PHONY: setup test pytest gds png signoff modcheck chain compression clean
 
 setup: $(VENV)/.done
 
@@ -14,10 +14,22 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e .
 	touch $@
 
-test: pytest signoff modcheck
+test: pytest gds signoff modcheck
 
 pytest: setup
 	$(VENV)/bin/pytest -q tests
+
+# LAYOUT
+gds: build/gds/copmix_mixer.gds
+
+build/gds/copmix_mixer.gds: layout/copmix_mixer.py $(VENV)/.done
+	@mkdir -p build/gds
+	$(VENV)/bin/python layout/copmix_mixer.py $@
+
+png: doc/copmix_mixer_layout.png
+
+doc/copmix_mixer_layout.png: build/gds/copmix_mixer.gds layout/plot_layout.py
+	$(VENV)/bin/python layout/plot_layout.py $< $@
 
 signoff: setup
 	@cat signoff/pending

@@ -1,0 +1,536 @@
+"""Draws the Copmix mixer core (copmix_mixer) as GDS with klayout.db."""
+
+import math
+import sys
+
+import klayout.db as db
+
+# SIZES
+# Every size of the core comes from here and the placement follows from it.
+# Keep it equal to cells/copmix_micromixer.spice and cells/copmix_quad.spice.
+SIZES = {
+    "q_nf": 8,            # Q1 to Q4, fingers of 10 um each
+    "sw_nf": 4,           # M1 to M4, fingers of 10 um each
+    "finger_w": 10.0,
+    "gate_l": 0.15,
+    "rif_w": 1.41,        # R_IF, res_high_po
+    "rif_l": 3.9,
+    "rg_w": 0.35,         # gate bias resistors, res_high_po
+    "rg_l": 21.0,
+    "cif_side": 29.0,     # C_IF, cap_mim_m3_1
+    "clo_side": 22.0,     # C_LO
+    "ccg_side": 30.0,     # C_CG
+    "cs_side": 0.0,       # C_SA and C_SB, 0 when not fitted
+}
+
+# LAYERS (GDS layer, datatype)
+DNWELL = (64, 18)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+POLYRES = (66, 13)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+SD = 0.31            # source and drain column width
+BAR = 0.37           # gate poly bar height
+BAR_GAP = 0.34       # diffusion edge to gate bar
+TAP_W = 0.41
+M3_W = 0.8           # trunk width on met3
+M2_W = 0.6           # bus height on met2
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Core:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = {}
+        self.sign = 1
+
+    def mirrored(self):
+        """The same cell seen through a mirror about x = 0."""
+        view = Core.__new__(Core)
+        view.__dict__.update(self.__dict__)
+        view.sign = -self.sign
+        return view
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        x0, x1 = self.sign * x0, self.sign * x1
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layers[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, x, y, text):
+        pin = PIN[layer]
+        if pin not in self.layers:
+            self.layers[pin] = self.layout.layer(*pin)
+        self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        position = db.DVector(snap(self.sign * x), snap(y))
+        self.cell.shapes(self.layers[pin]).insert(db.DText(text, db.DTrans(position)))
+
+    def write(self, path):
+        self.layout.write(path)
+
+    # CUTS
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Fills the box with an array of square cuts, centred."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        ox = (x0 + x1 - (nx - 1) * pitch - size) / 2
+        oy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = ox + i * pitch
+                y = oy + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def via1(self, x0, y0, x1, y1):
+        self.box(MET1, x0, y0, x1, y1)
+        self.box(MET2, x0, y0, x1, y1)
+        self.cuts(VIA1, 0.15, 0.17, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+
+    def via2(self, x0, y0, x1, y1):
+        self.box(MET2, x0, y0, x1, y1)
+        self.box(MET3, x0, y0, x1, y1)
+        self.cuts(VIA2, 0.2, 0.2, x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085)
+
+    def via3(self, x0, y0, x1, y1):
+        self.box(MET3, x0, y0, x1, y1)
+        self.box(MET4, x0, y0, x1, y1)
+        self.cuts(VIA3, 0.2, 0.2, x0 + 0.09, y0 + 0.09, x1 - 0.09, y1 - 0.09)
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        """Vias and landing pads from metal `low` to metal `high` (1 to 4) over one box."""
+        metals = {1: MET1, 2: MET2, 3: MET3, 4: MET4}
+        for level in range(low, high + 1):
+            self.box(metals[level], x0, y0, x1, y1)
+        for level in range(low, high):
+            (self.via1, self.via2, self.via3)[level - 1](x0, y0, x1, y1)
+
+    # WIRES
+
+    def hwire(self, layer, y, x0, x1, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+# DEVICES
+
+def fingers(core, x0, y0, width, gates, columns):
+    """Multi-finger nfet row. gates[i] is 'top' or 'bot', the side of the poly bar that
+    finger i joins. columns are the nets of the n + 1 source and drain columns."""
+    length = SIZES["gate_l"]
+    pitch = SD + length
+    n = len(gates)
+    x1 = x0 + n * pitch + SD
+    y1 = y0 + width
+    core.box(DIFF, x0, y0, x1, y1)
+    core.box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+    # columns
+    column_x = []
+    for i in range(n + 1):
+        cx = x0 + i * pitch + SD / 2
+        column_x.append(cx)
+        licon_y0 = y0 + 0.06
+        count = int((width - 0.12 - 0.17) / 0.34) + 1
+        offset = (width - 0.12 - 0.17 - (count - 1) * 0.34) / 2
+        for j in range(count):
+            y = licon_y0 + offset + j * 0.34
+            core.box(LICON, cx - 0.085, y, cx + 0.085, y + 0.17)
+        core.box(LI, cx - 0.085, licon_y0 + offset - 0.08, cx + 0.085,
+                 licon_y0 + offset + (count - 1) * 0.34 + 0.17 + 0.08)
+        core.cuts(MCON, 0.17, 0.19, cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1)
+        core.box(MET1, cx - 0.13, y0 + 0.03, cx + 0.13, y1 - 0.03)
+
+    # gates and bars
+    bars = {}
+    for side in ("top", "bot"):
+        idx = [i for i, g in enumerate(gates) if g == side]
+        if not idx:
+            continue
+        gx0 = x0 + SD + idx[0] * pitch
+        gx1 = x0 + SD + idx[-1] * pitch + length
+        if side == "top":
+            by0, by1 = y1 + BAR_GAP, y1 + BAR_GAP + BAR
+        else:
+            by0, by1 = y0 - BAR_GAP - BAR, y0 - BAR_GAP
+        bx0, bx1 = gx0 - 0.1, gx1 + 0.1
+        if bx1 - bx0 < 0.6:
+            mid = (bx0 + bx1) / 2
+            bx0, bx1 = mid - 0.3, mid + 0.3
+        core.box(POLY, bx0, by0, bx1, by1)
+        core.box(NPC, bx0, by0, bx1, by1)
+        core.cuts(LICON, 0.17, 0.17, bx0 + 0.08, by0 + 0.1, bx1 - 0.08, by1 - 0.1)
+        core.box(LI, bx0, by0, bx1, by1)
+        core.cuts(MCON, 0.17, 0.19, bx0 + 0.06, by0 + 0.1, bx1 - 0.06, by1 - 0.1)
+        core.box(MET1, bx0, by0 + 0.04, bx1, by1 - 0.04)
+        bars[side] = (bx0, by0, bx1, by1)
+    for i, side in enumerate(gates):
+        gx = x0 + SD + i * pitch
+        if side == "top":
+            core.box(POLY, gx, y0 - 0.13, gx + length, y1 + BAR_GAP)
+        else:
+            core.box(POLY, gx, y0 - BAR_GAP, gx + length, y1 + 0.13)
+    return {"x": column_x, "nets": columns, "box": (x0, y0, x1, y1), "bars": bars}
+
+
+def bus(core, device, net, y, x0, x1, height=M2_W):
+    """Met2 bus across a finger row, with vias down to the columns of its net."""
+    core.hwire(MET2, y, x0, x1, height)
+    for cx, column_net in zip(device["x"], device["nets"]):
+        if column_net == net:
+            core.via1(cx - 0.13, y - height / 2, cx + 0.13, y + height / 2)
+
+
+def ring(core, x0, y0, x1, y1, kind):
+    """Tap ring of kind 'p' (p+ in p-well or substrate) or 'n' (n+ in n-well), with li and met1."""
+    t = TAP_W
+    implant = PSDM if kind == "p" else NSDM
+    sides = [(x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1), (x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        core.box(TAP, sx0, sy0, sx1, sy1)
+        core.box(LI, sx0, sy0, sx1, sy1)
+        core.box(MET1, sx0, sy0, sx1, sy1)
+    core.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + t + 0.125)
+    core.box(implant, x0 - 0.125, y1 - t - 0.125, x1 + 0.125, y1 + 0.125)
+    core.box(implant, x0 - 0.125, y0 - 0.125, x0 + t + 0.125, y1 + 0.125)
+    core.box(implant, x1 - t - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    # cuts, kept off the corners
+    for sx0, sy0, sx1, sy1 in sides[:2]:
+        core.cuts(LICON, 0.17, 0.17, sx0 + t + 0.1, sy0 + 0.12, sx1 - t - 0.1, sy1 - 0.12)
+        core.cuts(MCON, 0.17, 0.19, sx0 + t + 0.1, sy0 + 0.12, sx1 - t - 0.1, sy1 - 0.12)
+    for sx0, sy0, sx1, sy1 in sides[2:]:
+        core.cuts(LICON, 0.17, 0.17, sx0 + 0.12, sy0 + t + 0.1, sx1 - 0.12, sy1 - t - 0.1)
+        core.cuts(MCON, 0.17, 0.19, sx0 + 0.12, sy0 + t + 0.1, sx1 - 0.12, sy1 - t - 0.1)
+
+
+def isolated_well(core, x0, y0, x1, y1):
+    """Isolated p-well around the inner box: p-tap ring (body), then the n-well ring with its
+    n-taps over the edge of the deep n-well. Returns the inner ring and the n-tap ring boxes."""
+    ring(core, x0, y0, x1, y1, "p")
+    gap = 0.5
+    nx0, ny0, nx1, ny1 = x0 - gap - 1.6, y0 - gap - 1.6, x1 + gap + 1.6, y1 + gap + 1.6
+    core.box(NWELL, nx0, ny0, nx1, ny0 + 1.6)
+    core.box(NWELL, nx0, ny1 - 1.6, nx1, ny1)
+    core.box(NWELL, nx0, ny0, nx0 + 1.6, ny1)
+    core.box(NWELL, nx1 - 1.6, ny0, nx1, ny1)
+    core.box(DNWELL, nx0 + 0.4, ny0 + 0.4, nx1 - 0.4, ny1 - 0.4)
+    tx0, ty0, tx1, ty1 = nx0 + 0.6, ny0 + 0.6, nx1 - 0.6, ny1 - 0.6
+    ring(core, tx0, ty0, tx1, ty1, "n")
+    return (x0, y0, x1, y1), (tx0, ty0, tx1, ty1), (nx0, ny0, nx1, ny1)
+
+
+def resistor(core, x, y0, width, length):
+    """Vertical res_high_po centred on x. Returns the two head boxes (bottom, top) on met1."""
+    head = 2.2
+    y1 = y0 + 2 * head + length
+    core.box(POLY, x - width / 2, y0, x + width / 2, y1)
+    core.box(POLYRES, x - width / 2, y0 + head, x + width / 2, y1 - head)
+    core.box(NPC, x - width / 2 - 0.095, y0 - 0.095, x + width / 2 + 0.095, y1 + 0.095)
+    half = max(width / 2 + 0.2, 0.64)
+    core.box(RPM, x - half, y0 - 0.2, x + half, y1 + 0.2)
+    core.box(PSDM, x - half, y0 - 0.2, x + half, y1 + 0.2)
+    slots = max(1, int((width - 0.16 + 0.52) / 0.71 + 1e-6))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    heads = []
+    for hy0, hy1 in ((y0, y0 + head), (y1 - head, y1)):
+        for k in range(slots):
+            sx = x - span / 2 + k * 0.71
+            if hy0 == y0:
+                core.box(LICON, sx, hy0 + 0.08, sx + 0.19, hy0 + 2.08)
+            else:
+                core.box(LICON, sx, hy1 - 2.08, sx + 0.19, hy1 - 0.08)
+        lw = max(width, 0.35) / 2
+        core.box(LI, x - lw, hy0, x + lw, hy1)
+        core.cuts(MCON, 0.17, 0.19, x - lw + 0.04, hy0 + 0.1, x + lw - 0.04, hy1 - 0.1)
+        core.box(MET1, x - lw, hy0, x + lw, hy1)
+        heads.append((x - lw, hy0, x + lw, hy1))
+    return heads
+
+
+def mim(core, x0, y0, side, margin=1.0):
+    """cap_mim_m3_1 of side x side. Returns the bottom plate (met3) and top plate (met4) boxes."""
+    core.box(CAPM, x0, y0, x0 + side, y0 + side)
+    bottom = (x0 - margin, y0 - margin, x0 + side + margin, y0 + side + margin)
+    core.box(MET3, *bottom)
+    core.box(MET4, x0, y0, x0 + side, y0 + side)
+    step = 1.6
+    count = max(1, int((side - 0.28 - 0.2) / step) + 1)
+    offset = (side - (count - 1) * step - 0.2) / 2
+    for i in range(count):
+        for j in range(count):
+            vx = x0 + offset + i * step
+            vy = y0 + offset + j * step
+            core.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
+    return bottom, (x0, y0, x0 + side, y0 + side)
+
+
+# PLACEMENT
+
+PITCH = SD + SIZES["gate_l"]
+W = SIZES["finger_w"]
+RING_X = 0.65 + TAP_W          # diffusion to the outer edge of a tap ring
+RING_Y = BAR_GAP + BAR + 0.4 + TAP_W
+WELL = 0.5 + 1.6               # tap ring to the outer edge of the n-well ring
+
+
+def row_width(count):
+    return count * PITCH + SD
+
+
+def centroid_order(units):
+    """ABBA order of 2 x units two-finger units. An odd count cannot mirror exactly, so
+    the ABBA run is cut short there and the centroids differ by a fraction of a unit."""
+    pattern = "ABBA"
+    if units % 2 == 0:
+        half = [pattern[i % 4] for i in range(units)]
+        return half + half[::-1]
+    return [pattern[i % 4] for i in range(2 * units)]
+
+
+def gate_stub(core, bar, y_to):
+    """Takes a gate bar up to met2 and runs met2 straight up or down to y_to."""
+    bx0, by0, bx1, by1 = bar
+    mid = (bx0 + bx1) / 2
+    core.via1(mid - 0.3, by0 + 0.04, mid + 0.3, by1 - 0.04)
+    core.box(MET2, mid - 0.3, min(by0, y_to), mid + 0.3, max(by1, y_to))
+    return mid
+
+
+def draw(sizes=SIZES):
+    core = Core("copmix_mixer")
+    q_units = sizes["q_nf"] // 2
+    sw_units = sizes["sw_nf"] // 2
+
+    # Q2 AND Q3 COMMON CENTROID
+    order = centroid_order(q_units)
+    gates = ["bot"]
+    columns = ["VSS", "VSS"]
+    for unit in order:
+        gates += ["top", "top"]
+        columns += ["IN" if unit == "A" else "MB", "VSS"]
+    gates.append("bot")
+    columns.append("VSS")
+    width = row_width(len(gates))
+    mirror_dev = fingers(core, -width / 2, 0, W, gates, columns)
+    gx0, gy0, gx1, gy1 = -width / 2 - RING_X, -RING_Y, width / 2 + RING_X, W + RING_Y
+    ring(core, gx0, gy0, gx1, gy1, "p")
+    x_in = gx0 - 1.2 - M3_W / 2
+    for y in (0.8, 4.8, 8.8):
+        bus(core, mirror_dev, "VSS", y, gx0, gx1)
+        core.via1(gx0, y - 0.3, gx0 + TAP_W, y + 0.3)
+        core.via1(gx1 - TAP_W, y - 0.3, gx1, y + 0.3)
+    for y in (2.1, 6.1):
+        bus(core, mirror_dev, "IN", y, x_in - M3_W / 2, width / 2)
+        core.via2(x_in - M3_W / 2, y - 0.3, x_in + M3_W / 2, y + 0.3)
+    for y in (3.4, 7.4):
+        bus(core, mirror_dev, "MB", y, -width / 2, -x_in + M3_W / 2)
+        core.via2(-x_in - M3_W / 2, y - 0.3, -x_in + M3_W / 2, y + 0.3)
+    bar = mirror_dev["bars"]["top"]
+    core.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
+    core.box(MET2, x_in - M3_W / 2, bar[1], bar[2], bar[3])
+    core.via2(x_in - M3_W / 2, bar[1], x_in + M3_W / 2, bar[3])
+    bar = mirror_dev["bars"]["bot"]
+    for end in (bar[0], bar[2] - 0.6):
+        core.via1(end, bar[1] + 0.04, end + 0.6, bar[3] - 0.04)
+        core.box(MET2, end, gy0, end + 0.6, bar[3])
+        core.via1(end, gy0, end + 0.6, gy0 + TAP_W)
+    core.label(MET1, 0, gy0 + TAP_W / 2, "VSS")
+    core.vwire(MET3, x_in, -0.5, W + RING_Y, M3_W)
+    core.vwire(MET3, -x_in, -0.5, W + 0.5, M3_W)
+    core.label(MET3, x_in, 0, "IN")
+    core.label(MET3, -x_in, 0, "MB")
+
+    # VB_CG LINE
+    y_vbcg = -RING_Y - WELL - 1.2
+    q_width = row_width(sizes["q_nf"])
+    xq1 = x_in - M3_W / 2 - 1.4 - WELL - RING_X
+    core.hwire(MET2, y_vbcg, xq1 - q_width / 2 - 0.3, -xq1 + q_width / 2 + 0.3, M2_W)
+    core.label(MET2, 0, y_vbcg, "VBCG")
+
+    # Q1 AND Q4, ISOLATED WELLS
+    # Drawn once and mirrored, so the two branches see the same layout.
+    branch = {1: ("IN", "SA"), -1: ("MB", "SB")}
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        source, drain = branch[sign]
+        x0 = xq1 - q_width
+        columns = [source if i % 2 == 0 else drain for i in range(sizes["q_nf"] + 1)]
+        dev = fingers(view, x0, 0, W, ["bot"] * sizes["q_nf"], columns)
+        inner, taps, nwell = isolated_well(view, x0 - RING_X, -RING_Y, xq1 + RING_X, W + RING_Y)
+        x_sa = nwell[0] - 1.4
+        for y in (2.1, 6.1):
+            bus(view, dev, source, y, x0, x_in + M3_W / 2)
+            view.via1(inner[2] - TAP_W, y - 0.3, inner[2], y + 0.3)
+            view.via2(x_in - M3_W / 2, y - 0.3, x_in + M3_W / 2, y + 0.3)
+        for y in (4.1, 8.6):
+            bus(view, dev, drain, y, x_sa - M3_W / 2, xq1)
+            view.via2(x_sa - M3_W / 2, y - 0.3, x_sa + M3_W / 2, y + 0.3)
+        mid = gate_stub(view, dev["bars"]["bot"], y_vbcg)
+        x_vdd = x_sa - 2.0
+        view.hwire(MET2, -2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
+        view.via1(taps[0], -2.3, taps[0] + TAP_W, -1.7)
+        view.via2(x_vdd - M3_W / 2, -2.3, x_vdd + M3_W / 2, -1.7)
+    q_top = nwell[3]
+
+    # SWITCH PAIRS, ISOLATED WELLS
+    # Pair A holds M1 (GP, drain IFP) and M2 (GN, drain IFN), pair B mirrors it with M3
+    # (GP, drain IFN) and M4 (GN, drain IFP). The IF buses are at the same heights on both
+    # sides, so they meet on the axis.
+    x_gate, x_if = 3.0, 4.5
+    sw_width = row_width(2 * sw_units * 2)
+    xs1 = -(x_if + M3_W / 2 + 1.0 + WELL + RING_X)
+    ys0 = q_top + 6.3 + 0.8 + WELL + RING_Y
+    pair = {1: ("SA", "IFP", "IFN"), -1: ("SB", "IFN", "IFP")}
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        source, top_drain, bot_drain = pair[sign]
+        x0 = xs1 - sw_width
+        gates, columns = [], [source]
+        for k in range(2 * sw_units):
+            side, drain = ("top", top_drain) if k % 2 == 0 else ("bot", bot_drain)
+            gates += [side, side]
+            columns += [drain, source]
+        dev = fingers(view, x0, ys0, W, gates, columns)
+        inner, taps, nwell = isolated_well(view, x0 - RING_X, ys0 - RING_Y, xs1 + RING_X, ys0 + W + RING_Y)
+        x_sa = x_vdd + 2.0
+        for y in (1.0, 5.5):
+            bus(view, dev, source, ys0 + y, x_sa - M3_W / 2, xs1)
+            view.via1(inner[0], ys0 + y - 0.3, inner[0] + TAP_W, ys0 + y + 0.3)
+            view.via2(x_sa - M3_W / 2, ys0 + y - 0.3, x_sa + M3_W / 2, ys0 + y + 0.3)
+        for net, heights in (("IFP", (2.5, 7.0)), ("IFN", (4.0, 8.5))):
+            for y in heights:
+                bus(view, dev, net, ys0 + y, x0, 0)
+        for side in ("top", "bot"):
+            bar = dev["bars"][side]
+            view.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
+            view.box(MET2, bar[0], bar[1], 0, bar[3])
+        view.vwire(MET3, x_sa, 2.1 - 0.3, ys0 + 5.8, M3_W)
+        view.label(MET3, x_sa, ys0 + 5.5, source)
+        view.hwire(MET2, ys0 - 2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
+        view.via1(taps[0], ys0 - 2.3, taps[0] + TAP_W, ys0 - 1.7)
+        view.via2(x_vdd - M3_W / 2, ys0 - 2.3, x_vdd + M3_W / 2, ys0 - 1.7)
+        gate_bars = dev["bars"]
+    y_gp = sum(gate_bars["top"][1::2]) / 2
+    y_gn = sum(gate_bars["bot"][1::2]) / 2
+    for y in (ys0 + 2.5, ys0 + 7.0):
+        core.via2(-x_if - M3_W / 2, y - 0.3, -x_if + M3_W / 2, y + 0.3)
+    for y in (ys0 + 4.0, ys0 + 8.5):
+        core.via2(x_if - M3_W / 2, y - 0.3, x_if + M3_W / 2, y + 0.3)
+    core.via2(-x_gate - M3_W / 2, gate_bars["top"][1], -x_gate + M3_W / 2, gate_bars["top"][3])
+    core.via2(x_gate - M3_W / 2, gate_bars["bot"][1], x_gate + M3_W / 2, gate_bars["bot"][3])
+    pair_top = nwell[3]
+
+    # GATE BIAS AND IF LOADS
+    y_res = pair_top + 1.5
+    rg = resistor(core, -1.5, y_res, sizes["rg_w"], sizes["rg_l"])
+    resistor(core.mirrored(), -1.5, y_res, sizes["rg_w"], sizes["rg_l"])
+    rif = resistor(core, -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
+    resistor(core.mirrored(), -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        head = rg[0]
+        y = (head[1] + head[3]) / 2
+        view.via1(head[0], y - 0.3, head[2], y + 0.3)
+        view.hwire(MET2, y, -x_gate, head[2], M2_W)
+        view.via2(-x_gate - M3_W / 2, y - 0.3, -x_gate + M3_W / 2, y + 0.3)
+        head = rif[0]
+        y = (head[1] + head[3]) / 2
+        view.via1(head[0], y - 0.3, head[2], y + 0.3)
+        view.hwire(MET2, y, head[0], -x_if, M2_W)
+        view.via2(-x_if - M3_W / 2, y - 0.3, -x_if + M3_W / 2, y + 0.3)
+        for head in (rg[1], rif[1]):
+            y = (head[1] + head[3]) / 2
+            view.via1(head[0], y - 0.3, head[2], y + 0.3)
+    head = rg[1]
+    y_vbsw = (head[1] + head[3]) / 2
+    core.hwire(MET2, y_vbsw, head[0], -head[0], M2_W)
+    core.label(MET2, 0, y_vbsw, "VBSW")
+    head = rif[1]
+    y_vdd = (head[1] + head[3]) / 2
+    core.hwire(MET2, y_vdd, x_vdd - M3_W / 2, -x_vdd + M3_W / 2, M2_W)
+    core.label(MET2, 0, y_vdd, "VDD")
+    for x in (x_vdd, -x_vdd):
+        core.vwire(MET3, x, -2.3, y_vdd + 0.3, M3_W)
+        core.via2(x - M3_W / 2, y_vdd - 0.3, x + M3_W / 2, y_vdd + 0.3)
+
+    # LO COUPLING AND IF CAPACITORS
+    y_mim = max(rg[1][3], rif[1][3]) + 3.2
+    x_lo = x_gate - 0.5
+    pad = y_mim - 3.0
+    lo_side, if_side = sizes["clo_side"], sizes["cif_side"]
+    x_cif = x_lo + lo_side + 4.0
+    bottoms = {}
+    for sign, view, lo_net, gate_net, if_net in ((1, core, "LOP", "GP", "IFP"), (-1, core.mirrored(), "LON", "GN", "IFN")):
+        bottom, top = mim(view, -x_lo - lo_side, y_mim, lo_side)
+        view.label(MET3, -x_lo - lo_side / 2, y_mim - 0.5, lo_net)
+        view.vwire(MET4, -x_gate, pad, y_mim + 1.0, M3_W)
+        view.via3(-x_gate - M3_W / 2, pad, -x_gate + M3_W / 2, pad + M3_W)
+        start = y_gp if sign == 1 else y_gn
+        view.vwire(MET3, -x_gate, start - 0.2, pad + M3_W, M3_W)
+        view.label(MET3, -x_gate, pad + 0.4, gate_net)
+        bottom, top = mim(view, -x_cif - if_side, y_mim, if_side)
+        bottoms[sign] = bottom
+        view.vwire(MET3, -x_if, ys0 + 2.2, pad + M3_W, M3_W)
+        view.via3(-x_if - M3_W / 2, pad, -x_if + M3_W / 2, pad + M3_W)
+        view.hwire(MET4, pad + M3_W / 2, -x_cif - 2.0, -x_if + M3_W / 2, M3_W)
+        view.vwire(MET4, -x_cif - 1.6, pad, y_mim + 1.0, M3_W)
+        view.label(MET3, -x_if, pad + 0.4, if_net)
+
+    # VB_CG DECOUPLING
+    cg_side = sizes["ccg_side"]
+    y_cg = y_vbcg - 0.3 - 0.4 - 1.2 - 1.0 - cg_side - 0.6
+    x_pad = -(q_width / 2 + 2.0)
+    mim(core, -cg_side / 2, y_cg, cg_side)
+    core.vwire(MET4, x_pad, y_cg + cg_side - 1.0, y_vbcg + 0.4, M3_W)
+    core.via3(x_pad - M3_W / 2, y_vbcg - 0.4, x_pad + M3_W / 2, y_vbcg + 0.4)
+    core.via2(x_pad - M3_W / 2, y_vbcg - 0.3, x_pad + M3_W / 2, y_vbcg + 0.3)
+    core.vwire(MET3, 0, y_cg + cg_side, -RING_Y + TAP_W, 1.2)
+    core.stack(1, 3, -0.6, -RING_Y, 0.6, -RING_Y + TAP_W)
+
+    # SUBSTRATE RING
+    box = core.cell.dbbox()
+    ox0, oy0, ox1, oy1 = box.left - 1.5, box.bottom - 1.5, box.right + 1.5, box.top + 1.5
+    ring(core, ox0, oy0, ox1, oy1, "p")
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        bottom = bottoms[sign]
+        y = (bottom[1] + bottom[3]) / 2
+        view.hwire(MET3, y, -ox1, bottom[0], 2.0)
+        view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
+    core.vwire(MET3, 0, oy0, y_cg, 2.0)
+    core.stack(1, 3, -1.0, oy0, 1.0, oy0 + TAP_W)
+    return core
+
+
+def main():
+    core = draw()
+    core.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/copmix_mixer.gds")
+
+
+if __name__ == "__main__":
+    main()
