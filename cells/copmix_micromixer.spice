@@ -1,26 +1,17 @@
-.subckt copmix_micromixer IN OUTA OUTB VBCG VDD VSS
+.subckt copmix_micromixer IN OUTA OUTB MB VBCG VDD VSS
 
 * COMMON-GATE BRANCH
 * Q1 and Q4 sit in isolated p-wells with the body tied to the source, so VB_CG carries no body effect
 * 8 x 10 um at 0.25 mA: gm near 4 mS, so Q1 and Q2 together give about 120 ohm at IN
 XQ1 OUTA VBCG IN IN sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* p-well to deep n-well junction, from the kit pw2dn diode at 1 V reverse; its diode model stalls the transient
-Cpw1 IN VDD 40f
 
 * MIRROR BRANCH
 XQ2 IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XQ3 MB IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * Q4 copies Q1 on VBCG, so Q3's drain sits at Q2's drain voltage and the branch currents match
 XQ4 OUTB VBCG MB MB sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Cpw4 MB VDD 40f
 
 * GATE DECOUPLING
 * Q1 and Q4 are common-gate devices, so their gates need an RF ground near them
 XCcg VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* WIRE LOADS
-Cw_in IN VSS 10f
-Cw_mb MB VSS 4f
-Cw_outa OUTA VSS 4f
-Cw_outb OUTB VSS 4f
 .ends copmix_micromixer

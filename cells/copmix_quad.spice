@@ -4,9 +4,7 @@
 * 1 pF against about 60 fF of gates loses 0.5 dB of LO swing
 XClop GP LOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XClon GN LON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* bottom plates face the buffer, 2 % of the MIM value
-Cbp_lop LOP VSS 20f
-Cbp_lon LON VSS 20f
+* bottom plates face the buffer
 * 20 kohm keeps the bias corner near 8 MHz, far below the LO
 XRgp VBSW GP VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRgn VBSW GN VSS sky130_fd_pr__res_high_po w=0.35 l=21
@@ -18,9 +16,6 @@ XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16
 XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM3 IFN GP SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM4 IFP GN SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* p-well to deep n-well junction, from the kit pw2dn diode at 1 V reverse; its diode model stalls the transient
-Cpwa SA VDD 35f
-Cpwb SB VDD 35f
 
 * IF LOADS
 * R_IF is 1.2 kohm, but the switch drains leave about 930 ohm a side for the differential IF. C_IF of 1.7 pF
@@ -29,12 +24,4 @@ XRifp VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRifn VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-
-* WIRE LOADS
-Cw_sa SA VSS 5f
-Cw_sb SB VSS 5f
-Cw_gp GP VSS 5f
-Cw_gn GN VSS 5f
-Cw_ifp IFP VSS 10f
-Cw_ifn IFN VSS 10f
 .ends copmix_quad
