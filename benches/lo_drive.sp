@@ -22,7 +22,7 @@ foreach level hi lo
   let ifn = v(if_n)
   let idd = -i(vdd)
   let vds_q1 = v(xdut.xmixer.sa) - v(xdut.lna_out)
-  let vds_q4 = v(xdut.xmixer.sb) - v(xdut.xmixer.xin.mb)
+  let vds_q4 = v(xdut.xmixer.sb) - v(xdut.xmixer.mb)
   let vds_s1 = v(if_p) - v(xdut.xmixer.sa)
   let vds_s2 = v(if_n) - v(xdut.xmixer.sa)
   let vds_s3 = v(if_n) - v(xdut.xmixer.sb)
