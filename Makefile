@@ -37,7 +37,8 @@ signoff: setup
 
 # signoff runs ngspice with ng_nomodcheck, which lets a device in an invalid model bin simulate silently.
 # This reruns the whole chain's AC bench at each corner with the model check on. It reads the run folders
-# of the last signoff run, so every corner of the configuration must have one.
+# of the last signoff run, so every corner of the configuration must have one, and each must hold the
+# extracted mixer core.
 MODCHECK_RUNS := build/signoff/copmix/spec/lna_ac
 
 modcheck:
@@ -49,6 +50,7 @@ modcheck:
 	for corner in $$corners; do \
 	  run=$(MODCHECK_RUNS)/$$corner; \
 	  [ -s $$run/run.sp ] || { echo "modcheck: nothing to check at $$corner, $$run/run.sp is missing (run signoff first)" >&2; exit 1; }; \
+	  grep -q 'copmix_mixer, extracted by Magic' $$run/cells.spice || { echo "modcheck: $$run does not hold the extracted mixer core" >&2; exit 1; }; \
 	  (cd $$run && SPICE_USERINIT_DIR=$(CURDIR)/build/modcheck ngspice -b run.sp) > build/modcheck/log 2>&1; \
 	  if grep -q 'Fatal' build/modcheck/log || ! grep -q 's11_max_db *=' build/modcheck/log; then \
 	    echo "modcheck: $$run fails the model parameter check or gives no s11_max_db" >&2; grep -m3 -i 'fatal\|error' build/modcheck/log >&2; exit 1; \
