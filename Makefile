@@ -74,9 +74,9 @@ clean:
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
 CROSSING_CORNERS := ss_cold_high_rc ff_hot_low_rc ff_hot_high_rc tt_low_rc tt_high_rc
-CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain
+CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_tone
 
-.PHONY: crossings
+.PHONY: crossings crossings-tables
 
 crossings: setup
 	@mkdir -p build/crossings
@@ -93,3 +93,6 @@ crossings: setup
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed a row or gave no figure:$$failed" >&2; exit 1; fi
+
+crossings-tables: setup
+	@python3 -m copmix.crossings build/crossings/crossings.log

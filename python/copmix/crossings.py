@@ -1,0 +1,66 @@
+"""Tables of the crossing runs for doc/crossings.md, read from the log that make crossings writes."""
+
+import re
+import sys
+
+FIGURES = {
+    "lna_ac": ("s11_max_db", "av_2450mhz_db", "lna_drain_v"),
+    "lna_noise": ("nf_max_db", "nf_400mhz_db", "nf_2450mhz_db"),
+    "lna_loop": ("phase_margin_deg", "gain_margin_db", "phase_margin_open_deg", "phase_margin_50ohm_deg"),
+    "bias_startup": ("iref_ua", "settle_us", "vb_cg_v", "vb_sw_v", "idd_ma"),
+    "lo_drive": ("gain_delta_db", "cg_hi_db", "cg_lo_db", "vds_min_q1_lo"),
+    "chain": ("cg_db", "if_sfdr_db", "lo_line_dbc", "sum_line_dbc", "if_imbalance_db", "power_mw", "vds_min_q1", "vds_min_q4"),
+    "two_tone": ("iip3_dbm", "im3_low_dbc", "im3_high_dbc", "iip3_lna_dbm"),
+}
+
+LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+
+
+def read(lines):
+    runs, commands, command = {}, {}, None
+    for line in lines:
+        if line.startswith("== "):
+            command = line[3:].strip()
+            continue
+        match = LINE.match(line.strip())
+        if not match or match.group(1) not in FIGURES:
+            continue
+        bench, corner = match.group(1), match.group(2)
+        values = dict(pair.split("=", 1) for pair in match.group(3).split(", ") if "=" in pair)
+        runs.setdefault(bench, {})[corner] = values
+        commands.setdefault(bench, {})[corner] = command
+    return runs, commands
+
+
+def tables(runs, commands):
+    out = []
+    for bench, names in FIGURES.items():
+        if bench not in runs:
+            continue
+        out.append(f"### {bench}\n")
+        out.append("| Crossing | " + " | ".join(names) + " |")
+        out.append("|---" * (len(names) + 1) + "|")
+        for corner, values in runs[bench].items():
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise ValueError(f"{bench} {corner}: no {', '.join(missing)} in the log")
+            out.append(f"| {corner} | " + " | ".join(f"{float(values[name]):.4g}" for name in names) + " |")
+        out.append("")
+        out.append("Commands:\n")
+        for corner in runs[bench]:
+            out.append(f"- `{commands[bench][corner]}`")
+        out.append("")
+    if not out:
+        raise ValueError("no crossing figures in the log")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    with open(argv[0]) as log:
+        runs, commands = read(log)
+    print(tables(runs, commands))
+
+
+if __name__ == "__main__":
+    main()
