@@ -17,6 +17,8 @@ SIZES = {
     "rif_l": 3.9,
     "rg_w": 0.35,         # gate bias resistors, res_high_po
     "rg_l": 21.0,
+    "rs_w": 2.85,         # IF series resistors, res_high_po
+    "rs_l": 1.0,
     "cif_side": 29.0,     # C_IF, cap_mim_m3_1
     "clo_side": 22.0,     # C_LO
     "ccg_side": 30.0,     # C_CG
@@ -453,6 +455,9 @@ def draw(sizes=SIZES):
     resistor(core.mirrored(), -1.5, y_res, sizes["rg_w"], sizes["rg_l"])
     rif = resistor(core, -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
     resistor(core.mirrored(), -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
+    x_rs = -x_if - 1.8 - max(sizes["rif_w"] / 2 + 0.2, 0.64) - max(sizes["rs_w"] / 2 + 0.2, 0.64) - 1.0
+    rs = resistor(core, x_rs, y_res, sizes["rs_w"], sizes["rs_l"])
+    resistor(core.mirrored(), x_rs, y_res, sizes["rs_w"], sizes["rs_l"])
     for sign, view in ((1, core), (-1, core.mirrored())):
         head = rg[0]
         y = (head[1] + head[3]) / 2
@@ -464,6 +469,16 @@ def draw(sizes=SIZES):
         view.via1(head[0], y - 0.3, head[2], y + 0.3)
         view.hwire(MET2, y, head[0], -x_if, M2_W)
         view.via2(-x_if - M3_W / 2, y - 0.3, -x_if + M3_W / 2, y + 0.3)
+
+        # IF series resistor, from the drain net to the port
+        # The port end is taken up from the bottom of its head, clear of the VDD line.
+        low, high = rs
+        view.via1(low[0], y - 0.3, low[2], y + 0.3)
+        view.hwire(MET2, y, low[0], rif[0][0], M2_W)
+        view.via1(high[0], high[1], high[2], high[1] + 0.6)
+        view.via2(x_rs - M3_W / 2, high[1], x_rs + M3_W / 2, high[1] + 0.6)
+        view.vwire(MET3, x_rs, high[1], high[1] + 2.0, M3_W)
+        view.label(MET3, x_rs, high[1] + 1.4, "IFP" if sign == 1 else "IFN")
         for head in (rg[1], rif[1]):
             y = (head[1] + head[3]) / 2
             view.via1(head[0], y - 0.3, head[2], y + 0.3)
@@ -486,7 +501,7 @@ def draw(sizes=SIZES):
     lo_side, if_side = sizes["clo_side"], sizes["cif_side"]
     x_cif = x_lo + lo_side + 4.0
     bottoms = {}
-    for sign, view, lo_net, gate_net, if_net in ((1, core, "LOP", "GP", "IFP"), (-1, core.mirrored(), "LON", "GN", "IFN")):
+    for sign, view, lo_net, gate_net in ((1, core, "LOP", "GP"), (-1, core.mirrored(), "LON", "GN")):
         bottom, top = mim(view, -x_lo - lo_side, y_mim, lo_side)
         view.label(MET3, -x_lo - lo_side / 2, y_mim - 0.5, lo_net)
         view.vwire(MET4, -x_gate, pad, y_mim + 1.0, M3_W)
@@ -500,7 +515,6 @@ def draw(sizes=SIZES):
         view.via3(-x_if - M3_W / 2, pad, -x_if + M3_W / 2, pad + M3_W)
         view.hwire(MET4, pad + M3_W / 2, -x_cif - 2.0, -x_if + M3_W / 2, M3_W)
         view.vwire(MET4, -x_cif - 1.6, pad, y_mim + 1.0, M3_W)
-        view.label(MET3, -x_if, pad + 0.4, if_net)
 
     # VB_CG DECOUPLING
     cg_side = sizes["ccg_side"]
