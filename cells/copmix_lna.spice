@@ -29,10 +29,10 @@ XCf feedback FB sky130_fd_pr__cap_mim_m3_1 w=86.4 l=86.4
 XCc OUT drain sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
 
 * MIXER DRIVE
-* 100 ohm in series with the micromixer input cuts the RF current into the mixer by about 4.5 dB at 2.45 GHz.
-* The quad's third-order term grows as the cube of that current, so the cut returns nearly as much IIP3.
-* It sits outside the feedback loop, because feedback taken after it leaves too little loop gain and the
-* input resistance rises to 85 ohm at fast_cold.
+* 100 ohm in series with the micromixer input cuts the RF current into the mixer by about 4 dB at 2.45 GHz
+* and tt (5 dB at fast_cold). The quad's third-order term grows as the cube of that current, so the cut returns
+* nearly as much IIP3. It sits outside the feedback loop. Fed back from the mixer side, 135 ohm raised the
+* input resistance to 85 ohm at fast_cold and S11 to -7.5 dB.
 XRmix OUT MIX VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * BOTTOM PLATES
