@@ -9,6 +9,13 @@ XClon GN LON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRgp VBSW GP VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRgn VBSW GN VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
+* COMMON-SOURCE CAPACITORS
+* The switch pair's conversion phase moves with its current, about 0.09 degrees a microampere, and the
+* class AB input stage's envelope drives that current. About 165 fF on SA and SB halves the phase slope
+* and is where the intercept stops improving. Bottom plates to VSS.
+XCsa SA VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
 * SWITCHES
 * each pair sits in an isolated p-well tied to its common source
 * 4 x 10 um: crossing Vgs near 0.63 V at 0.125 mA keeps VB_SW low

@@ -20,7 +20,7 @@ SIZES = {
     "cif_side": 29.0,     # C_IF, cap_mim_m3_1
     "clo_side": 22.0,     # C_LO
     "ccg_side": 30.0,     # C_CG
-    "cs_side": 0.0,       # C_SA and C_SB, 0 when not fitted
+    "cs_side": 9.0,       # C_SA and C_SB, 0 when not fitted
 }
 
 # LAYERS (GDS layer, datatype)
@@ -379,6 +379,7 @@ def draw(sizes=SIZES):
     # Q1 AND Q4, ISOLATED WELLS
     # Drawn once and mirrored, so the two branches see the same layout.
     branch = {1: ("IN", "SA"), -1: ("MB", "SB")}
+    cs_bottoms = {}
     for sign, view in ((1, core), (-1, core.mirrored())):
         source, drain = branch[sign]
         x0 = xq1 - q_width
@@ -398,6 +399,17 @@ def draw(sizes=SIZES):
         view.hwire(MET2, -2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
         view.via1(taps[0], -2.3, taps[0] + TAP_W, -1.7)
         view.via2(x_vdd - M3_W / 2, -2.3, x_vdd + M3_W / 2, -1.7)
+
+        # C_SA AND C_SB
+        cs_side = sizes["cs_side"]
+        if cs_side > 0:
+            x_cs = x_vdd - M3_W / 2 - 2.5 - cs_side
+            y_cs = 0.5
+            bottom, top = mim(view, x_cs, y_cs, cs_side)
+            y = y_cs + cs_side / 2
+            view.hwire(MET4, y, top[2] - 1.0, x_sa + M3_W / 2, M3_W)
+            view.via3(x_sa - M3_W / 2, y - M3_W / 2, x_sa + M3_W / 2, y + M3_W / 2)
+            cs_bottoms[sign] = bottom
     q_top = nwell[3]
 
     # SWITCH PAIRS, ISOLATED WELLS
@@ -519,6 +531,11 @@ def draw(sizes=SIZES):
     ring(core, ox0, oy0, ox1, oy1, "p")
     for sign, view in ((1, core), (-1, core.mirrored())):
         bottom = bottoms[sign]
+        y = (bottom[1] + bottom[3]) / 2
+        view.hwire(MET3, y, -ox1, bottom[0], 2.0)
+        view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
+    for sign, bottom in cs_bottoms.items():
+        view = core if sign == 1 else core.mirrored()
         y = (bottom[1] + bottom[3]) / 2
         view.hwire(MET3, y, -ox1, bottom[0], 2.0)
         view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
