@@ -32,9 +32,8 @@ XRlp VDD OUTP VSS sky130_fd_pr__res_high_po w=5 l=5
 XRln VDD OUTN VSS sky130_fd_pr__res_high_po w=5 l=5
 
 * TAIL
-* 70 copies of the tail bias unit (W = 4, L = 0.5), 3.5 mA. The extra 1 mA lifts the quad gate swing from
-* 0.63 to 0.78 Vpp at 2.43 GHz, which steepens the crossing and lowers the switch pair's phase slope.
-XMt tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
+* 50 copies of the tail bias unit (W = 4, L = 0.5)
+XMt tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 XCvbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRE LOADS
