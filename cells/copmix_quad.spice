@@ -10,9 +10,10 @@ XRgp VBSW GP VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XRgn VBSW GN VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
 * COMMON-SOURCE CAPACITORS
-* The switch pair's conversion phase moves with its current, about 0.09 degrees a microampere, and the
-* class AB input stage's envelope drives that current. About 165 fF on SA and SB halves the phase slope
-* and is where the intercept stops improving. Bottom plates to VSS.
+* About 165 fF on each common source. The pair's conversion phase follows its current (0.09 degrees a
+* microampere without them), and the input stage's class AB envelope moves that current, which is the AM to PM.
+* They roughly halve the slope. More capacitance stops paying, because the RF current that it takes then
+* depends on the switches' 1/gm. Bottom plates to VSS.
 XCsa SA VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
