@@ -14,9 +14,9 @@ Rlon lo_nsrc lo_n 50
 
 * CHAIN WITH THE FEEDBACK OPENED
 * Vinj has its positive end on the feedback side and Iinj drives the amplifier side of the break.
-Xlna rf_in lna_drive fb lna_out vb_lna vdd 0 copmix_lna
-Vinj fb lna_drive dc 0 ac 1
-Iinj 0 lna_drive dc 0 ac 0
+Xlna rf_in lna_out fb vb_lna vdd 0 copmix_lna
+Vinj fb lna_out dc 0 ac 1
+Iinj 0 lna_out dc 0 ac 0
 Xmixer lna_out lo_bp lo_bn if_p if_n vb_cg vb_sw vdd 0 copmix_mixer
 Xlobuf lo_p lo_n lo_bp lo_bn vb_tail vdd 0 copmix_lobuf
 Xbias vb_lna vb_cg vb_sw vb_tail vdd 0 copmix_bias
@@ -27,11 +27,11 @@ Cifn if_n 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fb) v(lna_drive) i(vinj)
+save v(fb) v(lna_out) i(vinj)
 
 * 50 OHM SOURCE
 ac dec 50 1e3 3e10
-let tv = -v(lna_drive)/v(fb)
+let tv = -v(lna_out)/v(fb)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 1e3 3e10
@@ -48,7 +48,7 @@ wrdata loop_50ohm.txt t_re t_im
 alterparam rsrc=1e9
 reset
 ac dec 50 1e3 3e10
-let tv = -v(lna_drive)/v(fb)
+let tv = -v(lna_out)/v(fb)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 1e3 3e10

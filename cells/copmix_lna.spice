@@ -1,6 +1,6 @@
 .include copmix_ind.spice
 
-.subckt copmix_lna RF_IN OUT FB MIX VB VDD VSS
+.subckt copmix_lna RF_IN OUT FB VB VDD VSS
 
 * INPUT
 * 20 pF, the least that holds S11 at 0.4 GHz, because its bottom plate loads the input at 2.5 GHz
@@ -20,20 +20,12 @@ XCpg gate pgate sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 XRpg drain pgate VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * FEEDBACK
-* 405 ohm matches the input to 50 ohm. The drive resistor below raises the drain load and so the gain that R_f
-* divides by, and the larger R_f gives back part of the noise figure that the cut into the mixer costs.
-XRf gate feedback VSS sky130_fd_pr__res_high_po w=1.41 l=0.55
+* 330 ohm matches the input to 50 ohm at a voltage gain near 5
+XRf gate feedback VSS sky130_fd_pr__res_high_po w=2.85 l=1.65
 XCf feedback FB sky130_fd_pr__cap_mim_m3_1 w=86.4 l=86.4
 
 * OUTPUT
 XCc OUT drain sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
-
-* MIXER DRIVE
-* 100 ohm in series with the micromixer input cuts the RF current into the mixer by about 4 dB at 2.45 GHz
-* and tt (5 dB at fast_cold). The quad's third-order term grows as the cube of that current, so the cut returns
-* nearly as much IIP3. It sits outside the feedback loop. Fed back from the mixer side, 135 ohm raised the
-* input resistance to 85 ohm at fast_cold and S11 to -7.5 dB.
-XRmix OUT MIX VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * BOTTOM PLATES
 * Each is 2 % of its MIM, two to three times the met3-to-substrate capacitance in the PDK's extraction rules.
@@ -56,5 +48,4 @@ Cw_pgate pgate VSS 10f
 Cw_drain drain VSS 20f
 Cw_feedback feedback VSS 5f
 Cw_out OUT VSS 10f
-Cw_mix MIX VSS 10f
 .ends copmix_lna
