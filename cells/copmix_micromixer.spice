@@ -11,6 +11,10 @@ XQ3 MB IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82
 * Q4 copies Q1 on VBCG, so Q3's drain sits at Q2's drain voltage and the branch currents match
 XQ4 OUTB VBCG MB MB sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
+* DRAIN LOADS
+XRda VDD OUTA VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+XRdb VDD OUTB VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+
 * GATE DECOUPLING
 * Q1 and Q4 are common-gate devices, so their gates need an RF ground near them
 XCcg VBCG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -2,8 +2,12 @@
 .include copmix_quad.spice
 
 .subckt copmix_mixer IN LOP LON IFP IFN VBCG VBSW VDD VSS
-Xin IN SA SB MB VBCG VDD VSS copmix_micromixer
-Xquad SA SB LOP LON drain_p drain_n VBSW VDD VSS copmix_quad
+Xin IN DA DB MB VBCG VDD VSS copmix_micromixer
+Xquad DA DB LOP LON drain_p drain_n VBSW VBT VDD VSS copmix_quad
+
+* TAIL BIAS
+XRbt IN VBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XCbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * IF SERIES RESISTORS
 * 257 ohm into the 1 pF output load adds a pole near 620 MHz, which takes the LO line at the IF down by

@@ -1,4 +1,4 @@
-.subckt copmix_quad SA SB LOP LON IFP IFN VBSW VDD VSS
+.subckt copmix_quad RFA RFB LOP LON IFP IFN VBSW VBT VDD VSS
 
 * LO COUPLING AND GATE BIAS
 * 1 pF against about 60 fF of gates loses 0.5 dB of LO swing
@@ -32,4 +32,11 @@ XRifp VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRifn VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+* RF COUPLING                       (cap_mim_m3_1: first terminal is the top plate; bottom plates on SA/SB)
+XCca RFA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCcb RFB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* TAILS                              (copies of Q2, body VSS, in the substrate, matched pair)
+XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 .ends copmix_quad
