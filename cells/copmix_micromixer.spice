@@ -12,6 +12,8 @@ XQ3 MB IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82
 XQ4 OUTB VBCG MB MB sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * DRAIN LOADS
+* 1.2 kohm, like R_IF. At the branch current Q1's drain rests about 0.4 V under VDD, clear of the switches'
+* common source, and the load stays far above the quad's input behind the coupling capacitor.
 XRda VDD OUTA VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRdb VDD OUTB VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 

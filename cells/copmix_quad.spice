@@ -11,9 +11,8 @@ XRgn VBSW GN VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
 * COMMON-SOURCE CAPACITORS
 * About 165 fF on each common source. The pair's conversion phase follows its current (0.09 degrees a
-* microampere without them), and the input stage's class AB envelope moves that current, which is the AM to PM.
-* They roughly halve the slope. More capacitance stops paying, because the RF current that it takes then
-* depends on the switches' 1/gm. Bottom plates to VSS.
+* microampere without them), and they roughly halve that slope. More capacitance stops paying, because the
+* RF current that it takes then depends on the switches' 1/gm. Bottom plates to VSS.
 XCsa SA VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
@@ -34,9 +33,12 @@ XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * RF COUPLING                       (cap_mim_m3_1: first terminal is the top plate; bottom plates on SA/SB)
+* 5 pF is 13 ohm at 2.45 GHz and 80 ohm at 0.4 GHz, small beside the 1.2 kohm drain loads
 XCca RFA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCcb RFB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * TAILS                              (copies of Q2, body VSS, in the substrate, matched pair)
+* Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
+* stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
 XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 .ends copmix_quad
