@@ -39,6 +39,8 @@ XCcb RFB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * TAILS                              (copies of Q2, body VSS, in the substrate, matched pair)
 * Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
 * stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
-XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Six fingers, three quarters of Q2, so the IF loads drop less. With eight, the switches go into triode at the
+* 1.2 Vpp LO at slow_hot (3.9 dB of gain lost). With four, IIP3 at fast_cold falls under -14 dBm.
+XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends copmix_quad
