@@ -7,22 +7,29 @@ import klayout.db as db
 
 # SIZES
 # Every size of the core comes from here and the placement follows from it.
-# Keep it equal to cells/copmix_micromixer.spice and cells/copmix_quad.spice.
+# Keep it equal to cells/copmix_micromixer.spice, cells/copmix_quad.spice and cells/copmix_mixer.spice.
 SIZES = {
     "q_nf": 8,            # Q1 to Q4, fingers of 10 um each
+    "tail_nf": 8,         # T_A and T_B
     "sw_nf": 4,           # M1 to M4, fingers of 10 um each
     "finger_w": 10.0,
     "gate_l": 0.15,
     "rif_w": 1.41,        # R_IF, res_high_po
     "rif_l": 3.9,
+    "rd_w": 1.41,         # R_D, res_high_po
+    "rd_l": 3.9,
     "rg_w": 0.35,         # gate bias resistors, res_high_po
     "rg_l": 21.0,
     "rs_w": 2.85,         # IF series resistors, res_high_po
     "rs_l": 1.0,
+    "rt_w": 0.35,         # tail bias resistor, res_high_po
+    "rt_l": 52.0,
     "cif_side": 29.0,     # C_IF, cap_mim_m3_1
     "clo_side": 22.0,     # C_LO
     "ccg_side": 30.0,     # C_CG
     "cs_side": 9.0,       # C_SA and C_SB, 0 when not fitted
+    "cc_side": 50.0,      # RF coupling capacitors
+    "ct_side": 40.0,      # tail bias capacitor
 }
 
 # LAYERS (GDS layer, datatype)
@@ -318,6 +325,36 @@ def centroid_order(units):
     return [pattern[i % 4] for i in range(2 * units)]
 
 
+def matched_pair(core, y0, units, net_a, net_b, x_a, x_b):
+    """ABBA pair on a common VSS source with a dummy at each end, in its own p-tap ring. The
+    A drains run on met2 to x_a, the B drains to x_b. Returns the device and the ring box."""
+    gates = ["bot"]
+    columns = ["VSS", "VSS"]
+    for unit in centroid_order(units):
+        gates += ["top", "top"]
+        columns += [net_a if unit == "A" else net_b, "VSS"]
+    gates.append("bot")
+    columns.append("VSS")
+    width = row_width(len(gates))
+    dev = fingers(core, -width / 2, y0, W, gates, columns)
+    gx0, gy0, gx1, gy1 = -width / 2 - RING_X, y0 - RING_Y, width / 2 + RING_X, y0 + W + RING_Y
+    ring(core, gx0, gy0, gx1, gy1, "p")
+    for y in (0.8, 4.8, 8.8):
+        bus(core, dev, "VSS", y0 + y, gx0, gx1)
+        core.via1(gx0, y0 + y - 0.3, gx0 + TAP_W, y0 + y + 0.3)
+        core.via1(gx1 - TAP_W, y0 + y - 0.3, gx1, y0 + y + 0.3)
+    for net, x, heights in ((net_a, x_a, (2.1, 6.1)), (net_b, x_b, (3.4, 7.4))):
+        for y in heights:
+            bus(core, dev, net, y0 + y, min(x - M3_W / 2, -width / 2), max(x + M3_W / 2, width / 2))
+            core.via2(x - M3_W / 2, y0 + y - 0.3, x + M3_W / 2, y0 + y + 0.3)
+    bar = dev["bars"]["bot"]
+    for end in (bar[0], bar[2] - 0.6):
+        core.via1(end, bar[1] + 0.04, end + 0.6, bar[3] - 0.04)
+        core.box(MET2, end, gy0, end + 0.6, bar[3])
+        core.via1(end, gy0, end + 0.6, gy0 + TAP_W)
+    return dev, (gx0, gy0, gx1, gy1)
+
+
 def gate_stub(core, bar, y_to):
     """Takes a gate bar up to met2 and runs met2 straight up or down to y_to."""
     bx0, by0, bx1, by1 = bar
@@ -333,40 +370,15 @@ def draw(sizes=SIZES):
     sw_units = sizes["sw_nf"] // 2
 
     # Q2 AND Q3 COMMON CENTROID
-    order = centroid_order(q_units)
-    gates = ["bot"]
-    columns = ["VSS", "VSS"]
-    for unit in order:
-        gates += ["top", "top"]
-        columns += ["IN" if unit == "A" else "MB", "VSS"]
-    gates.append("bot")
-    columns.append("VSS")
-    width = row_width(len(gates))
-    mirror_dev = fingers(core, -width / 2, 0, W, gates, columns)
-    gx0, gy0, gx1, gy1 = -width / 2 - RING_X, -RING_Y, width / 2 + RING_X, W + RING_Y
-    ring(core, gx0, gy0, gx1, gy1, "p")
-    x_in = gx0 - 1.2 - M3_W / 2
-    for y in (0.8, 4.8, 8.8):
-        bus(core, mirror_dev, "VSS", y, gx0, gx1)
-        core.via1(gx0, y - 0.3, gx0 + TAP_W, y + 0.3)
-        core.via1(gx1 - TAP_W, y - 0.3, gx1, y + 0.3)
-    for y in (2.1, 6.1):
-        bus(core, mirror_dev, "IN", y, x_in - M3_W / 2, width / 2)
-        core.via2(x_in - M3_W / 2, y - 0.3, x_in + M3_W / 2, y + 0.3)
-    for y in (3.4, 7.4):
-        bus(core, mirror_dev, "MB", y, -width / 2, -x_in + M3_W / 2)
-        core.via2(-x_in - M3_W / 2, y - 0.3, -x_in + M3_W / 2, y + 0.3)
+    x_in = -row_width(2 * q_units * 2 + 2) / 2 - RING_X - 1.2 - M3_W / 2
+    mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_units, "IN", "MB", x_in, -x_in)
     bar = mirror_dev["bars"]["top"]
     core.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
     core.box(MET2, x_in - M3_W / 2, bar[1], bar[2], bar[3])
     core.via2(x_in - M3_W / 2, bar[1], x_in + M3_W / 2, bar[3])
-    bar = mirror_dev["bars"]["bot"]
-    for end in (bar[0], bar[2] - 0.6):
-        core.via1(end, bar[1] + 0.04, end + 0.6, bar[3] - 0.04)
-        core.box(MET2, end, gy0, end + 0.6, bar[3])
-        core.via1(end, gy0, end + 0.6, gy0 + TAP_W)
     core.label(MET1, 0, gy0 + TAP_W / 2, "VSS")
-    core.vwire(MET3, x_in, -0.5, W + RING_Y, M3_W)
+    y_rt = gy1 + 1.6
+    core.vwire(MET3, x_in, -0.5, y_rt + 0.3, M3_W)
     core.vwire(MET3, -x_in, -0.5, W + 0.5, M3_W)
     core.label(MET3, x_in, 0, "IN")
     core.label(MET3, -x_in, 0, "MB")
@@ -380,7 +392,7 @@ def draw(sizes=SIZES):
 
     # Q1 AND Q4, ISOLATED WELLS
     # Drawn once and mirrored, so the two branches see the same layout.
-    branch = {1: ("IN", "SA"), -1: ("MB", "SB")}
+    branch = {1: ("IN", "DA"), -1: ("MB", "DB")}
     cs_bottoms = {}
     for sign, view in ((1, core), (-1, core.mirrored())):
         source, drain = branch[sign]
@@ -389,30 +401,73 @@ def draw(sizes=SIZES):
         dev = fingers(view, x0, 0, W, ["bot"] * sizes["q_nf"], columns)
         inner, taps, nwell = isolated_well(view, x0 - RING_X, -RING_Y, xq1 + RING_X, W + RING_Y)
         x_sa = nwell[0] - 1.4
+        x_da = x_sa - 2.0
+        x_vdd = x_sa - 4.0
         for y in (2.1, 6.1):
             bus(view, dev, source, y, x0, x_in + M3_W / 2)
             view.via1(inner[2] - TAP_W, y - 0.3, inner[2], y + 0.3)
             view.via2(x_in - M3_W / 2, y - 0.3, x_in + M3_W / 2, y + 0.3)
         for y in (4.1, 8.6):
-            bus(view, dev, drain, y, x_sa - M3_W / 2, xq1)
-            view.via2(x_sa - M3_W / 2, y - 0.3, x_sa + M3_W / 2, y + 0.3)
+            bus(view, dev, drain, y, x_da - M3_W / 2, xq1)
+            view.via2(x_da - M3_W / 2, y - 0.3, x_da + M3_W / 2, y + 0.3)
+        view.label(MET3, x_da, 6.6, drain)
         mid = gate_stub(view, dev["bars"]["bot"], y_vbcg)
-        x_vdd = x_sa - 2.0
         view.hwire(MET2, -2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
         view.via1(taps[0], -2.3, taps[0] + TAP_W, -1.7)
         view.via2(x_vdd - M3_W / 2, -2.3, x_vdd + M3_W / 2, -1.7)
 
+        # DRAIN LOADS
+        x_rd = x_vdd - 2.0
+        low, high = resistor(view, x_rd, 0, sizes["rd_w"], sizes["rd_l"])
+        y = (low[1] + low[3]) / 2
+        view.via1(low[0], y - 0.3, low[2], y + 0.3)
+        view.hwire(MET2, y, low[0], x_da + M3_W / 2, M2_W)
+        view.via2(x_da - M3_W / 2, y - 0.3, x_da + M3_W / 2, y + 0.3)
+        y = (high[1] + high[3]) / 2
+        view.via1(high[0], y - 0.3, high[2], y + 0.3)
+        view.hwire(MET2, y, high[0], x_vdd + M3_W / 2, M2_W)
+        view.via2(x_vdd - M3_W / 2, y - 0.3, x_vdd + M3_W / 2, y + 0.3)
+        view.vwire(MET3, x_da, y_vbcg - 1.4, 8.9, M3_W)
+
         # C_SA AND C_SB
         cs_side = sizes["cs_side"]
         if cs_side > 0:
-            x_cs = x_vdd - M3_W / 2 - 2.5 - cs_side
+            x_cs = x_rd - max(sizes["rd_w"] / 2 + 0.2, 0.64) - 2.5 - cs_side
             y_cs = 0.5
             bottom, top = mim(view, x_cs, y_cs, cs_side)
             y = y_cs + cs_side / 2
             view.hwire(MET4, y, top[2] - 1.0, x_sa + M3_W / 2, M3_W)
             view.via3(x_sa - M3_W / 2, y - M3_W / 2, x_sa + M3_W / 2, y + M3_W / 2)
             cs_bottoms[sign] = bottom
-    q_top = nwell[3]
+
+    # TAILS
+    # T_A and T_B share the centroid's top tap strip, in the substrate like Q2 and Q3.
+    tail_y = gy1 - TAP_W + RING_Y
+    tail_dev, tail_ring = matched_pair(core, tail_y, sizes["tail_nf"] // 2, "SA", "SB", x_sa, -x_sa)
+    bar = tail_dev["bars"]["top"]
+    y_vbt = (bar[1] + bar[3]) / 2
+    x_vbt = x_rd
+    core.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
+    core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, M2_W)
+    core.label(MET2, 0, y_vbt, "VBT")
+
+    # TAIL BIAS
+    # R_bt runs up the left side from IN to VBT, and C_bt sits on the right.
+    x_rt = x_vbt - 2.0
+    low, high = resistor(core, x_rt, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
+    core.via1(low[0], y_rt - 0.3, low[2], y_rt + 0.3)
+    core.hwire(MET2, y_rt, low[0], x_in + M3_W / 2, M2_W)
+    core.via2(x_in - M3_W / 2, y_rt - 0.3, x_in + M3_W / 2, y_rt + 0.3)
+    y = (high[1] + high[3]) / 2
+    core.via1(high[0], y - 0.3, high[2], y + 0.3)
+    core.hwire(MET2, y, high[0], x_vbt + M3_W / 2, M2_W)
+    core.via2(x_vbt - M3_W / 2, y - 0.3, x_vbt + M3_W / 2, y + 0.3)
+    core.vwire(MET3, x_vbt, y_vbt - 0.3, y + 0.3, M3_W)
+    core.via2(x_vbt - M3_W / 2, y_vbt - 0.3, x_vbt + M3_W / 2, y_vbt + 0.3)
+    x_ct = -x_vbt + M3_W / 2 + 2.5
+    ct_bottom, top = mim(core, x_ct, tail_y, sizes["ct_side"])
+    core.stack(2, 4, -x_vbt - M3_W / 2, y_vbt - M3_W / 2, -x_vbt + M3_W / 2, y_vbt + M3_W / 2)
+    core.hwire(MET4, y_vbt, -x_vbt - M3_W / 2, top[0] + 1.0, M3_W)
 
     # SWITCH PAIRS, ISOLATED WELLS
     # Pair A holds M1 (GP, drain IFP) and M2 (GN, drain IFN), pair B mirrors it with M3
@@ -421,7 +476,7 @@ def draw(sizes=SIZES):
     x_gate, x_if = 3.0, 4.5
     sw_width = row_width(2 * sw_units * 2)
     xs1 = -(x_if + M3_W / 2 + 1.0 + WELL + RING_X)
-    ys0 = q_top + 6.3 + 0.8 + WELL + RING_Y
+    ys0 = tail_ring[3] + 3.0 + WELL + RING_Y
     pair = {1: ("SA", "IFP", "IFN"), -1: ("SB", "IFN", "IFP")}
     for sign, view in ((1, core), (-1, core.mirrored())):
         source, top_drain, bot_drain = pair[sign]
@@ -433,7 +488,6 @@ def draw(sizes=SIZES):
             columns += [drain, source]
         dev = fingers(view, x0, ys0, W, gates, columns)
         inner, taps, nwell = isolated_well(view, x0 - RING_X, ys0 - RING_Y, xs1 + RING_X, ys0 + W + RING_Y)
-        x_sa = x_vdd + 2.0
         for y in (1.0, 5.5):
             bus(view, dev, source, ys0 + y, x_sa - M3_W / 2, xs1)
             view.via1(inner[0], ys0 + y - 0.3, inner[0] + TAP_W, ys0 + y + 0.3)
@@ -445,7 +499,7 @@ def draw(sizes=SIZES):
             bar = dev["bars"][side]
             view.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
             view.box(MET2, bar[0], bar[1], 0, bar[3])
-        view.vwire(MET3, x_sa, 2.1 - 0.3, ys0 + 5.8, M3_W)
+        view.vwire(MET3, x_sa, y_vbcg - 3.0, ys0 + 5.8, M3_W)
         view.label(MET3, x_sa, ys0 + 5.5, source)
         view.hwire(MET2, ys0 - 2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
         view.via1(taps[0], ys0 - 2.3, taps[0] + TAP_W, ys0 - 1.7)
@@ -539,10 +593,21 @@ def draw(sizes=SIZES):
     core.vwire(MET3, 0, y_cg + cg_side, -RING_Y + TAP_W, 1.2)
     core.stack(1, 3, -0.6, -RING_Y, 0.6, -RING_Y + TAP_W)
 
+    # RF COUPLING
+    # Bottom plates on SA and SB, where those trunks end. The drains come down onto the top plates on met4.
+    cc_side = sizes["cc_side"]
+    x_cc = -(cg_side / 2 + 4.0) - cc_side
+    for view in (core, core.mirrored()):
+        mim(view, x_cc, y_cg + cg_side - cc_side, cc_side)
+        view.via3(x_da - M3_W / 2, y_vbcg - 1.4, x_da + M3_W / 2, y_vbcg - 0.6)
+        view.vwire(MET4, x_da, y_cg + cg_side - 1.0, y_vbcg - 0.6, M3_W)
+
     # SUBSTRATE RING
+    # Kept symmetric about the axis, so every mirrored strap meets it at -ox1.
     box = core.cell.dbbox()
-    ox0, oy0, ox1, oy1 = box.left - 1.5, box.bottom - 1.5, box.right + 1.5, box.top + 1.5
-    ring(core, ox0, oy0, ox1, oy1, "p")
+    ox1 = max(-box.left, box.right) + 1.5
+    oy0, oy1 = box.bottom - 1.5, box.top + 1.5
+    ring(core, -ox1, oy0, ox1, oy1, "p")
     for sign, view in ((1, core), (-1, core.mirrored())):
         bottom = bottoms[sign]
         y = (bottom[1] + bottom[3]) / 2
@@ -553,6 +618,9 @@ def draw(sizes=SIZES):
         y = (bottom[1] + bottom[3]) / 2
         view.hwire(MET3, y, -ox1, bottom[0], 2.0)
         view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
+    y = (ct_bottom[1] + ct_bottom[3]) / 2
+    core.hwire(MET3, y, ct_bottom[2], ox1, 2.0)
+    core.stack(1, 3, ox1 - TAP_W, y - 1.0, ox1, y + 1.0)
     core.vwire(MET3, 0, oy0, y_cg, 2.0)
     core.stack(1, 3, -1.0, oy0, 1.0, oy0 + TAP_W)
     return core
