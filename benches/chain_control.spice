@@ -11,9 +11,11 @@ let vds_s1 = v(if_p) - v(xdut.xmixer.xquad_sa)
 let vds_s2 = v(if_n) - v(xdut.xmixer.xquad_sa)
 let vds_s3 = v(if_n) - v(xdut.xmixer.xquad_sb)
 let vds_s4 = v(if_p) - v(xdut.xmixer.xquad_sb)
+let vds_ta = v(xdut.xmixer.xquad_sa)
+let vds_tb = v(xdut.xmixer.xquad_sb)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4
+wrdata chain.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4 vds_ta vds_tb
 echo "frf $&frf" > chain.par
 echo "flo $&flo" >> chain.par
 echo "vs $&vs" >> chain.par

@@ -32,11 +32,13 @@ XRifn VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* RF COUPLING                       (cap_mim_m3_1: first terminal is the top plate; bottom plates on SA/SB)
+* RF COUPLING
+* top plates on the drains, so the bottom plates sit on the low-impedance common sources
 * 5 pF is 13 ohm at 2.45 GHz and 80 ohm at 0.4 GHz, small beside the 1.2 kohm drain loads
 XCca RFA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCcb RFB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* TAILS                              (copies of Q2, body VSS, in the substrate, matched pair)
+
+* TAILS
 * Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
 * stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
 * Six fingers, three quarters of Q2, so the IF loads drop less. With eight, the switches go into triode at the

@@ -66,7 +66,7 @@ def test_chain(tmp_path):
     write_chain(tmp_path, a_p=0.3, a_n=0.25, lines=[(FLO, dbc(-40)), (FRF + FLO, dbc(-45))])
     r = figures(post("chain", tmp_path))
     assert list(r) == ["cg_db", "if_imbalance_db", "if_sfdr_db", "power_mw", "lo_line_dbc",
-                       "sum_line_dbc", "vds_min_q1", "vds_min_q4", "vds_min_sw", "if_amp_mv",
+                       "sum_line_dbc", "vds_min_q1", "vds_min_q4", "vds_min_sw", "vds_min_tail", "if_amp_mv",
                        "if_phase_deg"]
     assert r["cg_db"] == pytest.approx(20 * math.log10(0.55 / 0.05), abs=0.01)
     assert r["if_imbalance_db"] == pytest.approx(20 * math.log10(1.2), abs=0.01)
@@ -133,6 +133,7 @@ def test_files_written_by_ngspice(tmp_path):
     assert r["cg_db"] == pytest.approx(20.0, abs=0.01)
     assert r["power_mw"] == pytest.approx(18.0, rel=1e-4)
     assert r["lo_line_dbc"] == pytest.approx(-40.0, abs=0.5)   # linearize of a 2.43 GHz line
+    assert r["vds_min_tail"] == pytest.approx(0.65, abs=0.002)
     # loop_synth.sp writes T for the 50 ohm state and 1.5 T for the open input
     r = figures(post("loop", tmp_path))
     assert r["gain_margin_50ohm_db"] == pytest.approx(20 * math.log10(2), abs=0.01)

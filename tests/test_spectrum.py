@@ -28,6 +28,8 @@ def chain(a_p=0.25, a_n=0.25, lines=(), idd=10e-3, dt=25e-12, t0=140e-9, t1=260e
                 vds_q1=np.full_like(t, 0.5), vds_q4=np.full_like(t, 0.6))
     for k in range(1, 5):
         cols[f"vds_s{k}"] = np.full_like(t, 0.35)
+    cols["vds_ta"] = np.full_like(t, 0.7)
+    cols["vds_tb"] = np.full_like(t, 0.75)
     return t, cols
 
 
@@ -83,11 +85,15 @@ def test_power_and_vds_minima_inside_the_window():
     cols["vds_q4"][at(t, 250e-9)] = 0.01          # t = tstop: ignored
     cols["vds_s3"][at(t, 150e-9)] = 0.22          # first sample of the window
     cols["vds_s1"][at(t, 255e-9)] = 0.02          # after tstop: ignored
+    cols["vds_tb"][at(t, 180e-9)] = 0.6           # tail B below tail A
     r = spectrum.chain_figures(t, cols, PAR)
     assert r["power_mw"] == pytest.approx(1.8 * 12.5, rel=1e-6)
     assert r["vds_min_q1"] == pytest.approx(0.31)
     assert r["vds_min_q4"] == pytest.approx(0.42)
     assert r["vds_min_sw"] == pytest.approx(0.22)
+    assert r["vds_min_tail"] == pytest.approx(0.6)
+    cols["vds_ta"][at(t, 170e-9)] = 0.5           # and then tail A below tail B
+    assert spectrum.chain_figures(t, cols, PAR)["vds_min_tail"] == pytest.approx(0.5)
 
 
 def test_non_positive_supply_current_is_an_error():

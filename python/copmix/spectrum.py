@@ -16,7 +16,7 @@ BIN_RTOL = 1e-3           # a tone must sit on an integer bin within this, relat
 SFDR_FMIN, SFDR_FMAX = 10e6, 8e9
 
 CHAIN_COLUMNS = ("time", "ifp", "ifn", "idd", "vds_q1", "vds_q4",
-                 "vds_s1", "vds_s2", "vds_s3", "vds_s4")
+                 "vds_s1", "vds_s2", "vds_s3", "vds_s4", "vds_ta", "vds_tb")
 CHAIN_PARAMS = ("frf", "flo", "vs", "vdd", "tstart", "tstop")
 
 
@@ -101,13 +101,13 @@ def chain_figures(t, cols, par):
     """Figures of the chain bench.
 
     t: time (s), uniform grid.  cols: arrays on t named ifp, ifn (V), idd
-    (positive supply current, A), vds_q1, vds_q4, vds_s1..vds_s4 (V).  par:
+    (positive supply current, A), vds_q1, vds_q4, vds_s1..vds_s4, vds_ta, vds_tb (V).  par:
     frf, flo (Hz), vs (V peak EMF), vdd (V), tstart, tstop (s).  Returns a dict
     in print order: cg_db (see conversion_gain_db), if_imbalance_db
     |20 log10(A_ifp/A_ifn)| at fif, if_sfdr_db (IF line over the largest other
     bin from 10 MHz to 8 GHz), power_mw, lo_line_dbc and sum_line_dbc (the flo
     and frf+flo lines of ifp - ifn relative to the IF line), vds_min_q1,
-    vds_min_q4, vds_min_sw (least over the window), if_amp_mv and
+    vds_min_q4, vds_min_sw, vds_min_tail (least over the window), if_amp_mv and
     if_phase_deg (see line_phase_deg; the RF and LO sources both start at zero
     phase, so it is the mixer's phase against the sources).
     """
@@ -156,6 +156,7 @@ def chain_figures(t, cols, par):
         "vds_min_q1": float(np.min(vds["vds_q1"])),
         "vds_min_q4": float(np.min(vds["vds_q4"])),
         "vds_min_sw": float(min(np.min(vds[k]) for k in ("vds_s1", "vds_s2", "vds_s3", "vds_s4"))),
+        "vds_min_tail": float(min(np.min(vds["vds_ta"]), np.min(vds["vds_tb"]))),
         "if_amp_mv": a_if * 1000,
         "if_phase_deg": line_phase_deg(ifp - ifn, kif, t[w.start], fif),
     }

@@ -11,6 +11,8 @@ Bs1 s1 0 V = 0.3 + 0.1*cos(2*pi*flo*time)
 Bs2 s2 0 V = 0.3 - 0.1*cos(2*pi*flo*time)
 Bs3 s3 0 V = 0.35
 Bs4 s4 0 V = 0.35
+Bta ta 0 V = 0.7
+Btb tb 0 V = 0.7 - 0.05*cos(2*pi*flo*time)
 .tran 25p 260n 0 25p
 .control
 run
@@ -22,9 +24,11 @@ let vds_s1 = v(s1)
 let vds_s2 = v(s2)
 let vds_s3 = v(s3)
 let vds_s4 = v(s4)
+let vds_ta = v(ta)
+let vds_tb = v(tb)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4
+wrdata chain.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4 vds_ta vds_tb
 echo "frf 2.45E+09" > chain.par
 echo "flo 2.43E+09" >> chain.par
 echo "vs 0.1" >> chain.par

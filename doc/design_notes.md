@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the budgets as they came out at tt and each design failure met on the way, with its cause and fix. Every figure names its run. All figures are from the schematic netlists (no block is drawn yet) and from `signoff sim signoff/copmix.toml BENCH --corner tt --samples 0` unless a line says otherwise.
+These notes keep the budgets as they came out at tt and each design failure met on the way, with its cause and fix. Every figure names its run. The sections up to Run times describe the first cut and come from the schematic netlists (no block was drawn then), from `signoff sim signoff/copmix.toml BENCH --corner tt --samples 0` unless a line says otherwise. The sections from Linearity on describe the present design, and say for each figure whether the mixer core was the schematic or the extracted layout.
 
 ## Gain at tt, 2.45 GHz
 
