@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was a concrete failing case.
-DR1 to DR10 come from the first review, SR1 from a second reading of the plan.
+DR1 to DR10 come from the first review, SR1 from a second reading of the plan,
+and the findings on the first cut follow in their own table.
 The table keeps the case, its severity, what we did about it and the test or
 run that covers it now. A covering run that is not built yet is named as such
 and stands on the pending list (``signoff/pending``).
@@ -39,10 +40,10 @@ and stands on the pending list (``signoff/pending``).
      - high
      - Q1, Q4, the quad and their replicas have the body tied to the source
        in isolated p-wells. Headroom is budgeted at slow_cold and slow_hot.
-     - ``chain`` prints the least Vds of Q1, Q4 and the switches at every
-       corner. At slow_cold VB_SW still sits 60 mV under the crossing state,
-       so Q1 keeps 0.06 V at rest. That is listed as pending. The crossing
-       runs are done for ``bias_startup`` only.
+     - ``chain`` prints the least Vds of Q1, Q4, the switches and the tails
+       at every corner. With the folded core (DR15) Q1 keeps 0.41 V or more
+       at every corner. The crossing runs of every block are in
+       doc/crossings.md.
    * - DR4
      - With the LO at rest both switches carry half the current, the common
        source dips and Q1 enters triode in the AC and noise benches.
@@ -112,3 +113,102 @@ and stands on the pending list (``signoff/pending``).
        -40 dBm.
      - The ``cg_db`` definition in the measurement code and its unit test
        with a known gain.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run at its landing, and revision 3 of the plan
+was read once more against it. DR11 to DR15 come from the first reading,
+R3-1 to R3-3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR11
+     - Two tones at 2.450 and 2.455 GHz, -30 dBm each, gave a receiver
+       IIP3 of -17.3 dBm at tt on the transistors, under the -15 dBm
+       limit. The single-tone sweep hides it, because the third-order
+       term is almost wholly AM to PM.
+     - high
+     - The switch pairs no longer carry the class AB stage's current.
+       Q1 and Q4 drive their own drain loads and reach SA and SB through
+       coupling capacitors, and each pair runs on a class A tail that
+       copies Q2. Capacitors on SA and SB lower the quad's phase slope.
+       The diagnosis and every attempt are in the design notes.
+     - ``two_tone`` and its own row ``iip3_transistors`` (min -15 dBm) at
+       every corner. Unit tests of the intercept code on a synthetic
+       two-tone with a set intercept, a doubled third-order line, a
+       doubled drive, third-order lines placed where the tones belong, and
+       a truncated or missing output.
+   * - DR12
+     - With a 50 ohm source the LNA loop gain stays under unity at
+       fast_cold, so the phase margin read 180 degrees and said nothing.
+     - medium
+     - ``lna_loop`` runs the loop with the 50 ohm source and with the input
+       open, and prints the least margins of the two under the same
+       names.
+     - Rows ``lna_phase_margin`` and ``lna_gain_margin`` at every corner.
+       Unit tests of the least-margin code with either state the worse.
+   * - DR13
+     - signoff runs ngspice with its model parameter check off, and a
+       start-up device sat in a bin that BSIM4 rejects at ss without a
+       word.
+     - medium
+     - The gap is a 'tool:' row of the pending list. ``make modcheck``
+       reruns the ``lna_ac`` deck of every corner with the check on, and
+       fails unless that deck holds the extracted mixer core.
+     - ``make modcheck`` in ``make test``. The pending row
+       ``model_parameter_check``.
+   * - DR14
+     - M_LNA's gate resistance was left out of the schematic LNA, about
+       0.5 dB of noise figure.
+     - medium
+     - An estimated 3 ohm resistor sits at M_LNA's gate, with its estimate
+       beside it (74 fingers contacted at both ends).
+     - ``lna_noise`` (row ``lna_noise_figure``) at every corner, with its
+       share printed.
+   * - DR15
+     - At slow_cold Q1 kept 0.06 V at rest and dipped to 0.057 V at
+       0.4 GHz, in triode.
+     - medium
+     - Q1's drain no longer sits on the switches' common source, so its
+       drain-source voltage is set by its own load: 0.52 V at slow_cold and
+       2.45 GHz, 0.41 V at the least (slow_hot, 0.4 GHz). ``chain`` still
+       prints the least Vds of Q1, Q4, the switches and the tails.
+     - ``chain`` at every corner and frequency, rows ``conversion_gain``,
+       ``if_clean``, ``if_imbalance`` and ``iip3_transistors`` at
+       slow_cold, and the crossing runs in doc/crossings.md.
+   * - R3-1
+     - At slow_cold the stack was about 0.1 V short for Q1, so any cure
+       that needed a higher VB_CG or VB_SW would fail there.
+     - high
+     - The cure needs neither. The folded core takes Q1 off the switch
+       stack, which finds the missing headroom in the stack itself.
+     - ``two_tone``, ``chain`` (conversion gain, IF cleanliness, IF
+       balance) at slow_cold, and the crossing runs.
+   * - R3-2
+     - A cut of the LNA's gain into the mixer large enough for -12 dBm
+       would take the noise figure over 5 dB.
+     - high
+     - Cures on the quadrature term came first. A 101 ohm cut met -14 dBm
+       but gave 5.16 dB of noise figure at the fast, hot, low-supply,
+       low-R crossing, so it was taken out again. Noise is budgeted at
+       0.4 GHz.
+     - ``two_tone`` and ``lna_noise`` at every corner, and ``lna_noise`` at
+       the crossings.
+   * - R3-3
+     - A magnitude-only cubic fitted to the single-tone sweep would report
+       an IIP3 near -9 dBm and pass the model's row while the circuit
+       fails.
+     - high
+     - The model will fit the IF's gain and phase together, with a
+       quadrature term, and its bench will print the transistor two-tone
+       beside its own. The model is not built yet.
+     - The model bench and its intercept-gap row, not built yet and on the
+       pending list (``model``, ``copmix:spec:iip3``).

@@ -31,7 +31,7 @@ The input 1 dB compression point is near -18.2 dBm. Compression starts where Q1 
 
 ## Headroom at tt and slow_cold
 
-Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.189 V, Q4 0.193 V, switches 0.386 V at tt. With the LO at rest the bias gives Q1 a Vds of 0.117 V at tt.
+In the first cut, the least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.189 V, Q4 0.193 V, switches 0.386 V at tt. With the LO at rest the bias gives Q1 a Vds of 0.117 V at tt.
 
 | Corner | VB_CG needed / made | VB_SW needed / made | Q1 Vds at rest | Branch current |
 |---|---|---|---|---|
@@ -40,7 +40,11 @@ Least Vds over the window at -40 dBm, from `chain` at 2.45 GHz: Q1 0.189 V, Q4 0
 | slow_hot | 1.424 / 1.416 V | 1.496 / 1.499 V | 0.110 V | 338 uA |
 | fast_cold | 1.401 / 1.399 V | 1.428 / 1.433 V | 0.106 V | 183 uA |
 
-"Needed" is the level that gives five times the reference current with Q1 at 0.10 V, found with ideal sources in a scratch run of the mixer. "Made" is from `bias_startup` at each corner. At slow_cold VB_SW would have to sit 3 mV under VDD, so the replica's PMOS drops into triode and the stacks run at 77 and 86 % of their current. The plan's headroom table puts VB_CG and VB_SW at slow_cold near 1.40 and 1.47 V, which is about 0.15 V low for these devices (Vgs of Q2 is 0.75 V there, not 0.70 V). Every row still passes at slow_cold, and the case stays on the pending list until the corners are closed.
+"Needed" is the level that gives five times the reference current with Q1 at 0.10 V, found with ideal sources in a scratch run of the mixer. "Made" is from `bias_startup` at each corner. At slow_cold VB_SW would have to sit 3 mV under VDD, so the replica's PMOS drops into triode and the stacks run at 77 and 86 % of their current. The plan's headroom table puts VB_CG and VB_SW at slow_cold near 1.40 and 1.47 V, which is about 0.15 V low for these devices (Vgs of Q2 is 0.75 V there, not 0.70 V). Every row still passes at slow_cold,in the first cut.
+
+The folded core takes Q1 off the switch stack (see Linearity). With its own drain load Q1 keeps 0.46 to 0.74 V over the corners at 2.45 GHz and 0.41 V at the least (slow_hot, 0.4 GHz), from the chain runs of `signoff run signoff/copmix.toml`. The tails keep 0.70 V or more and the switches 0.22 V or more at -40 dBm. The rows that this headroom protects (conversion gain, IF cleanliness, IF balance and the two-tone IIP3) hold at slow_cold and at the crossings (doc/crossings.md).
+
+At fast_cold with the 1.2 Vpp LO, the quad gates peak at 2.07 V above VSS, which is across the gate-bias resistors' poly to substrate, and the LO buffer's outputs reach 2.00 V (schematic run of lo_drive). The switches themselves see at most 0.88 V gate to source and DA at most 1.95 V. Poly over field oxide stands far more than 2 V, but the plan's rule that no two terminals of a device see more than 1.98 V is not met across the resistors' body terminal at that LO level. It comes from the LO path, which the linearity repair did not change, and stands in the pending list.
 
 ## Noise at tt
 
@@ -66,6 +70,110 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took about 1 minute on 8 cores and 6.2 CPU-minutes.
 
+## Linearity
+
+The first cut's two-tone IIP3 on the transistors was -17.4 dBm at tt with the extracted core (-18.0 slow_cold, -17.1 slow_hot, -19.1 fast_cold), from `signoff run signoff/copmix.toml`, row `iip3_transistors`. Two tones at 2.450 and 2.455 GHz, -30 dBm available each, `two_tone` bench.
+
+### Where the third-order term comes from
+
+Single tone from -50 to -30 dBm at tt on the extracted core, read at 2.45 GHz for the RF nodes and at 20 MHz for the IF (scratch copies of the signoff run folder of `chain` with extra saved nodes):
+
+| Quantity | Gain change | Phase change |
+|---|---|---|
+| drain current of Q1 | +0.21 dB | +0.48 deg |
+| drain current of Q4 | +0.06 dB | +1.53 deg |
+| difference of the two | +0.16 dB | +1.13 deg |
+| current into switch pair A, B | +0.27, +0.13 dB | +0.91, +2.14 deg |
+| voltage at SA, SB | -0.15, -0.35 dB | +1.01, +1.46 deg |
+| voltage at IN | -0.05 dB | +0.15 deg |
+| differential IF | +0.09 dB | +3.44 deg |
+
+Third-order lines in the two-tone at tt, against the tones, with the phase of the IM3 vector (0 deg is expansion, 90 deg pure AM to PM):
+
+| Quantity | -30 dBm a tone | IIP3 | -36 dBm a tone | IIP3 |
+|---|---|---|---|---|
+| Q1 current | -33.4 dBc at 20 deg | -13.3 dBm | -43.4 dBc | -14.3 dBm |
+| Q4 current | -32.5 dBc at 70 deg | -13.8 dBm | -42.6 dBc | -14.7 dBm |
+| Q1 minus Q4 | -32.8 dBc at 43 deg | -13.6 dBm | -42.9 dBc | -14.5 dBm |
+| voltage at IN (LNA output) | -45.1 dBc | -7.5 dBm | -56.1 dBc | -8.0 dBm |
+| differential IF | -25.2 dBc at 80 deg | -17.4 dBm | -36.0 dBc | -18.0 dBm |
+
+Most of the third-order term arises between the branch currents and the IF, and it is almost pure quadrature. The switch pairs commutate the class AB stage's current, which at -30 dBm a tone swings from 0.03 to 1.0 mA in Q1 and carries an envelope at the 5 MHz beat of about 49 uA. The quad's conversion phase follows its DC current at 0.087 deg a microampere with flat gain (34 deg at 0.10 mA, 51.5 deg at 0.29 mA, 60.7 deg at 0.40 mA, fed with ideal currents), because the hand-over between the switches lags the gate crossing by about 50 ps at 0.1 mA and 25 ps at 0.4 mA. The envelope therefore phase-modulates the IF. Slope times half the envelope predicts -28.9 dBc, and a quad fed by the measured tones plus the envelope alone gives -29.3 dBc. The trial that decided it copied the branch currents into SA and SB from held drains. As they were, the IF read -18.1 dBm, and with the envelope high-passed out at 100 MHz it read -14.3 dBm. Q1 near triode and the mirror branch's phase are second-order (with SA and SB held by ideal sources the branch difference reads -13.3 dBm, against -13.6 dBm in the circuit).
+
+### Attempts
+
+Each attempt was measured by two-tone on the extracted core unless it says scratch. Figures are IIP3 at tt, slow_cold, slow_hot and fast_cold.
+
+| Attempt | IIP3 (dBm) | Other figures | Outcome |
+|---|---|---|---|
+| 1. Q1 to Q4 twice as wide, R_IF halved, C_IF 46 um | -16.4, -16.8, -, -18.2 | CG 21.5 dB, if_sfdr 30.3 dB and Q1 Vds 0.073 V at slow_cold; NF 4.06 dB at slow_hot | gain went faster than IIP3 came, IF cleanliness at its limit |
+| 2. three times as wide | -15.2, -14.8, -, -17.0 | if_sfdr 29.4 dB at slow_cold, S11 -8.3 dB | fails if_clean |
+| 3. 165 fF MIMs on SA and SB and the LO buffer tail from 2.5 to 3.5 mA | -15.5, -16.1, -17.2, -17.0 | lo_drive 4.03 dB at slow_hot, power 21.4 mW | the larger LO swing puts the switches in triode at slow_hot, fails lo_drive |
+| 4. 165 fF MIMs on SA and SB alone | -16.0, -16.6, -15.9, -17.3 | CG worst 22.0 dB, if_sfdr worst 33.3 dB | kept, short of -14 |
+| 5. 101 ohm from the LNA output to the mixer input, outside the feedback loop, R_f 405 ohm, 257 ohm IF series resistors | -13.8, -14.9, -13.3, -14.6 | NF 4.82 dB at slow_hot | met -15 but not -14 |
+| 6. attempts 4 and 5 together | -12.2, -13.4, -11.7, -13.0 | NF 4.82 dB at slow_hot and 5.16 dB at the crossing ff, 85 C, 1.62 V, low R | meets -14, fails the noise figure at the crossing |
+| 7. as 6 with 50 ohm (two 101 ohm in parallel), R_f 370 ohm | -15.5, -16.5, -15.1, -16.6 | NF 4.21 dB at slow_hot, 4.42 dB at the crossing | short of -14 |
+| 8. folded core (below) with tails of 8 fingers, no gain cut, schematic | -11.1, -11.5, -12.8, -13.0 | lo_drive 3.90 dB at slow_hot | the tails copy Q2's larger current, the IF loads drop more and the switches enter triode at the 1.2 Vpp LO |
+| 9. as 8 with a diode-connected VB_CG copy and no Rds drop in the VB_SW copy, scratch | -12.6 at tt, -15.2 at fast_cold | lo_drive 0.01 dB | less branch current raises the mixer's input resistance and the LNA's own third-order term |
+| 10. as 8 with tails of 4 fingers, schematic | -12.7 at tt, -14.6 at fast_cold | lo_drive 0.07 dB | short at fast_cold |
+| 11. as 8 with tails of 6 fingers, extracted (kept) | -11.7, -12.5, -10.6, -13.3 | every row met | kept |
+
+Scratch trials on copies of the extracted netlist at tt (IF IIP3): 150 to 500 fF on SA and SB, -16.0 to -16.3 dBm; 1 and 2 pF, -16.6 and -16.8 dBm with the IF line down to a third; DC sinks of 0.1 to 0.3 mA on SA and SB, -17.4 to -18.8 dBm; LO 1.5 to 3 times, -16.2 to -16.6 dBm; switches twice as wide, -16.9 dBm; both, -15.7 dBm; NMOS varactors on SA and SB, -15.6 to -16.0 dBm; a series resistor inside the LNA's loop, 135 ohm, met -14 at tt but took S11 to -7.5 dB at fast_cold, because the feedback then samples after the resistor and raises the input resistance to 85 - j48 ohm; an LNA current 14 % higher, NF 0.1 dB lower but 0.8 dB more gain into the mixer, so no net gain.
+
+A cut of the RF current into the mixer returns nearly a dB of IIP3 for each dB of cut, because the mixer's third-order term grows as the cube of that current, and it costs about 0.15 dB of noise figure for each dB. The -14 dBm target needs about 4 dB of cut at the worst corner, which takes the noise figure over its limit at the fast, hot, low-supply, low-R crossing. So the cure went to the cause.
+
+### The folded core
+
+Q1 and Q4 now drive their own 1.2 kohm drain loads (DA and DB) and reach the switch pairs through 5 pF MIMs (13 ohm at 2.45 GHz). Each switch pair runs on a class A tail, a 6-finger copy of Q2 whose gate sits at IN's DC level through 50 kohm and 3.2 pF. The switches then commutate a current that the envelope does not move, and the 165 fF MIMs on SA and SB stay. Q1's drain no longer sits on the switches' common source, so it keeps about 0.5 V at slow_cold (0.06 V before), and the 0.1 V that the stack was short there is found. The gain cut into the mixer was taken out again and R_f is back at 330 ohm. Power at tt rose from 19.57 to 20.81 mW, for the tails.
+
+Final figures, `signoff run signoff/copmix.toml` with the extracted core:
+
+| Corner | IIP3 (dBm) | IM3 low, high (dBc) | LNA output alone (dBm) | CG at 2.45 GHz (dB) | least Vds of Q1 at 2.45 / 0.4 GHz (V) |
+|---|---|---|---|---|---|
+| tt | -11.74 | -42.2, -36.5 | -5.4 | 22.24 | 0.640 / 0.558 |
+| slow_cold | -12.51 | -40.2, -35.0 | -6.8 | 20.91 | 0.516 / 0.458 |
+| slow_hot | -10.63 | -44.4, -38.7 | -3.5 | 21.18 | 0.462 / 0.414 |
+| fast_cold | -13.31 | -40.5, -33.4 | -7.7 | 26.33 | 0.736 / 0.620 |
+
+The two third-order lines now differ by 5 to 7 dB, and the intercept is taken from the larger. The tails' gate low-pass (about 1 MHz) still passes part of the 5 MHz beat from IN, which is the likely cause. A longer R_bt or larger C_bt would reduce it and was not tried. The 20 MHz IF also leaks into the tails through that low-pass, which is most of the IF imbalance (0.27 dB worst, 0.001 dB with the tail gate held in a scratch run).
+
+Two-tone at tt (extracted core), `signoff sim signoff/copmix.toml two_tone --corner tt --samples 0 [--at vs=0.01]`:
+
+| Tone level | IF IM3 low, high | IF IIP3 | IM3 at the LNA output | LNA output IIP3 |
+|---|---|---|---|---|
+| -36 dBm | -51.4, -47.3 dBc | -12.4 dBm | -60.4 dBc | -5.8 dBm |
+| -30 dBm | -42.2, -36.5 dBc | -11.7 dBm | -49.1 dBc | -5.4 dBm |
+
+Single tone at tt and 2.45 GHz, extracted core, `signoff sim signoff/copmix.toml chain --corner tt --samples 0 --at vs=0.002,0.006325,0.02,0.03557,0.06325,0.1125,0.2` (the same run covers 0.4, 0.9 and 3 GHz):
+
+| Available power (dBm) | -50 | -40 | -30 | -25 | -20 | -15 | -10 |
+|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | 22.24 | 22.24 | 22.24 | 22.22 | 22.01 | 19.79 | 8.90 |
+| IF phase (deg) | 50.68 | 50.73 | 51.17 | 52.11 | 54.32 | 60.81 | 76.86 |
+| Least Vds of Q1 (V) | 0.649 | 0.640 | 0.595 | 0.519 | 0.332 | -0.026 | -0.123 |
+
+From -40 to -30 dBm the IF phase now moves 0.44 degrees (3.0 before) and the gain moves under 0.01 dB. The input 1 dB compression point is near -16 dBm, where Q1 runs out of drain voltage on the large LNA swing.
+
+## The drawn mixer core
+
+layout/copmix_mixer.py draws copmix_mixer with klayout.db (`make gds`, `make png` for doc/copmix_mixer_layout.png, which is generated and committed with its generator layout/plot_layout.py). Q2 and Q3 form an ABBA common centroid with a dummy at each end, the tails T_A and T_B an ABBA pair above it in the substrate, Q1 and Q4 sit mirror-symmetric in their own isolated p-wells, and each switch pair is interdigitated in its own well. R_IF, C_IF, the LO capacitors, the gate-bias resistors, the drain loads and the coupling MIMs are mirror pairs about the axis. The deep n-well rings are tied to VDD and only VSS taps the substrate. `signoff run signoff/copmix_mixer.toml` gives zero DRC errors in the KLayout and Magic decks, an LVS match (29 devices, 9 ports), 24053 um² and core_conversion_gain of 22.24, 20.91, 21.18 and 26.33 dB at tt, slow_cold, slow_hot and fast_cold (limit 14).
+
+The schematic core lost its wire loads and plain capacitors once drawn. What the capacitance-only extraction carries, summed from build/signoff/copmix_mixer/netlists/copmix_mixer.spice (fF):
+
+| Node | Total | Main parts |
+|---|---|---|
+| SA, SB | 334 | to DA or DB 221, to VSS 71, to VDD 17.5 |
+| DA, DB | 248 | to SA or SB 221, to IN or MB 16, to VSS 8 |
+| IN | 65.5 | to VSS 25, to VDD 17, to DA 16 |
+| MB | 55.4 | to VSS 17, to VDD 16, to DB 16 |
+| VBT | 165 | to VSS 160 |
+| IF drains (before R_s) | 114 | to VSS 85 |
+
+- The p-well to deep n-well junction is there, as Magic's overlap term of 0.12 fF/um², on the nodes that tie the wells (IN for Q1, MB for Q4, SA and SB for the switch pairs). Each well has about 100 um² over deep n-well, about 12 fF, and with the wiring the capacitance to VDD is 16 to 18 fF a node. The first cut's schematic had 35 to 40 fF there, taken from the kit diode at 1 V reverse. The extracted figures are therefore lower than the schematic's.
+- The MIM bottom plates are there. The coupling MIMs put about 40 fF of bottom plate on SA and SB (most of their 71 fF to VSS), and the LO capacitors put 10.5 fF on LOP and LON.
+- Magic also adds met4 over met3 at 0.084 fF/um² over every MIM, about 4.4 % of each, which is the 221 fF from DA to SA, most of VBT's 160 fF and the 45 fF from each LO input to its gate. The MIM model should already hold that overlap, so these figures are somewhat pessimistic. It is in the kit's extraction deck and we left it.
+- The extracted core costs about 1.9 dB of conversion gain against the schematic at tt and raises the LO line at the IF from -58.7 to -42.5 dBc, so the IF line stands 42.5 dB over the largest spur at tt (40.2 dB at slow_cold, limit 30).
+
 ## Checks made once
 
 - S11 with the LO running: the chain transient at tt and 2.45 GHz (before C_IF was raised to 1.7 pF, which does not touch the input), with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
@@ -73,6 +181,11 @@ The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`t
 - The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone, in a scratch folder with the signoff deck and the kit's corner files swapped, after the start-up fix below. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
 
 ## Design failures
+
+- The first cut's two-tone IIP3 was -17.4 dBm at tt, because the switch pairs commutated the class AB stage's current and its envelope moved their conversion phase. The folded core with class A tails under the switches repairs it (see Linearity).
+- A larger LO buffer tail (3.5 mA) lowered the quad's phase slope but put the switches in triode at the 1.2 Vpp LO at slow_hot, and lo_drive read 4.03 dB. The tail stays at 2.5 mA.
+- A 101 ohm cut between the LNA and the mixer met -14 dBm but took the noise figure to 5.16 dB at the crossing ff, 85 C, 1.62 V, low R. Inside the LNA's loop a cut took S11 to -7.5 dB at fast_cold instead. It was removed once the folded core carried the linearity.
+- Tails of eight fingers copied Q2's larger current once Q1 left triode, and the IF loads dropped enough to put the switches in triode at slow_hot (lo_drive 3.90 dB). They are six fingers now.
 
 - The start-up pull-up was a pfet 0.42 um by 20 um. At ss its model bin has a negative Pclm, which BSIM4 rejects as fatal, but signoff runs ngspice with `ng_nomodcheck` and the device simulated without a word. We found it by running a bench by hand. The pull-up is now 10 um long, which passes the check at every corner, and `make modcheck` (part of `make test`) reruns the whole chain's AC bench at each corner with the model check on.
 - With the shorter pull-up, its 1.9 uA was more than the sense device (1 um by 0.5 um) could sink at fast_cold. The kick node sat at 0.72 V, the kick device leaked 2.2 uA into pgate and iref rose 12 %. The sense device is now 4 um wide, and the kick node rests under 15 mV at every corner.
