@@ -58,11 +58,11 @@ modcheck:
 	  echo "modcheck: $$run passes the model parameter check"; \
 	done
 
-chain: setup
+chain: setup gds
 	signoff sim signoff/copmix.toml chain --corner tt --samples 0
 
 # Single-tone sweep at tt from -40 to -10 dBm available (peak EMF behind 50 ohm)
-compression: setup
+compression: setup gds
 	signoff sim signoff/copmix.toml chain --corner tt --samples 0 \
 	  --at vs=0.006325,0.02,0.03557,0.06325,0.07962,0.08930,0.1002,0.1125,0.2
 
@@ -78,7 +78,7 @@ CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_to
 
 .PHONY: crossings crossings-tables
 
-crossings: setup
+crossings: setup gds
 	@mkdir -p build/crossings
 	@: > build/crossings/crossings.log
 	@failed=""; \

@@ -1,11 +1,14 @@
 # Copmix
 
-Copmix is a 0.4 to 2.5 GHz receiver front end on SKY130 for a wireless microcontroller. One single-ended RF input serves the sub-GHz ISM bands and the 2.4 GHz band. A shunt-feedback LNA drives a micromixer, whose common-gate and current-mirror input stage splits the RF current into two opposite halves for an NMOS switching quad. A CML buffer turns a 400 mVpp differential LO into full gate drive, and a beta-multiplier bias sets every transconductance by one resistor. The IF is differential, 20 MHz nominal, with RC loads on chip.
+Copmix is a 0.4 to 2.5 GHz receiver front end on SKY130 for a wireless microcontroller. One single-ended RF input serves the sub-GHz ISM bands and the 2.4 GHz band. A shunt-feedback LNA drives a micromixer, whose common-gate and current-mirror input stage splits the RF current into two opposite halves. Each half drives its own drain load and is AC-coupled into one pair of an NMOS switching quad, and each pair runs on its own class A tail, so the switches never commutate the input stage's class AB current. A CML buffer turns a 400 mVpp differential LO into full gate drive, and a beta-multiplier bias sets every transconductance by one resistor. The IF is differential, 20 MHz nominal, with RC loads on chip.
 
 ```
-RF_IN --C_in--L_g--+-- M_LNA + current-reuse pfet --+-- C_c -- micromixer --(SA, SB)-- quad --> IF_P, IF_N
-                   +---------- C_f -- R_f ----------+          Q1 CG, Q2/Q3 mirror,        R_IF || C_IF
-                                                                Q4 cascode                  1 pF load each
+RF_IN --C_in--L_g--+-- M_LNA + current-reuse pfet --+-- C_c --> IN
+                   +---------- C_f -- R_f ----------+
+
+IN --> Q1 (common gate) --> DA (R_D to VDD) --C_c--> SA --> switch pair A --+--> IF_P, IF_N
+   +-> Q2 diode, Q3 mirror --> Q4 cascode --> DB (R_D) --C_c--> SB --> pair B --+    R_IF || C_IF, R_s
+                         class A tails (copies of Q2) under SA and SB               1 pF load each
 LO_P, LO_N --> termination, CML buffer --> C_lo --> quad gates (biased at VB_SW)
 beta multiplier + start-up --> VB_LNA, VB_CG, VB_SW, VB_TAIL
 ```
@@ -24,36 +27,42 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz). Conversion gain is the diffe
 
 ## Results
 
-From `signoff run signoff/copmix.toml` on the schematic netlists (every block is still schematic, with junction areas and estimated wire loads). Worst case over tt, slow_cold, slow_hot and fast_cold unless the row says otherwise.
+From `signoff run signoff/copmix.toml` at commit time (`make test`), worst case over tt, slow_cold, slow_hot and fast_cold unless the row says otherwise. The mixer core is the Magic-extracted layout in every run, and the LNA, LO buffer and bias are schematic, so the LNA rows come from the schematic LNA loaded by the extracted core.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 23.9 dB | slow_cold, 2.45 GHz | schematic |
-| S11, 0.4 to 2.5 GHz | at most -8 dB | -10.1 dB | slow_hot | schematic |
-| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.80 dB | slow_hot | schematic |
-| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.60 dB | fast_cold | schematic |
-| IF imbalance at 2.45 GHz | at most 1 dB | 0.010 dB | fast_cold | schematic |
-| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.28 dB | tt | schematic |
-| Supply power, tt, 1.8 V, 27 C | at most 22 mW | 19.6 mW | tt | schematic |
-| IF line over the largest other line, tt | at least 30 dB | 36.7 dB | tt | schematic |
-| IF line over the largest other line | at least 30 dB | 34.7 dB | slow_cold | schematic |
-| LNA loop phase margin | at least 45 deg | 124 deg | slow_cold | schematic |
-| LNA loop gain margin | at least 10 dB | 38.3 dB (bound at 30 GHz) | slow_cold | schematic |
-| Bias reference current after the supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic |
-| Bias settling from the ramp start | at most 120 us | 94.6 us | slow_cold | schematic |
-| Receiver IIP3 at 2.45 GHz | at least -15 dBm | not measured (model not built) | | |
+| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core |
+| S11, 0.4 to 2.5 GHz | at most -8 dB | -8.85 dB | fast_cold | schematic LNA |
+| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.94 dB | slow_hot | schematic LNA |
+| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.43 dB | slow_hot | extracted core |
+| IF imbalance at 2.45 GHz | at most 1 dB | 0.27 dB | fast_cold | extracted core |
+| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.53 dB | tt | extracted core |
+| Supply power, tt, 1.8 V, 27 C | at most 22 mW | 20.8 mW | tt | extracted core |
+| IF line over the largest other line, tt | at least 30 dB | 42.5 dB | tt | extracted core |
+| IF line over the largest other line | at least 30 dB | 40.2 dB | slow_cold | extracted core |
+| LNA loop phase margin | at least 45 deg | 76.4 deg | slow_cold | schematic LNA |
+| LNA loop gain margin | at least 10 dB | 38.3 dB | slow_cold | schematic LNA |
+| Bias reference current after the supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias |
+| Bias settling from the ramp start | at most 120 us | 94.6 us | slow_cold | schematic bias |
+| Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -30 dBm (own row) | at least -15 dBm | -13.3 dBm | fast_cold | extracted core |
+| Receiver IIP3 at 2.45 GHz (model) | at least -15 dBm | not measured (model not built) | | |
 | Model against transistors | at most 1 dB | not measured (model not built) | | |
-| Conversion gain at 3 GHz (stretch) | at least 14 dB | 22.5 dB | slow_cold | schematic |
+| Conversion gain at 3 GHz (stretch) | at least 14 dB | 19.0 dB | slow_cold | extracted core |
 | Cascade noise figure (stretch) | at most 5.5 dB | not measured | | |
 
-The mixer core is not drawn yet, so no figure above comes from an extracted layout. Everything that is not built or not met stands in `signoff/pending`, which CI prints.
+The two-tone IIP3 is -11.7 dBm at tt, -12.5 at slow_cold, -10.6 at slow_hot and -13.3 at fast_cold. The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and core_conversion_gain of 20.9 dB at worst. Each block's bench also ran once at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
+
+![Mixer core layout](doc/copmix_mixer_layout.png)
+
+The layout picture is generated by `make png` (layout/plot_layout.py) from the GDS that `make gds` draws.
 
 ## Tools
 
 The project needs these on the machine:
 
-- `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- `signoff`, the project's sign-off command, which judges every bench, the layout and the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- Magic, netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction. The layout script uses the `klayout` Python module.
 - Python 3.10 or newer with `venv`. The measurement code uses numpy, scipy, scikit-rf and matplotlib (pinned in `requirements.txt`).
 
 ## Use
@@ -62,18 +71,21 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make chain    # the whole chain at tt: 0.4, 0.9, 2.45 and 3 GHz RF, printing its figures
-make test     # the unit tests, then signoff run on every configuration in signoff/
+make test     # the unit tests, the core's GDS, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench at each corner with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It ends with the verdict of `signoff run`, which is SIGNOFF OPEN while the pending list holds items.
+`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md).
+
+`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench of each corner, extracted core included, with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It ends with the verdict of `signoff run`, which is SIGNOFF OPEN while the pending list holds items.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, `copmix.spice` is the top level |
-| benches/ | ngspice decks, one for each transistor row |
+| benches/ | ngspice decks, one for each transistor row, and the crossing corners |
+| layout/ | the mixer core's layout script and the picture maker |
 | python/copmix/ | measurement code called by the benches' post scripts |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, inputs in `tests/cases/` |
-| doc/ | design notes and the design review table |
+| tests/ | unit tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| doc/ | design notes, crossing runs, the design review table and the layout picture |
