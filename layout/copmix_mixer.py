@@ -285,6 +285,13 @@ def resistor(core, x, y0, width, length):
     return heads
 
 
+def strap(view, head, y, x_trunk):
+    """A resistor head joined on met2 to a vertical met3 trunk at x_trunk."""
+    view.via1(head[0], y - 0.3, head[2], y + 0.3)
+    view.hwire(MET2, y, head[0], x_trunk + M3_W / 2, M2_W)
+    view.via2(x_trunk - M3_W / 2, y - 0.3, x_trunk + M3_W / 2, y + 0.3)
+
+
 def mim(core, x0, y0, side, margin=1.0):
     """cap_mim_m3_1 of side x side. Returns the bottom plate (met3) and top plate (met4) boxes."""
     core.box(CAPM, x0, y0, x0 + side, y0 + side)
@@ -421,13 +428,9 @@ def draw(sizes=SIZES):
         x_rd = x_vdd - 2.0
         low, high = resistor(view, x_rd, 0, sizes["rd_w"], sizes["rd_l"])
         y = (low[1] + low[3]) / 2
-        view.via1(low[0], y - 0.3, low[2], y + 0.3)
-        view.hwire(MET2, y, low[0], x_da + M3_W / 2, M2_W)
-        view.via2(x_da - M3_W / 2, y - 0.3, x_da + M3_W / 2, y + 0.3)
+        strap(view, low, y, x_da)
         y = (high[1] + high[3]) / 2
-        view.via1(high[0], y - 0.3, high[2], y + 0.3)
-        view.hwire(MET2, y, high[0], x_vdd + M3_W / 2, M2_W)
-        view.via2(x_vdd - M3_W / 2, y - 0.3, x_vdd + M3_W / 2, y + 0.3)
+        strap(view, high, y, x_vdd)
         view.vwire(MET3, x_da, y_vbcg - 1.4, 8.9, M3_W)
 
         # C_SA AND C_SB
@@ -457,13 +460,9 @@ def draw(sizes=SIZES):
     # R_bt runs up the left side from IN to VBT, and C_bt sits on the right.
     x_rt = x_vbt - 2.0
     low, high = resistor(core, x_rt, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
-    core.via1(low[0], y_rt - 0.3, low[2], y_rt + 0.3)
-    core.hwire(MET2, y_rt, low[0], x_in + M3_W / 2, M2_W)
-    core.via2(x_in - M3_W / 2, y_rt - 0.3, x_in + M3_W / 2, y_rt + 0.3)
+    strap(core, low, y_rt, x_in)
     y = (high[1] + high[3]) / 2
-    core.via1(high[0], y - 0.3, high[2], y + 0.3)
-    core.hwire(MET2, y, high[0], x_vbt + M3_W / 2, M2_W)
-    core.via2(x_vbt - M3_W / 2, y - 0.3, x_vbt + M3_W / 2, y + 0.3)
+    strap(core, high, y, x_vbt)
     core.vwire(MET3, x_vbt, y_vbt - 0.3, y + 0.3, M3_W)
     core.via2(x_vbt - M3_W / 2, y_vbt - 0.3, x_vbt + M3_W / 2, y_vbt + 0.3)
     x_ct = -x_vbt + M3_W / 2 + 2.5

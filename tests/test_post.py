@@ -143,15 +143,19 @@ def test_files_written_by_ngspice(tmp_path):
                                                   abs=0.1)
 
 
-def truncate_rows(d):
-    txt = d / "chain.txt"
-    lines = txt.read_text().splitlines(keepends=True)
-    txt.write_text("".join(lines[:len(lines) // 2]))
+def rows_cut(name):
+    def cut(d):
+        path = d / name
+        lines = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(lines[:len(lines) // 2]))
+    return cut
 
 
-def cut_last_line(d):
-    txt = d / "chain.txt"
-    txt.write_text(txt.read_text()[:-9])
+def line_cut(name):
+    def cut(d):
+        path = d / name
+        path.write_text(path.read_text()[:-9])
+    return cut
 
 
 def edit_field(n, col, value):
@@ -187,8 +191,8 @@ BAD_CHAIN = {
     "missing_par": lambda d: (d / "chain.par").unlink(),
     "empty": lambda d: (d / "chain.txt").write_text(""),
     "header_only": lambda d: (d / "chain.txt").write_text((d / "chain.txt").read_text().splitlines()[0] + "\n"),
-    "truncated_rows": truncate_rows,
-    "cut_last_line": cut_last_line,
+    "truncated_rows": rows_cut("chain.txt"),
+    "cut_last_line": line_cut("chain.txt"),
     "garbled_line": edit_field(2000, 1, "1.2.3e-01"),
     "short_line": edit_field(2000, 9, None),
     "nan": edit_field(2000, 1, "nan"),
@@ -243,21 +247,10 @@ def test_bad_loop_run(tmp_path, case, state):
     assert f"loop_{state}.txt" in p.stderr
 
 
-def loop_rows_cut(d):
-    path = d / "loop_open.txt"
-    lines = path.read_text().splitlines(keepends=True)
-    path.write_text("".join(lines[:len(lines) // 2]))
-
-
-def loop_line_cut(d):
-    path = d / "loop_open.txt"
-    path.write_text(path.read_text()[:-9])
-
-
 BAD_SECOND_LOOP = {
     "missing": lambda d: (d / "loop_open.txt").unlink(),
-    "truncated_rows": loop_rows_cut,
-    "cut_last_line": loop_line_cut,
+    "truncated_rows": rows_cut("loop_open.txt"),
+    "cut_last_line": line_cut("loop_open.txt"),
     "header_only": lambda d: (d / "loop_open.txt").write_text(
         (d / "loop_open.txt").read_text().splitlines()[0] + "\n"),
 }

@@ -97,6 +97,18 @@ def conversion_gain_db(a_if, vs):
     return db20(a_if, vs / 2, "conversion gain")
 
 
+def check_columns(t, cols, names):
+    """Time as an array, once every named column is finite and as long as it."""
+    t = np.asarray(t, float)
+    for name in names:
+        x = np.asarray(cols[name], float)
+        if x.shape != t.shape:
+            raise ValueError(f"column {name} has {x.size} points, time has {t.size}")
+        if not np.all(np.isfinite(x)):
+            raise ValueError(f"column {name} has NaN or infinite values")
+    return t
+
+
 def chain_figures(t, cols, par):
     """Figures of the chain bench.
 
@@ -111,13 +123,7 @@ def chain_figures(t, cols, par):
     if_phase_deg (see line_phase_deg; the RF and LO sources both start at zero
     phase, so it is the mixer's phase against the sources).
     """
-    t = np.asarray(t, float)
-    for name in CHAIN_COLUMNS[1:]:
-        x = np.asarray(cols[name], float)
-        if x.shape != t.shape:
-            raise ValueError(f"column {name} has {x.size} points, time has {t.size}")
-        if not np.all(np.isfinite(x)):
-            raise ValueError(f"column {name} has NaN or infinite values")
+    t = check_columns(t, cols, CHAIN_COLUMNS[1:])
     frf, flo = par["frf"], par["flo"]
     fif = abs(frf - flo)
     w, dt = window(t, par["tstart"], par["tstop"])

@@ -45,13 +45,7 @@ def two_tone_figures(t, cols, par):
     im3_high_dbc (IF third-order lines against the mean fundamental),
     iip3_lna_dbm (from the LNA output), p_tone_dbm and if_fund_mv.
     """
-    t = np.asarray(t, float)
-    for name in TWO_TONE_COLUMNS[1:]:
-        x = np.asarray(cols[name], float)
-        if x.shape != t.shape:
-            raise ValueError(f"column {name} has {x.size} points, time has {t.size}")
-        if not np.all(np.isfinite(x)):
-            raise ValueError(f"column {name} has NaN or infinite values")
+    t = spectrum.check_columns(t, cols, TWO_TONE_COLUMNS[1:])
     f1, f2, flo = par["f1"], par["f2"], par["flo"]
     if not 0 < f1 < f2:
         raise ValueError(f"tones f1={f1:g} Hz and f2={f2:g} Hz must satisfy 0 < f1 < f2")
