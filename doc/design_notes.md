@@ -68,6 +68,8 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 ## Run times
 
+With the folded, extracted core, .ci/run on a clean clone took 3 min 29 s on 8 cores and 19.2 CPU-minutes (one timing).
+
 The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took about 1 minute on 8 cores and 6.2 CPU-minutes.
 
 ## Linearity
@@ -153,6 +155,8 @@ Single tone at tt and 2.45 GHz, extracted core, `signoff sim signoff/copmix.toml
 | Least Vds of Q1 (V) | 0.649 | 0.640 | 0.595 | 0.519 | 0.332 | -0.026 | -0.123 |
 
 From -40 to -30 dBm the IF phase now moves 0.44 degrees (3.0 before) and the gain moves under 0.01 dB. The input 1 dB compression point is near -16 dBm, where Q1 runs out of drain voltage on the large LNA swing.
+
+The LNA noise figure with M_LNA's estimated gate resistance (3 ohm, about 4.5 % of the output noise) is 3.94 dB at worst (slow_hot, 0.4 GHz) and 4.05 dB at the worst crossing, from `signoff run` and doc/crossings.md. S11 is -8.85 dB at worst (fast_cold), less margin than the first cut's -10.2 dB, because the larger branch current lowers the mixer's input resistance.
 
 ## The drawn mixer core
 
