@@ -73,12 +73,13 @@ clean:
 # Each block's shortest bench once at the five crossing corners, outside CI. The whole output of every
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
-CROSSING_CORNERS := ss_cold_high_rc ff_hot_low_rc ff_hot_high_rc tt_low_rc tt_high_rc
+CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_tone
 
 .PHONY: crossings crossings-tables
 
 crossings: setup gds
+	@[ -n "$(CROSSING_CORNERS)" ] || { echo "crossings: no corners read from benches/crossings.toml" >&2; exit 1; }
 	@mkdir -p build/crossings
 	@: > build/crossings/crossings.log
 	@failed=""; \

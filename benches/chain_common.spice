@@ -38,7 +38,6 @@ Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
 Cifp if_p 0 1p
 Cifn if_n 0 1p
 
-* The switch sources are inner nodes of the quad and are saved by their names in the extracted core,
-* which every run simulates.
+* The switch drains sit before the IF series resistors, so their Vds is read there.
 .save v(if_p) v(if_n) i(vdd) v(xdut.lna_out) v(xdut.xmixer.da) v(xdut.xmixer.db) v(xdut.xmixer.mb)
-+ v(xdut.xmixer.xquad_sa) v(xdut.xmixer.xquad_sb)
++ v(xdut.xmixer.sa) v(xdut.xmixer.sb) v(xdut.xmixer.drain_p) v(xdut.xmixer.drain_n)

@@ -23,12 +23,12 @@ foreach level hi lo
   let idd = -i(vdd)
   let vds_q1 = v(xdut.xmixer.da) - v(xdut.lna_out)
   let vds_q4 = v(xdut.xmixer.db) - v(xdut.xmixer.mb)
-  let vds_s1 = v(if_p) - v(xdut.xmixer.xquad_sa)
-  let vds_s2 = v(if_n) - v(xdut.xmixer.xquad_sa)
-  let vds_s3 = v(if_n) - v(xdut.xmixer.xquad_sb)
-  let vds_s4 = v(if_p) - v(xdut.xmixer.xquad_sb)
-  let vds_ta = v(xdut.xmixer.xquad_sa)
-  let vds_tb = v(xdut.xmixer.xquad_sb)
+  let vds_s1 = v(xdut.xmixer.drain_p) - v(xdut.xmixer.sa)
+  let vds_s2 = v(xdut.xmixer.drain_n) - v(xdut.xmixer.sa)
+  let vds_s3 = v(xdut.xmixer.drain_n) - v(xdut.xmixer.sb)
+  let vds_s4 = v(xdut.xmixer.drain_p) - v(xdut.xmixer.sb)
+  let vds_ta = v(xdut.xmixer.sa)
+  let vds_tb = v(xdut.xmixer.sb)
   wrdata lo_{$level}.txt ifp ifn idd vds_q1 vds_q4 vds_s1 vds_s2 vds_s3 vds_s4 vds_ta vds_tb
   echo "frf $&frf" > lo_{$level}.par
   echo "flo $&flo" >> lo_{$level}.par

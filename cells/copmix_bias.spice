@@ -27,8 +27,9 @@ XMn_lna VB_LNA VB_LNA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 XCd_lna VB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COMMON-GATE BIAS
-* Quarter-scale copy of switch, Q1 and Q2 at 62.5 uA. The switch copy takes its gate from VB_SW, so Q1c sees the
-* drain voltage that Q1 sees in the mixer and VB_CG includes the DIBL shift of that operating point.
+* Quarter-scale copy of switch, Q1 and Q2 at 62.5 uA. The switch copy takes its gate from VB_SW, so Q1c sits at
+* the 0.1 V drain voltage that Q1 had on the switches' common source. Q1 now has its own drain load and more
+* Vds, so the mixer branches run about 40 % above the copy's current at tt.
 XMp_cg VB_CG pgate VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XSwc VB_CG VB_SW cg_drain cg_drain sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XQ1c cg_drain VB_CG cg_source cg_source sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

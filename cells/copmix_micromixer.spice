@@ -2,7 +2,8 @@
 
 * COMMON-GATE BRANCH
 * Q1 and Q4 sit in isolated p-wells with the body tied to the source, so VB_CG carries no body effect
-* 8 x 10 um at 0.25 mA: gm near 4 mS, so Q1 and Q2 together give about 120 ohm at IN
+* 8 x 10 um. The bias copy sets 0.25 mA with Q1 at 0.1 V, as it sat on the switches' common source. On its own
+* drain load Q1 has 0.5 V or more, and DIBL lifts the branch to about 0.35 mA at tt.
 XQ1 OUTA VBCG IN IN sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * MIRROR BRANCH

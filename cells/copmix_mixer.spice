@@ -3,7 +3,21 @@
 
 .subckt copmix_mixer IN LOP LON IFP IFN VBCG VBSW VDD VSS
 Xin IN DA DB MB VBCG VDD VSS copmix_micromixer
-Xquad DA DB LOP LON drain_p drain_n VBSW VBT VDD VSS copmix_quad
+Xquad SA SB LOP LON drain_p drain_n VBSW VDD VSS copmix_quad
+
+* RF COUPLING
+* top plates on the drains, so the bottom plates sit on the low-impedance common sources
+* 5 pF is 13 ohm at 2.45 GHz and 80 ohm at 0.4 GHz, small beside the 1.2 kohm drain loads
+XCca DA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* TAILS
+* Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
+* stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
+* Six fingers, three quarters of Q2, so the IF loads drop less. With eight, the switches go into triode at the
+* 1.2 Vpp LO at slow_hot (3.9 dB of gain lost). With four, IIP3 at fast_cold falls under -14 dBm.
+XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * TAIL BIAS
 * 50 kohm and 3.2 pF put the corner near 1 MHz, under the 5 MHz beat of two tones

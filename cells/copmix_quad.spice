@@ -1,4 +1,4 @@
-.subckt copmix_quad RFA RFB LOP LON IFP IFN VBSW VBT VDD VSS
+.subckt copmix_quad SA SB LOP LON IFP IFN VBSW VDD VSS
 
 * LO COUPLING AND GATE BIAS
 * 1 pF against about 60 fF of gates loses 0.5 dB of LO swing
@@ -31,18 +31,4 @@ XRifp VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRifn VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XCifp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 XCifn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-
-* RF COUPLING
-* top plates on the drains, so the bottom plates sit on the low-impedance common sources
-* 5 pF is 13 ohm at 2.45 GHz and 80 ohm at 0.4 GHz, small beside the 1.2 kohm drain loads
-XCca RFA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCcb RFB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* TAILS
-* Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
-* stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
-* Six fingers, three quarters of Q2, so the IF loads drop less. With eight, the switches go into triode at the
-* 1.2 Vpp LO at slow_hot (3.9 dB of gain lost). With four, IIP3 at fast_cold falls under -14 dBm.
-XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends copmix_quad

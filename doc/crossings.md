@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench ran once, outside CI, at the five crossings that the specification's ranges allow, on the design with the folded mixer core. The corners are defined in benches/crossings.toml. The mixer core is the extracted layout in every run, and the LNA, LO buffer and bias are schematic. `make crossings` ran every command below one after the other and wrote build/crossings/crossings.log, and `make crossings-tables` made the tables from that log.
+Each block's shortest bench ran once, outside CI, at the five crossings that the specification's ranges allow, on the design with the folded mixer core. The corners are defined in benches/crossings.toml. The mixer core is the extracted layout in every run, and the LNA, LO buffer and bias are schematic. `make crossings` ran every command below one after the other and wrote build/crossings/crossings.log, and `make crossings-tables` made the tables from that log. After these runs the chain benches moved their switch Vds probe from the IF outputs to the switch drains, before the IF series resistors. No figure in the tables depends on that probe.
 
 | Crossing | Process | VDD | Temp | R, C |
 |---|---|---|---|---|

@@ -42,7 +42,7 @@ In the first cut, the least Vds over the window at -40 dBm, from `chain` at 2.45
 
 "Needed" is the level that gives five times the reference current with Q1 at 0.10 V, found with ideal sources in a scratch run of the mixer. "Made" is from `bias_startup` at each corner. At slow_cold VB_SW would have to sit 3 mV under VDD, so the replica's PMOS drops into triode and the stacks run at 77 and 86 % of their current. The plan's headroom table puts VB_CG and VB_SW at slow_cold near 1.40 and 1.47 V, which is about 0.15 V low for these devices (Vgs of Q2 is 0.75 V there, not 0.70 V). Every row still passes at slow_cold,in the first cut.
 
-The folded core takes Q1 off the switch stack (see Linearity). With its own drain load Q1 keeps 0.46 to 0.74 V over the corners at 2.45 GHz and 0.41 V at the least (slow_hot, 0.4 GHz), from the chain runs of `signoff run signoff/copmix.toml`. The tails keep 0.70 V or more and the switches 0.22 V or more at -40 dBm. The rows that this headroom protects (conversion gain, IF cleanliness, IF balance and the two-tone IIP3) hold at slow_cold and at the crossings (doc/crossings.md).
+The folded core takes Q1 off the switch stack (see Linearity). With its own drain load Q1 keeps 0.46 to 0.74 V over the corners at 2.45 GHz and 0.41 V at the least (slow_hot, 0.4 GHz), from the chain runs of `signoff run signoff/copmix.toml`. The tails keep 0.81 V or more and the switches 0.21 V or more at -40 dBm (switch Vds read at their drains, before the IF series resistors). At rest the slow_cold operating point (lna_ac run folder, extracted core) puts Q1's drain at 1.32 V, IN at 0.76 V, the switch sources at 0.80 V and the IF outputs at 1.39 V, and the branch current at tt is about 0.35 mA, 40 % over the bias copy's 0.25 mA, because the copy still holds Q1c at the 0.1 V it had on the switch stack. The rows that this headroom protects (conversion gain, IF cleanliness, IF balance and the two-tone IIP3) hold at slow_cold and at the crossings (doc/crossings.md).
 
 At fast_cold with the 1.2 Vpp LO, the quad gates peak at 2.07 V above VSS, which is across the gate-bias resistors' poly to substrate, and the LO buffer's outputs reach 2.00 V (schematic run of lo_drive). The switches themselves see at most 0.88 V gate to source and DA at most 1.95 V. Poly over field oxide stands far more than 2 V, but the plan's rule that no two terminals of a device see more than 1.98 V is not met across the resistors' body terminal at that LO level. It comes from the LO path, which the linearity repair did not change, and stands in the pending list.
 
@@ -137,7 +137,7 @@ Final figures, `signoff run signoff/copmix.toml` with the extracted core:
 | slow_hot | -10.63 | -44.4, -38.7 | -3.5 | 21.18 | 0.462 / 0.414 |
 | fast_cold | -13.31 | -40.5, -33.4 | -7.7 | 26.33 | 0.736 / 0.620 |
 
-The two third-order lines now differ by 5 to 7 dB, and the intercept is taken from the larger. The tails' gate low-pass (about 1 MHz) still passes part of the 5 MHz beat from IN, which is the likely cause. A longer R_bt or larger C_bt would reduce it and was not tried. The 20 MHz IF also leaks into the tails through that low-pass, which is most of the IF imbalance (0.27 dB worst, 0.001 dB with the tail gate held in a scratch run).
+The two third-order lines now differ by 5 to 7 dB, and the intercept is taken from the larger. The tails' gate low-pass (about 1 MHz, 160 ns) is not the cause. In the two-tone at tt the tail gate moves by about 1.4 mV peak to peak at the beat and drifts 2.5 mV over the first 350 ns, because the LO shifts IN's mean a little from the rest state. With the gate held by an ideal source at its rest level (a scratch copy of the signoff run folder), the intercept moves from -11.7 to -11.2 dBm and the lines still differ by 5.6 dB. The cause of the difference was not found. The 20 MHz IF also leaks into the tails through that low-pass, and most of the IF imbalance comes that way: 0.27 dB at worst, 0.001 dB with the tail gate held (a scratch run on the schematic core).
 
 Two-tone at tt (extracted core), `signoff sim signoff/copmix.toml two_tone --corner tt --samples 0 [--at vs=0.01]`:
 
