@@ -19,6 +19,8 @@ Cifn if_n 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(rf_in) v(xdut.lna_out) v(xdut.xlna.drain)
 
 op
@@ -36,5 +38,6 @@ meas ac s11_2450mhz_db find s11_db at=2.45e9
 meas ac av_400mhz_db find av_db at=4e8
 meas ac av_900mhz_db find av_db at=9e8
 meas ac av_2450mhz_db find av_db at=2.45e9
+wrdata lna_ac.txt s11_db av_db
 .endc
 .end

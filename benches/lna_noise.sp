@@ -21,6 +21,8 @@ Cifn if_n 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(xdut.lna_out) onoise_spectrum onoise_total
 
 * GAIN FROM THE SOURCE EMF
@@ -35,6 +37,7 @@ meas ac nf_max_db max nf_db
 meas ac nf_400mhz_db find nf_db at=4e8
 meas ac nf_900mhz_db find nf_db at=9e8
 meas ac nf_2450mhz_db find nf_db at=2.45e9
+wrdata lna_noise.txt nf_db
 
 * CONTRIBUTORS AT 2.45 GHZ
 * Shares of the output noise in percent. A zero for R_f would mean silent poly resistor models.
