@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest gds png signoff modcheck chain compression clean
+.PHONY: setup test pytest gds png signoff modcheck chain compression clean datasheet block-power
 
 setup: $(VENV)/.done
 
@@ -97,3 +97,14 @@ crossings: setup gds
 
 crossings-tables: setup
 	@python3 -m copmix.crossings build/crossings/crossings.log
+
+# DATASHEET
+# The generated part of doc/datasheet.md and its plots come from the last signoff run of signoff/copmix.toml
+# and the power record below. DATASHEET_ARGS passes options, such as --sim with a signoff sim folder whose
+# curve files stand in for a run that predates them.
+datasheet: setup
+	$(VENV)/bin/python -m copmix.datasheet $(DATASHEET_ARGS)
+
+# Supply current of each block at tt with the LO running, outside CI
+block-power: setup gds
+	signoff sim benches/records.toml block_power --corner tt --samples 0

@@ -1,0 +1,2 @@
+include = "signoff/synth.toml"
+name = "synth_records"

@@ -1,0 +1,156 @@
+# Copmix datasheet
+
+Copmix is a wideband receiver front end on SKY130 for a wireless microcontroller. One single-ended RF input covers 0.4 to 2.5 GHz, so the sub-GHz ISM bands and the 2.4 GHz band share one pin. A shunt-feedback LNA drives a micromixer. Its common-gate and current-mirror input stage splits the RF current into two opposite halves, and each half is AC-coupled into one pair of an NMOS switching quad that runs on its own class A tail. A CML buffer turns a 400 mVpp differential LO into full gate drive, and a beta-multiplier bias sets every transconductance by one resistor. The IF is differential, 20 MHz nominal, with RC loads on chip.
+
+The mixer core (input stage, quad, tails, IF loads, LO coupling and gate bias) is drawn. The LNA, LO buffer and bias are schematic netlists with junction areas and estimated wire loads, and the inductors are lumped models with a Q of 8 outside the core.
+
+## Block diagram
+
+```
+RF_IN --C_in--L_g--+-- M_LNA + current-reuse pfet --+-- C_c --> IN
+                   +---------- C_f -- R_f ----------+
+
+IN --> Q1 (common gate) --> DA (R_D to VDD) --C_c--> SA --> switch pair A --+--> IF_P, IF_N
+   +-> Q2 diode, Q3 mirror --> Q4 cascode --> DB (R_D) --C_c--> SB --> pair B --+    R_IF || C_IF, R_s
+                         class A tails (copies of Q2) under SA and SB               1 pF load each
+LO_P, LO_N --> termination, CML buffer --> C_lo --> quad gates (biased at VB_SW)
+beta multiplier + start-up --> VB_LNA, VB_CG, VB_SW, VB_TAIL
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RF_IN | input | RF from a 50 ohm source, AC-coupled on chip |
+| LO_P, LO_N | input | LO from 50 ohm a side, 400 mVpp differential at the pins, AC-coupled and terminated on chip |
+| IF_P, IF_N | output | differential IF, 20 MHz nominal, each output loaded by 1 pF |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and every block's ground |
+
+## Operating conditions
+
+The supply may range from 1.62 to 1.98 V and the temperature from -40 to 85 C. Every row is held at the four corners below, which place the extremes of process, supply, temperature and the passives where they hurt most.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| slow_cold | ss | 1.62 V | -40 C | low |
+| slow_hot | ss | 1.62 V | 85 C | low |
+| fast_cold | ff | 1.98 V | -40 C | high |
+
+The IF mismatch row adds 12 fixed-seed mismatch samples at tt and is judged by mean plus three sigma.
+
+The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential at the pins unless a row says otherwise. The RF source is 50 ohm with -40 dBm available (6.325 mV peak EMF). Each IF output is loaded by 1 pF to ground and nothing else.
+
+## How the figures are measured
+
+- Conversion gain is the amplitude of the differential IF line at 20 MHz over the RF voltage at a matched input, which is half the source EMF. The whole chain runs as a transient, and the FFT is taken over a window after settling that holds whole periods of RF, LO and IF, so no window function is used.
+- IF imbalance is the magnitude of 20 log(IF_P / IF_N) at the IF line. IF cleanliness is the IF line over the largest other line of the differential IF from 10 MHz to 8 GHz, DC left out.
+- Supply power is VDD times the mean supply current over the same window, LO running.
+- S11 and the LNA noise figure are small-signal runs with the LO at rest, the LNA loaded by the mixer core. The noise figure refers the LNA output noise to a 50 ohm source at 290 K.
+- The LNA loop margins come from the loop gain by double injection at the feedback port, with the input driven from 50 ohm and with the input open, each figure the lesser of the two.
+- The two-tone IIP3 of the project's own row drives the whole chain on the transistors with tones at 2.450 and 2.455 GHz, -30 dBm each. The specification's IIP3 row is judged on the model.
+- Bias start-up ramps VDD from zero in 100 us. The reference current is read 50 us after the ramp, and the settling time runs from the start of the ramp until the current stays within 2 % of its final value.
+
+<!-- BEGIN GENERATED: `make datasheet` (python3 -m copmix.datasheet) rewrites everything down to the end marker, with the plots, from the last signoff run. Edit the generator, not this part. -->
+
+## Results
+
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 03:41 UTC) unless its caption names another run. The run predates the present files in: benches/lna_ac.sp, benches/lna_noise.sp.
+
+| Row | Figure | Limit | Worst | Where | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| `conversion_gain` | Conversion gain, differential IF over RF at the matched input, 20 MHz IF | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `s11` | S11 from 0.4 to 2.5 GHz, LNA loaded by the mixer input stage | at most -8 dB | -8.85 dB | fast_cold | schematic LNA, extracted core as load | lna_ac | met |
+| `lna_noise_figure` | LNA noise figure from 0.4 to 2.5 GHz, .noise with a 50 ohm source | at most 5 dB | 3.94 dB | slow_hot | schematic LNA, extracted core as load | lna_noise | met |
+| `lo_drive` | Gain change from 1.2 Vpp to 400 mVpp differential LO at the buffer input, 2.45 GHz | at most 1 dB | 0.434 dB | slow_hot | extracted core | lo_drive | met |
+| `if_imbalance` | IF+ to IF- amplitude imbalance magnitude at 2.45 GHz, untrimmed | at most 1 dB | 0.272 dB | fast_cold, 2.45 GHz | extracted core | chain | met |
+| `if_imbalance_mismatch` | IF+ to IF- amplitude imbalance at 2.45 GHz, untrimmed, mean plus three sigma of the mismatch run | at most 1 dB | 0.528 dB | tt, 2.45 GHz, mean plus 3 sigma of 12 samples | extracted core | chain | met |
+| `iip3` | Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm |  |  | model | model | not measured: the model bench is not built yet, so receiver IIP3 is not measured |
+| `supply_power` | Supply power with the LO running, typical, 1.8 V, 27 C | at most 22 mW | 20.8 mW | tt, 2.45 GHz | extracted core | chain | met |
+| `model_agreement` | Model conversion gain against the transistors with the extracted core, 2.45 GHz | at most 1 dB |  |  | model | model | not measured: the model bench is not built yet |
+| `if_clean_typical` | Whole chain: 20 MHz IF line over the largest other line of the differential IF, typical | at least 30 dB | 42.5 dB | tt, 2.45 GHz | extracted core | chain | met |
+| `if_clean` | Whole chain: 20 MHz IF line over the largest other line of the differential IF | at least 30 dB | 40.2 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `lna_phase_margin` | LNA feedback loop phase margin, loop gain by double injection | at least 45 deg | 76.4 deg | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
+| `lna_gain_margin` | LNA feedback loop gain margin, loop gain by double injection | at least 10 dB | 38.3 dB | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
+| `bias_startup_current` | Bias reference current 50 us after a 100 us supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias, extracted core in the chain | bias_startup | met |
+| `bias_startup_time` | Time from the start of the 100 us supply ramp until the reference current stays within 2 % of its final value | at most 120 us | 94.6 us | slow_cold | schematic bias, extracted core in the chain | bias_startup | met |
+| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB |  |  |  | cascade_noise | not measured (stretch): the command bench cascade_noise (Friis, mixer term a .noise estimate) is not built yet |
+| `conversion_gain_3ghz` | Conversion gain at 3 GHz RF, 20 MHz IF | at least 14 dB | 19.0 dB | slow_cold, 3 GHz | extracted core | chain | met (stretch) |
+| `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -13.3 dBm | fast_cold | extracted core | two_tone | met |
+
+- Sources: the mixer core is the Magic-extracted layout in every transistor run, and the LNA, LO buffer and bias are schematic. A schematic LNA or bias row is simulated with the mixer core as its load. A model row comes from the Verilog-A model.
+- Rows marked (own) are the project's own, on top of the specification's.
+- A stretch row is printed and gates nothing.
+
+Worst value of each measured row at each corner:
+
+| Row | Unit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| `conversion_gain` | dB | 22.2 | 20.9 | 21.2 | 26.3 |
+| `s11` | dB | -10.1 | -10.0 | -9.87 | -8.85 |
+| `lna_noise_figure` | dB | 3.34 | 3.02 | 3.94 | 2.76 |
+| `lo_drive` | dB | 0.0344 | 0.0996 | 0.434 | 0.264 |
+| `if_imbalance` | dB | 0.204 | 0.152 | 0.145 | 0.272 |
+| `if_imbalance_mismatch` | dB | 0.528 |  |  |  |
+| `supply_power` | mW | 20.8 |  |  |  |
+| `if_clean_typical` | dB | 42.5 |  |  |  |
+| `if_clean` | dB | 42.5 | 40.2 | 41.5 | 46.3 |
+| `lna_phase_margin` | deg | 85.2 | 76.4 | 78.9 | 101 |
+| `lna_gain_margin` | dB | 38.9 | 38.3 | 38.4 | 39.5 |
+| `bias_startup_current` | uA | 50.9 | 51.1 | 70.8 | 36.7 |
+| `bias_startup_time` | us | 92.9 | 94.6 | 92.8 | 94.0 |
+| `conversion_gain_3ghz` | dB | 20.3 | 19.0 | 19.2 | 24.8 |
+| `iip3_transistors` | dBm | -11.7 | -12.5 | -10.6 | -13.3 |
+
+## Power by block
+
+At tt (1.8 V, 27 C) with the LO running at 2.43 GHz and a -40 dBm tone at 2.45 GHz, mean over the chain's window. Run: `signoff sim benches/records.toml block_power --corner tt --samples 0`, extracted core.
+
+| Block | Current (mA) | Power (mW) |
+|---|---|---|
+| LNA | 7.24 | 13.0 |
+| Mixer core (input stage, quad, tails, IF loads) | 1.40 | 2.51 |
+| LO buffer | 2.55 | 4.59 |
+| Bias, replicas and start-up | 0.381 | 0.686 |
+| Total | 11.6 | 20.8 |
+
+## Curves
+
+![Conversion gain against RF frequency](datasheet_conversion_gain.png)
+
+Conversion gain against RF frequency at each corner, -40 dBm available, 20 MHz IF (`chain` bench, rows `conversion_gain` and the stretch row `conversion_gain_3ghz`). Run: `signoff run signoff/copmix.toml`, extracted core. The dashed line is the specification's limit over its band, the dotted one the stretch row at 3 GHz.
+
+![S11 and LNA noise figure](datasheet_lna.png)
+
+S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and `lna_noise` benches), schematic LNA, extracted core as load. The curves come from `signoff sim signoff/copmix.toml lna_ac lna_noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0`, which simulated the same cells as `signoff run signoff/copmix.toml` and gave the same figures. The dashed lines are the specification's limits.
+
+![Differential IF spectrum](datasheet_if_spectrum.png)
+
+Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.5 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, extracted core.
+
+The single-tone compression and two-tone curves of the model beside the transistors are not drawn, because the run holds no `model` bench: the Verilog-A model, its corner fits and the command bench model are not built yet; its conversion gain must take the differential IF over half the source EMF, as the chain bench does.
+
+## Open items
+
+The pending list at generation, which CI prints:
+
+| Item | Reason |
+|---|---|
+| `copmix:spec:iip3` | the model bench is not built yet, so receiver IIP3 is not measured |
+| `copmix:spec:model_agreement` | the model bench is not built yet |
+| `model` | the Verilog-A model, its corner fits and the command bench model are not built yet; its conversion gain must take the differential IF over half the source EMF, as the chain bench does |
+| `cascade_noise` | the command bench cascade_noise (Friis, mixer term a .noise estimate) is not built yet |
+| `datasheet` | the datasheet and its plots are not written yet |
+| `fault_rif_high` | planned fault (R_IF entered 50 % high, trips iip3 through the model fit) waits for the model |
+| `model_parameter_check` | tool: signoff runs ngspice with its model parameter check off, so a device in an invalid model bin simulates without a word; make modcheck reruns the lna_ac deck of every corner, extracted mixer core included, with the check on, and stands in |
+| `power_low_r` | the crossing runs read 24.9 mW at tt with low R and 22.5 mW at ff, 85 C, 1.62 V, low R; the 22 mW limit holds at typical only (20.8 mW), but the bias currents scale as 1/R_B^2 |
+| `device_voltage_lo` | at fast_cold with the 1.2 Vpp LO the quad gates peak at 2.07 V above VSS, across the gate-bias resistors' poly to substrate, and the LO buffer outputs at 2.00 V, over the plan's 1.98 V between two terminals |
+
+<!-- END GENERATED -->
+
+## Layout
+
+![Mixer core layout](copmix_mixer_layout.png)
+
+The mixer core as drawn by layout/copmix_mixer.py, pictured by `make png`. Q2 and Q3 form a common centroid, Q1 and Q4 sit mirror-symmetric in their own isolated p-wells, each switch pair is interdigitated inside its own well, and the IF loads, LO capacitors and gate-bias resistors are mirror pairs about the core's axis. The deep n-well ring is tied to VDD, and only VSS taps the substrate.
