@@ -1,6 +1,6 @@
 # Copmix datasheet
 
-Copmix is a wideband receiver front end on SKY130 for a wireless microcontroller. One single-ended RF input covers 0.4 to 2.5 GHz, so the sub-GHz ISM bands and the 2.4 GHz band share one pin. A shunt-feedback LNA drives a micromixer. Its common-gate and current-mirror input stage splits the RF current into two opposite halves, and each half is AC-coupled into one pair of an NMOS switching quad that runs on its own class A tail. A CML buffer turns a 400 mVpp differential LO into full gate drive, and a beta-multiplier bias sets every transconductance by one resistor. The IF is differential, 20 MHz nominal, with RC loads on chip.
+Copmix is a wideband receiver front end on SKY130 for a wireless microcontroller. One single-ended RF input covers 0.4 to 2.5 GHz, so the sub-GHz ISM bands and the 2.4 GHz band share one pin. A shunt-feedback LNA drives a micromixer. Its common-gate and current-mirror input stage splits the RF current into two opposite halves. Each half develops a voltage on its own drain load and is AC-coupled into one pair of the NMOS switching quad, and each pair runs on its own class A tail, so the switches never commutate the input stage's class AB current. A CML buffer turns a 400 mVpp differential LO into full gate drive, and a beta-multiplier bias sets every transconductance by one resistor. The IF is differential, 20 MHz nominal, with RC loads on chip.
 
 The mixer core (input stage, quad, tails, IF loads, LO coupling and gate bias) is drawn. The LNA, LO buffer and bias are schematic netlists with junction areas and estimated wire loads, and the inductors are lumped models with a Q of 8 outside the core.
 
