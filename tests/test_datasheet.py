@@ -247,3 +247,32 @@ def test_model_files_that_are_not_whole_fail(tmp_path, fault):
         path.write_text(path.read_text().replace("model,-37.0", "model,x37.0"))
     with pytest.raises(ValueError, match="two_tone.csv"):
         generate(tmp_path, run, records)
+
+
+# STAND-IN CURVES
+
+def stand_in(tmp_path, run, cells=CELLS):
+    """Move the S11 curves of the run into a signoff sim folder of lna_ac."""
+    sim = tmp_path / "build" / "signoff" / "synth.sim.lna_ac"
+    for corner in CORNERS:
+        folder = sim / "spec" / "lna_ac" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells.format(bench="lna_ac"))
+        (run / "spec" / "lna_ac" / corner / "lna_ac.txt").rename(folder / "lna_ac.txt")
+    return sim
+
+
+def test_sim_curves_stand_in_for_the_same_cells(tmp_path):
+    run, records = synthetic_root(tmp_path)
+    sim = stand_in(tmp_path, run)
+    with pytest.raises(ValueError, match="predates"):
+        generate(tmp_path, run, records)
+    text, _ = datasheet.generate(tmp_path, run, records, [sim], "signoff/synth.toml", tmp_path / "doc")
+    assert "The curves come from `signoff sim signoff/synth.toml lna_ac --corner tt,slow_hot --samples 0`" in text
+
+
+def test_sim_curves_of_other_cells_fail(tmp_path):
+    run, records = synthetic_root(tmp_path)
+    sim = stand_in(tmp_path, run, cells=CELLS.replace(", extracted by Magic", ""))
+    with pytest.raises(ValueError, match="other cells"):
+        datasheet.generate(tmp_path, run, records, [sim], "signoff/synth.toml", tmp_path / "doc")

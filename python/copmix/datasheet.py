@@ -132,9 +132,11 @@ def read_report(path):
         raise ValueError(f"{path}: not complete JSON ({e})") from None
     try:
         items = report["checks"]["spec"]["items"]
-        report["verdict"], report["figures"], report["inputs"]
     except (KeyError, TypeError):
-        raise ValueError(f"{path}: no verdict, figures, inputs or spec check items") from None
+        raise ValueError(f"{path}: no items of the spec check") from None
+    missing = [key for key in ("verdict", "figures", "inputs") if key not in report]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
     report["spec_items"] = {item["name"]: item for item in items}
     return report
 
@@ -724,12 +726,12 @@ def generate(root, run, records, sims, config, doc):
                            for bench, sim in lna_runs})
     stand_in = [command for command in lna_commands if command != run_command]
     lna_caption = (f"S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and "
-                   f"`lna_noise` benches). Run: `{run_command}`, {lna_source}.")
+                   f"`lna_noise` benches), {lna_source}. ")
     if stand_in:
-        lna_caption = (f"S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and "
-                       f"`lna_noise` benches), {lna_source}. The curves come from "
-                       + " and ".join(f"`{command}`" for command in stand_in)
-                       + f", which simulated the same cells as `{run_command}` and gave the same figures.")
+        lna_caption += ("The curves come from " + " and ".join(f"`{command}`" for command in stand_in)
+                        + f", which simulated the same cells as `{run_command}` and gave the same figures.")
+    else:
+        lna_caption += f"Run: `{run_command}`."
     out += [lna_caption + " The dashed lines are the specification's limits.", "",
             "![Differential IF spectrum](datasheet_if_spectrum.png)", "",
             f"Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from "
