@@ -244,6 +244,14 @@ def source_text(bench, extracted):
     return core
 
 
+def caption_source(bench, extracted):
+    """source_text spelled out for a caption."""
+    core = "the extracted layout" if extracted else "the schematic"
+    if bench in LNA_BENCHES:
+        return f"schematic LNA loaded by the mixer core from {core}"
+    return f"mixer core from {core}, LNA, LO buffer and bias schematic"
+
+
 def pending_reason(config_name, row, pending, item):
     bench = row["figure"].split(".")[0]
     for key in (f"{config_name}:spec:{row['name']}", bench):
@@ -668,8 +676,8 @@ def generate(root, run, records, sims, config, doc):
     extracted = {bench: (core_extracted(bench_folders(runs.run, bench)) if bench_folders(runs.run, bench) else None)
                  for bench in benches if bench != "model"}
     entries = results(config_name, rows, values, report, pending, extracted)
-    chain_source = source_text("chain", extracted.get("chain"))
-    lna_source = source_text("lna_ac", extracted.get("lna_ac"))
+    chain_source = caption_source("chain", extracted.get("chain"))
+    lna_source = caption_source("lna_ac", extracted.get("lna_ac"))
 
     # DATA FOR THE CURVES
     gains = gain_curves(rows, values)
@@ -682,7 +690,7 @@ def generate(root, run, records, sims, config, doc):
     except ValueError as e:
         raise ValueError(f"{e} (make block-power runs it)") from None
     blocks, total = block_power(power_folder, values)
-    power_source = source_text("chain", core_extracted([power_folder]))
+    power_source = caption_source("chain", core_extracted([power_folder]))
     model_measured = any(values.get(row["name"]) for row in rows if row["figure"].startswith("model."))
     model_tables = None
     if model_measured:

@@ -105,7 +105,7 @@ Worst value of each measured row at each corner:
 
 ## Power by block
 
-At tt (1.8 V, 27 C) with the LO running at 2.43 GHz and a -40 dBm tone at 2.45 GHz, mean over the chain's window. Run: `signoff sim benches/records.toml block_power --corner tt --samples 0`, extracted core.
+At tt (1.8 V, 27 C) with the LO running at 2.43 GHz and a -40 dBm tone at 2.45 GHz, mean over the chain's window. Run: `signoff sim benches/records.toml block_power --corner tt --samples 0`, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
 | Block | Current (mA) | Power (mW) |
 |---|---|---|
@@ -119,15 +119,15 @@ At tt (1.8 V, 27 C) with the LO running at 2.43 GHz and a -40 dBm tone at 2.45 G
 
 ![Conversion gain against RF frequency](datasheet_conversion_gain.png)
 
-Conversion gain against RF frequency at each corner, -40 dBm available, 20 MHz IF (`chain` bench, rows `conversion_gain` and the stretch row `conversion_gain_3ghz`). Run: `signoff run signoff/copmix.toml`, extracted core. The dashed line is the specification's limit over its band, the dotted one the stretch row at 3 GHz.
+Conversion gain against RF frequency at each corner, -40 dBm available, 20 MHz IF (`chain` bench, rows `conversion_gain` and the stretch row `conversion_gain_3ghz`). Run: `signoff run signoff/copmix.toml`, mixer core from the extracted layout, LNA, LO buffer and bias schematic. The dashed line is the specification's limit over its band, the dotted one the stretch row at 3 GHz.
 
 ![S11 and LNA noise figure](datasheet_lna.png)
 
-S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and `lna_noise` benches), schematic LNA, extracted core as load. The curves come from `signoff sim signoff/copmix.toml lna_ac lna_noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0`, which simulated the same cells as `signoff run signoff/copmix.toml` and gave the same figures. The dashed lines are the specification's limits.
+S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and `lna_noise` benches), schematic LNA loaded by the mixer core from the extracted layout. The curves come from `signoff sim signoff/copmix.toml lna_ac lna_noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0`, which simulated the same cells as `signoff run signoff/copmix.toml` and gave the same figures. The dashed lines are the specification's limits.
 
 ![Differential IF spectrum](datasheet_if_spectrum.png)
 
-Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.5 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, extracted core.
+Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.5 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
 The single-tone compression and two-tone curves of the model beside the transistors are not drawn, because the run holds no `model` bench: the Verilog-A model, its corner fits and the command bench model are not built yet; its conversion gain must take the differential IF over half the source EMF, as the chain bench does.
 
