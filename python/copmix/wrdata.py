@@ -21,8 +21,11 @@ def _isnum(s):
         return False
 
 
-def read_table(path):
-    """Read a wrdata table; return {column name: 1-D float array} in file order."""
+def read_table(path, repeated_scale=False):
+    """Read a wrdata table; return {column name: 1-D float array} in file order.
+
+    ``wrdata FILE all`` writes the scale twice, as the first two columns; with
+    repeated_scale the second copy is checked against the first and dropped."""
     with open(path) as f:
         text = f.read()
     lines = text.splitlines()
@@ -31,6 +34,10 @@ def read_table(path):
     if not text.endswith("\n"):
         raise ValueError(f"{path}: last line is cut short (no newline at the end of the file)")
     names = lines[0].split()
+    if repeated_scale:
+        if len(names) < 2 or names[0] != names[1]:
+            raise ValueError(f"{path}: header does not begin with the scale twice: {names[:2]}")
+        names = names[1:]
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: repeated column name in header {names} "
                          "(a complex vector? write real() and imag() as separate vectors)")
@@ -41,8 +48,13 @@ def read_table(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{n}: {len(fields)} fields, header has {len(names)}: {line.strip()!r}")
+        if len(fields) != len(names) + repeated_scale:
+            raise ValueError(f"{path}:{n}: {len(fields)} fields, header has {len(names) + repeated_scale}: "
+                             f"{line.strip()[:80]!r}")
+        if repeated_scale:
+            if len(fields) < 2 or fields[0] != fields[1]:
+                raise ValueError(f"{path}:{n}: the two scale columns differ: {line.strip()[:80]!r}")
+            fields = fields[1:]
         try:
             row = [float(x) for x in fields]
         except ValueError:

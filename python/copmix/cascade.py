@@ -1,0 +1,402 @@
+"""Cascade noise figure of the LNA and the mixer at 2.45 GHz by the Friis formula.
+
+ngspice has no periodic noise analysis, so the mixer's noise figure is an
+estimate from .noise with the LO at rest, in two parts:
+
+- Commutated part.  The input stage (Q1 to Q4 and their drain loads), the
+  tails and their bias resistor and the bias block put their noise on the RF
+  current that the switch pairs commutate.  It is taken at 2.45 GHz across the
+  pairs' common sources (SA to SB), where the signal current and these noise
+  currents meet the same node impedance, so their ratio does not depend on how
+  far the switches are on.  It is assumed that the noise at the image (2.41 GHz)
+  equals the noise at 2.45 GHz and converts with the same gain.
+- IF part.  The switches, the IF loads, the IF series resistors, the gate bias
+  resistors and the LO buffer are taken at the 20 MHz IF across IF_P to IF_N,
+  and referred to the mixer input through the conversion gain from a short
+  transient (the IF line over the 2.45 GHz line at IN).  At rest both switches
+  of a pair are half on, the state of largest noise gain that they pass through
+  at each LO crossing, so this part is an upper bound for white noise.
+
+Both parts are double-sideband: the source noise at the signal and at the
+image frequency reaches the IF.  For a wanted signal on one sideband with no
+image filter ahead of the mixer, the receiver's noise figure is 3.01 dB higher.
+
+The mixer is driven from the LNA's output impedance at 2.45 GHz, taken on the
+LNA alone with the 50 ohm source at its input.  Friis needs the impedance that
+the LNA presents to the mixer, and the LNA's available gain, which are both
+properties of the LNA and its source; the mixer's input in parallel would give
+neither.  The LNA's noise figure is load independent, so it is taken with the
+mixer as its load, and only the noise of the LNA and of the bias block counts.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+from copmix import netlist, rf, sim, spectrum, wrdata
+
+FRF = 2.45e9
+FIF = 20e6
+FLO = FRF - FIF
+RS = 50.0
+TSTART, TSTOP = 150e-9, 250e-9
+VS_TONE = 6.325e-3          # -40 dBm available from 50 ohm
+VLO = 0.2                   # 400 mVpp differential at the LO pins, as the chain bench
+HOLD = 1e9                  # DC path for the LNA output, which is AC coupled
+
+NOTE = ("mixer noise figure is a .noise estimate (no periodic noise analysis): the input stage, tails and "
+        "bias at 2.45 GHz across SA-SB, plus the quad, IF loads and LO buffer at 20 MHz with the LO at rest "
+        "(an upper bound), referred to IN by the transient conversion gain; double-sideband")
+
+
+# DECKS
+
+def lna_loaded(pre):
+    return pre + f"""
+* SOURCES
+* The source resistor is noiseless; its 290 K noise is added from the gain.
+Vdd vdd 0 {{vdd}}
+Vrf rf_src 0 dc 0 ac 1
+Rrf rf_src rf_in {RS:g} noisy=0
+Vlop lo_psrc 0 0
+Vlon lo_nsrc 0 0
+Rlop lo_psrc lo_p 50
+Rlon lo_nsrc lo_n 50
+
+* DEVICE UNDER TEST
+Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
+Cifp if_p 0 1p
+Cifn if_n 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* A noise run at one frequency leaves its spectrum as the current plot.
+ac lin 1 {FRF:g} {FRF:g}
+let h_re = real(v(xdut.lna_out))
+let h_im = imag(v(xdut.lna_out))
+wrdata lna_loaded_ac.txt h_re h_im
+noise v(xdut.lna_out) vrf lin 1 {FRF:g} {FRF:g} 1
+wrdata lna_loaded_noise.txt all
+.endc
+.end
+"""
+
+
+def lna_alone(pre):
+    return pre + f"""
+* SOURCES
+Vdd vdd 0 {{vdd}}
+Vrf rf_src 0 dc 0 ac 1
+Rrf rf_src rf_in {RS:g} noisy=0
+Iout 0 lna_out dc 0 ac 0
+
+* DEVICE UNDER TEST
+* OUT and FB tied, as in the receiver. The output is AC coupled, so a noiseless
+* resistor holds its DC level.
+Xlna rf_in lna_out lna_out vb_lna vdd 0 copmix_lna
+Xbias vb_lna vb_cg vb_sw vb_tail vdd 0 copmix_bias
+Rhold lna_out 0 {HOLD:g} noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(lna_out) vrf lin 1 {FRF:g} {FRF:g}
+wrdata lna_alone_noise.txt onoise_spectrum
+
+* OPEN-CIRCUIT GAIN
+ac lin 1 {FRF:g} {FRF:g}
+let voc_re = real(v(lna_out))
+let voc_im = imag(v(lna_out))
+wrdata lna_alone_voc.txt voc_re voc_im
+
+* OUTPUT IMPEDANCE
+alter @vrf[acmag]=0
+alter @iout[acmag]=1
+ac lin 1 {FRF:g} {FRF:g}
+let zout_re = real(v(lna_out))
+let zout_im = imag(v(lna_out))
+wrdata lna_alone_zout.txt zout_re zout_im
+.endc
+.end
+"""
+
+
+def source_impedance(zout, f=FRF):
+    """Lines of a source with impedance zout at f: a noiseless resistor and a series reactance.
+
+    A capacitive reactance also blocks DC. An inductive one is followed by 1 uF,
+    which stands in for the LNA's coupling capacitor that holds IN's DC level."""
+    w = 2 * math.pi * f
+    lines = [f"Rs src s_r {zout.real:.6g} noisy=0"]
+    if zout.imag < -1e-3:
+        lines.append(f"Cs s_r in {-1 / (w * zout.imag):.6g}")
+    elif zout.imag > 1e-3:
+        lines.append(f"Ls s_r s_x {zout.imag / w:.6g}")
+        lines.append("Cblock s_x in 1u")
+    else:
+        lines.append("Cblock s_r in 1u")
+    return "\n".join(lines)
+
+
+def mixer(pre, zout):
+    return pre + f"""
+* SOURCES
+* The source stands for the LNA's output at 2.45 GHz. The LO sources are the bench's,
+* so their resistors are noiseless. At DC the LO rests at 0 V, so op, ac and noise see
+* both switches of each pair half on.
+Vdd vdd 0 {{vdd}}
+Vs src 0 dc 0 ac 1 sin(0 {VS_TONE:g} {FRF:g})
+{source_impedance(zout)}
+Vlop lo_psrc 0 dc 0 sin(0 {VLO:g} {FLO:g})
+Vlon lo_nsrc 0 dc 0 sin(0 {-VLO:g} {FLO:g})
+Rlop lo_psrc lo_p 50 noisy=0
+Rlon lo_nsrc lo_n 50 noisy=0
+
+* DEVICE UNDER TEST
+Xbias vb_lna vb_cg vb_sw vb_tail vdd 0 copmix_bias
+Xlobuf lo_p lo_n lo_bp lo_bn vb_tail vdd 0 copmix_lobuf
+Xmixer in lo_bp lo_bn if_p if_n vb_cg vb_sw vdd 0 copmix_mixer
+Cifp if_p 0 1p
+Cifn if_n 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {FRF:g} {FRF:g}
+let in_re = real(v(in))
+let in_im = imag(v(in))
+let sa_re = real(v(xmixer.sa) - v(xmixer.sb))
+let sa_im = imag(v(xmixer.sa) - v(xmixer.sb))
+wrdata mixer_ac.txt in_re in_im sa_re sa_im
+
+* COMMUTATED PART
+noise v(xmixer.sa, xmixer.sb) vs lin 1 {FRF:g} {FRF:g} 1
+wrdata mixer_rf_noise.txt all
+
+* IF PART
+noise v(if_p, if_n) vs lin 1 {FIF:g} {FIF:g} 1
+wrdata mixer_if_noise.txt all
+
+* CONVERSION GAIN
+save v(in) v(if_p) v(if_n)
+tran 5p {TSTOP * 1e9:g}n 0 {1 / (80 * FRF):.6g}
+linearize
+let vin = v(in)
+let ifp = v(if_p)
+let ifn = v(if_n)
+wrdata mixer_tran.txt vin ifp ifn
+.endc
+.end
+"""
+
+
+# MIXER DEVICES
+
+def mixer_groups(text):
+    """(commutated, if_side): leaf paths of copmix_mixer in each part of the estimate.
+
+    Switches are the MOSFETs with drain and source on SA or SB and on drain_p or
+    drain_n.  The IF side is every
+    device on a switch drain, an IF output, an LO input, VB_SW or a switch gate;
+    the rest of the mixer is the commutated part."""
+    leaves = netlist.leaves(netlist.subcircuits(text), "copmix_mixer")
+    switches = [(path, nets) for path, nets, _ in leaves
+                if len(nets) == 4 and {nets[0], nets[2]} & {"sa", "sb"} and {nets[0], nets[2]} & {"drain_p", "drain_n"}]
+    if len(switches) < 4:
+        raise ValueError(f"copmix_mixer has {len(switches)} devices from SA or SB to drain_p or drain_n, "
+                         "not the four switches or more")
+    if_nets = {"drain_p", "drain_n", "ifp", "ifn", "lop", "lon", "vbsw"} | {nets[1] for _, nets in switches}
+    commutated, if_side = set(), set()
+    for path, nets, _ in leaves:
+        (if_side if set(nets) & if_nets else commutated).add(path)
+    return commutated, if_side
+
+
+def under(paths, prefix):
+    """Test: is a device path inside one of paths (taken under prefix)?"""
+    def test(path):
+        if not path.startswith(prefix):
+            return False
+        rest = path[len(prefix):]
+        return any(rest == p or rest.startswith(p + ".") for p in paths)
+    return test
+
+
+# FIGURES
+
+def one_point(path, names, repeated_scale=False):
+    cols = wrdata.read_table(path, repeated_scale)
+    wrdata.need(cols, names, path)
+    for name in names:
+        if cols[name].size != 1:
+            raise ValueError(f"{path}: {name} has {cols[name].size} points, expected one")
+    return {name: float(cols[name][0]) for name in names}, cols
+
+
+def complex_point(path, re, im):
+    values, _ = one_point(path, (re, im))
+    return complex(values[re], values[im])
+
+
+def noise_point(path):
+    cols = wrdata.read_table(path, repeated_scale=True)
+    for name, x in cols.items():
+        if x.size != 1:
+            raise ValueError(f"{path}: {name} has {x.size} points, expected one")
+    try:
+        return rf.device_totals({k: x[0] for k, x in cols.items()})
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+
+
+def conversion_gain(path):
+    """|IF line at FIF| over |IN line at FRF| from the transient table."""
+    cols = wrdata.read_table(path)
+    names = ("time", "vin", "ifp", "ifn")
+    wrdata.need(cols, names, path)
+    try:
+        t = spectrum.check_columns(cols["time"], cols, names[1:])
+        w, dt = spectrum.window(t, TSTART, TSTOP)
+        T = (w.stop - w.start) * dt
+        k_if, k_rf = spectrum.tone_bin(FIF, T, "fif"), spectrum.tone_bin(FRF, T, "frf")
+        if k_rf >= (w.stop - w.start) / 2:
+            raise ValueError(f"step {dt:.6g} s is too coarse for {FRF:g} Hz")
+        a_if = spectrum.line_amplitudes(cols["ifp"][w] - cols["ifn"][w])[k_if]
+        a_in = spectrum.line_amplitudes(cols["vin"][w])[k_rf]
+        if not (a_if > 0 and a_in > 0):
+            raise ValueError(f"IF line {a_if:.6g} V or IN line {a_in:.6g} V is not positive")
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+    return a_if / a_in
+
+
+def lna_figures(folder):
+    folder = Path(folder)
+    h = complex_point(folder / "lna_loaded_ac.txt", "h_re", "h_im")
+    parts = rf.split(noise_point(folder / "lna_loaded_noise.txt"), {
+        "lna": lambda p: p.startswith(("xdut.xlna.", "xdut.xbias.")),
+        "rest": lambda p: True,
+    })
+    voc = complex_point(folder / "lna_alone_voc.txt", "voc_re", "voc_im")
+    zout = complex_point(folder / "lna_alone_zout.txt", "zout_re", "zout_im")
+    alone, _ = one_point(folder / "lna_alone_noise.txt", ("onoise_spectrum",))
+    return {
+        "f_lna": rf.noise_factor(parts["lna"], rf.source_psd(RS, h)),
+        "f_lna_alone": rf.noise_factor(alone["onoise_spectrum"] ** 2, rf.source_psd(RS, voc)),
+        "mixer_share_at_lna": parts["rest"] / (parts["lna"] + parts["rest"]),
+        "ga": rf.available_gain(voc, zout, RS),
+        "zout": zout,
+    }
+
+
+def mixer_figures(folder, groups):
+    """Noise factor of the mixer from its run files; groups as mixer_groups gives them."""
+    folder = Path(folder)
+    commutated, if_side = groups
+    vals, _ = one_point(folder / "mixer_ac.txt", ("in_re", "in_im", "sa_re", "sa_im"))
+    h_in, h_sa = complex(vals["in_re"], vals["in_im"]), complex(vals["sa_re"], vals["sa_im"])
+    tests = {
+        "commutated": lambda p: under(commutated, "xmixer.")(p) or p.startswith("xbias."),
+        "if": lambda p: under(if_side, "xmixer.")(p) or p.startswith("xlobuf."),
+        "bench": lambda p: "." not in p,
+    }
+    sums = {}
+    for part, name in (("rf", "mixer_rf_noise.txt"), ("if", "mixer_if_noise.txt")):
+        path = folder / name
+        try:
+            sums[part] = rf.split(noise_point(path), tests)
+        except ValueError as e:
+            raise ValueError(f"{path}: {e}") from None
+        whole = sum(sums[part].values())
+        if sums[part]["bench"] > 1e-9 * whole:
+            raise ValueError(f"{path}: the bench's noiseless resistors make noise")
+    gain = conversion_gain(folder / "mixer_tran.txt")
+    return {"h_in": h_in, "h_sa": h_sa, "rf": sums["rf"], "if": sums["if"], "gain": gain}
+
+
+def mixer_factor(m, rs):
+    """(noise factor, commutated share, IF share) of the mixer estimate; see the module's text."""
+    added_rf = m["rf"]["commutated"] / rf.source_psd(rs, m["h_sa"])
+    added_if = m["if"]["if"] / (2 * m["gain"] ** 2 * rf.source_psd(rs, m["h_in"]))
+    f = rf.noise_factor(added_rf + added_if, 1.0)
+    return f, added_rf, added_if
+
+
+def figures(lna, mix_f):
+    f = rf.friis(lna["f_lna"], mix_f, lna["ga"])
+    return {
+        "nf_db": rf.db10(f, "cascade noise factor"),
+        "nf_lna_db": rf.db10(lna["f_lna"], "LNA noise factor"),
+        "nf_mixer_db": rf.db10(mix_f, "mixer noise factor"),
+        "ga_lna_db": rf.db10(lna["ga"], "LNA available gain"),
+        "zout_re_ohm": lna["zout"].real,
+        "zout_im_ohm": lna["zout"].imag,
+    }
+
+
+# COMMAND
+
+def simulate_lna(folder, pre_top, pre):
+    sim.run(folder, "lna_loaded", lna_loaded(pre_top))
+    sim.run(folder, "lna_alone", lna_alone(pre))
+
+
+def simulate_mixer(folder, pre, zout):
+    sim.run(folder, "mixer", mixer(pre, zout))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    read_only = argv == ["--read-only"]
+    if argv and not read_only:
+        print("usage: python3 -m copmix.cascade [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(wrdata.run_file("."))
+        header, cells = sim.environment()
+        groups = mixer_groups(Path(cells).read_text())
+        if not read_only:
+            pre_top = sim.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest", header, cells)
+            pre = sim.preamble("Cascade noise, LNA alone", header, cells, top=False)
+            simulate_lna(folder, pre_top, pre)
+        lna = lna_figures(folder)
+        if not read_only:
+            pre = sim.preamble("Cascade noise, mixer driven from the LNA's output impedance", header, cells,
+                               top=False)
+            simulate_mixer(folder, pre, lna["zout"])
+        mix = mixer_figures(folder, groups)
+        mix_f, added_rf, added_if = mixer_factor(mix, lna["zout"].real)
+        figs = figures(lna, mix_f)
+        for name, value in figs.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not a finite number ({value})")
+    except FileNotFoundError as e:
+        print(f"copmix.cascade: error: missing file {e.filename}", file=sys.stderr)
+        return 1
+    except (OSError, ValueError) as e:
+        print(f"copmix.cascade: error: {e}", file=sys.stderr)
+        return 1
+
+    notes = [
+        NOTE,
+        f"mixer source impedance {lna['zout'].real:.4g}{lna['zout'].imag:+.4g}j ohm, the LNA alone at 2.45 GHz",
+        f"mixer noise factor 1 + {added_rf:.4g} (commutated) + {added_if:.4g} (IF part), "
+        f"conversion gain IN to IF {20 * math.log10(mix['gain']):.4g} dB",
+        f"LNA noise figure {10 * math.log10(lna['f_lna_alone']):.4g} dB alone, "
+        f"{figs['nf_lna_db']:.4g} dB loaded (the mixer's own {100 * lna['mixer_share_at_lna']:.3g} % "
+        "of the noise at the LNA output left out)",
+        f"single-sideband cascade {figs['nf_db'] + 10 * math.log10(2):.4g} dB",
+    ]
+    for note in notes:
+        print(f"copmix.cascade: note: {note}", file=sys.stderr)
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
