@@ -76,7 +76,7 @@ clean:
 CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
 CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_tone
 
-.PHONY: crossings crossings-tables
+.PHONY: crossings crossings-tables sparams
 
 crossings: setup gds
 	@[ -n "$(CROSSING_CORNERS)" ] || { echo "crossings: no corners read from benches/crossings.toml" >&2; exit 1; }
@@ -97,3 +97,14 @@ crossings: setup gds
 
 crossings-tables: setup
 	@python3 -m copmix.crossings build/crossings/crossings.log
+
+# S-PARAMETERS
+# The LNA's two-port and the receiver's input from 0.1 to 10 GHz at tt, outside CI. The Touchstone
+# files are copied from the run folder to build/sparams.
+SPARAMS_RUN := build/signoff/copmix_records.sim.sparams/spec/sparams/tt
+
+sparams: setup gds
+	signoff sim benches/records.toml sparams --corner tt --samples 0
+	@mkdir -p build/sparams
+	@cp $(SPARAMS_RUN)/lna_two_port.s2p $(SPARAMS_RUN)/copmix_input.s1p build/sparams/
+	@cat $(SPARAMS_RUN)/command.log
