@@ -81,9 +81,10 @@ def test_chain_swapped_if_gives_the_same_positive_imbalance(tmp_path):
     out = []
     for a_p, a_n in ((0.3, 0.25), (0.25, 0.3)):
         write_chain(tmp_path, a_p=a_p, a_n=a_n)
-        out.append(figures(post("chain", tmp_path))["if_imbalance_db"])
-    assert out[0] == pytest.approx(20 * math.log10(1.2), abs=0.01)
-    assert out[1] == pytest.approx(out[0], abs=1e-4)
+        out.append(figures(post("chain", tmp_path)))
+    assert out[0]["if_imbalance_db"] == pytest.approx(20 * math.log10(1.2), abs=0.01)
+    assert out[1]["if_imbalance_db"] == pytest.approx(out[0]["if_imbalance_db"], abs=1e-4)
+    assert out[1]["cg_db"] == pytest.approx(out[0]["cg_db"], abs=1e-4)
 
 
 def test_lo_drive(tmp_path):
@@ -93,6 +94,15 @@ def test_lo_drive(tmp_path):
     assert list(r) == ["cg_hi_db", "cg_lo_db", "gain_delta_db", "vds_min_q1_hi", "vds_min_q1_lo"]
     assert r["cg_hi_db"] == pytest.approx(20.0, abs=0.01)
     assert r["gain_delta_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("hi, lo", [(0.25, 0.125), (0.125, 0.25)])
+def test_lo_drive_gain_delta_is_a_magnitude(tmp_path, hi, lo):
+    write_chain(tmp_path, "lo_hi", a_p=hi, a_n=hi)
+    write_chain(tmp_path, "lo_lo", a_p=lo, a_n=lo)
+    r = figures(post("lo_drive", tmp_path))
+    assert r["gain_delta_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert r["cg_hi_db"] - r["cg_lo_db"] == pytest.approx(20 * math.log10(hi / lo), abs=0.01)
 
 
 def test_loop_crossing_and_bound(tmp_path):

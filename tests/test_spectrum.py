@@ -96,6 +96,15 @@ def test_power_and_vds_minima_inside_the_window():
     assert spectrum.chain_figures(t, cols, PAR)["vds_min_tail"] == pytest.approx(0.5)
 
 
+@pytest.mark.parametrize("least", ["vds_s1", "vds_s2", "vds_s3", "vds_s4"])
+def test_least_switch_vds_from_any_switch(least):
+    t, cols = chain()
+    for k, name in enumerate(("vds_s1", "vds_s2", "vds_s3", "vds_s4")):
+        cols[name][at(t, 160e-9 + 20e-9 * k)] = 0.3 - 0.01 * k
+    cols[least][at(t, 230e-9)] = 0.12
+    assert spectrum.chain_figures(t, cols, PAR)["vds_min_sw"] == pytest.approx(0.12)
+
+
 def test_non_positive_supply_current_is_an_error():
     with pytest.raises(ValueError, match="supply current"):
         spectrum.chain_figures(*chain(idd=-10e-3), PAR)
