@@ -99,6 +99,14 @@ IF_NOISE = {
 }
 F_CASCADE = 2 + 7 / 18
 
+# the whole chain across SA-SB, with a gain of 1 from the EMF: 2 + 3/18, as Friis gives from the parts
+SRC_CHAIN = KT0 * 50
+CHAIN_NOISE = {
+    f"onoise.m.xdut.xlna.xmlna.{NFET}": SRC_CHAIN,
+    f"onoise.m.xdut.xmixer.x9.{NFET}": SRC_CHAIN * 3 / 18,
+    f"onoise.m.xdut.xmixer.x12.{NFET}": SRC_CHAIN * 5,
+}
+
 
 def write_noise(path, psd, f):
     """One point of a noise plot as 'wrdata FILE all' writes it: the scale twice, then the vectors."""
@@ -123,9 +131,10 @@ def write_tran(path, a_in=1e-3, a_if=1e-3, t0=140e-9, t1=250e-9, dt=5e-12):
                        "ifn": 0.9 + lo - a_if * c(cascade.FIF)})
 
 
-def write_run(d):
-    write_point(d / "lna_loaded_ac.txt", h_re=2.0, h_im=0.0)
+def write_run(d, chain_noise=CHAIN_NOISE):
+    write_point(d / "lna_loaded_ac.txt", h_re=2.0, h_im=0.0, sa_re=-1.0, sa_im=0.0)
     write_noise(d / "lna_loaded_noise.txt", LNA_NOISE, 2.45e9)
+    write_noise(d / "chain_sa_noise.txt", chain_noise, 2.45e9)
     write_point(d / "lna_alone_voc.txt", voc_re=0.0, voc_im=3.0)
     write_point(d / "lna_alone_zout.txt", zout_re=25.0, zout_im=-10.0)
     write_point(d / "lna_alone_noise.txt", onoise_spectrum=math.sqrt(1.5 * KT0 * 50 * 9))
@@ -183,8 +192,14 @@ def test_cascade_from_the_schematic_core(tmp_path):
         return out
     write_noise(tmp_path / "mixer_rf_noise.txt", schematic(RF_NOISE), 2.45e9)
     write_noise(tmp_path / "mixer_if_noise.txt", schematic(IF_NOISE), 20e6)
+    write_noise(tmp_path / "chain_sa_noise.txt", schematic(CHAIN_NOISE), 2.45e9)
     r = figures(command(tmp_path, "--read-only", netlist_file=CASES / "mixer_nested.spice"))
     assert r["nf_mixer_db"] == pytest.approx(10 * math.log10(8), abs=1e-4)
+
+
+def test_friis_and_the_whole_chain_must_agree(tmp_path):
+    write_run(tmp_path, chain_noise={**CHAIN_NOISE, f"onoise.m.xdut.xmixer.x9.{NFET}": SRC_CHAIN * 0.5})
+    fails(command(tmp_path, "--read-only"), "must agree")
 
 
 def test_halved_conversion_gain_quadruples_the_if_part(tmp_path):
@@ -217,7 +232,7 @@ def last_field(path, value):
     path.write_text("\n".join(lines) + "\n")
 
 
-RUN_FILES = ("lna_loaded_ac.txt", "lna_loaded_noise.txt", "lna_alone_voc.txt", "lna_alone_zout.txt",
+RUN_FILES = ("lna_loaded_ac.txt", "lna_loaded_noise.txt", "chain_sa_noise.txt", "lna_alone_voc.txt", "lna_alone_zout.txt",
              "lna_alone_noise.txt", "mixer_ac.txt", "mixer_rf_noise.txt", "mixer_if_noise.txt", "mixer_tran.txt")
 DAMAGE = {
     "missing": lambda d, name: (d / name).unlink(),

@@ -9,7 +9,8 @@ estimate from .noise with the LO at rest, in two parts:
   pairs' common sources (SA to SB), where the signal current and these noise
   currents meet the same node impedance, so their ratio does not depend on how
   far the switches are on.  It is assumed that the noise at the image (2.41 GHz)
-  equals the noise at 2.45 GHz and converts with the same gain.
+  equals the noise at 2.45 GHz and converts with the same gain.  Noise that
+  the LO's odd harmonics fold down from 7.3 GHz and above is left out.
 - IF part.  The switches, the IF loads, the IF series resistors, the gate bias
   resistors and the LO buffer are taken at the 20 MHz IF across IF_P to IF_N,
   and referred to the mixer input through the conversion gain from a short
@@ -27,6 +28,11 @@ the LNA presents to the mixer, and the LNA's available gain, which are both
 properties of the LNA and its source; the mixer's input in parallel would give
 neither.  The LNA's noise figure is load independent, so it is taken with the
 mixer as its load, and only the noise of the LNA and of the bias block counts.
+
+The LNA and the commutated part are also taken together on the whole chain
+across SA-SB.  Friis must give the same figure from the parts, within 0.2 dB,
+which checks the output impedance, the available gain and the split of the
+noise by device.
 """
 
 import math
@@ -43,6 +49,7 @@ TSTART, TSTOP = 150e-9, 250e-9
 VS_TONE = 6.325e-3          # -40 dBm available from 50 ohm
 VLO = 0.2                   # 400 mVpp differential at the LO pins, as the chain bench
 HOLD = 1e9                  # DC path for the LNA output, which is AC coupled
+CHECK_DB = 0.2              # Friis against the whole chain, commutated part
 
 NOTE = ("mixer noise figure is a .noise estimate (no periodic noise analysis): the input stage, tails and "
         "bias at 2.45 GHz across SA-SB, plus the quad, IF loads and LO buffer at 20 MHz with the LO at rest "
@@ -76,9 +83,15 @@ set wr_vecnames
 ac lin 1 {FRF:g} {FRF:g}
 let h_re = real(v(xdut.lna_out))
 let h_im = imag(v(xdut.lna_out))
-wrdata lna_loaded_ac.txt h_re h_im
+let sa_re = real(v(xdut.xmixer.sa) - v(xdut.xmixer.sb))
+let sa_im = imag(v(xdut.xmixer.sa) - v(xdut.xmixer.sb))
+wrdata lna_loaded_ac.txt h_re h_im sa_re sa_im
 noise v(xdut.lna_out) vrf lin 1 {FRF:g} {FRF:g} 1
 wrdata lna_loaded_noise.txt all
+
+* WHOLE CHAIN AT THE SWITCH PAIRS
+noise v(xdut.xmixer.sa, xdut.xmixer.sb) vrf lin 1 {FRF:g} {FRF:g} 1
+wrdata chain_sa_noise.txt all
 .endc
 .end
 """
@@ -276,7 +289,8 @@ def conversion_gain(path):
 
 def lna_figures(folder):
     folder = Path(folder)
-    h = complex_point(folder / "lna_loaded_ac.txt", "h_re", "h_im")
+    vals, _ = one_point(folder / "lna_loaded_ac.txt", ("h_re", "h_im", "sa_re", "sa_im"))
+    h, h_sa = complex(vals["h_re"], vals["h_im"]), complex(vals["sa_re"], vals["sa_im"])
     parts = rf.split(noise_point(folder / "lna_loaded_noise.txt"), {
         "lna": lambda p: p.startswith(("xdut.xlna.", "xdut.xbias.")),
         "rest": lambda p: True,
@@ -290,7 +304,25 @@ def lna_figures(folder):
         "mixer_share_at_lna": parts["rest"] / (parts["lna"] + parts["rest"]),
         "ga": rf.available_gain(voc, zout, RS),
         "zout": zout,
+        "h_sa": h_sa,
     }
+
+
+def direct_check(folder, groups):
+    """Noise factor of the LNA and the commutated part on the whole chain, across SA-SB.
+
+    Friis gives the same figure from f_lna, g_a and the mixer's commutated
+    part alone, so the two must agree."""
+    path = Path(folder) / "chain_sa_noise.txt"
+    try:
+        sums = rf.split(noise_point(path), {
+            "lna": lambda p: p.startswith(("xdut.xlna.", "xdut.xbias.")),
+            "commutated": under(groups[0], "xdut.xmixer."),
+            "rest": lambda p: True,
+        })
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+    return sums
 
 
 def mixer_figures(folder, groups):
@@ -371,6 +403,13 @@ def main(argv=None):
         mix = mixer_figures(folder, groups)
         mix_f, added_rf, added_if = mixer_factor(mix, lna["zout"].real)
         figs = figures(lna, mix_f)
+        chain = direct_check(folder, groups)
+        direct = rf.noise_factor(chain["lna"] + chain["commutated"], rf.source_psd(RS, lna["h_sa"]))
+        by_friis = rf.friis(lna["f_lna"], 1 + added_rf, lna["ga"])
+        if abs(rf.db10(direct, "direct noise factor") - rf.db10(by_friis, "Friis noise factor")) > CHECK_DB:
+            raise ValueError(f"LNA and commutated part: {10 * math.log10(direct):.4g} dB on the whole chain, "
+                             f"{10 * math.log10(by_friis):.4g} dB by Friis from the parts; they must agree "
+                             f"within {CHECK_DB} dB")
         for name, value in figs.items():
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not a finite number ({value})")
@@ -389,6 +428,8 @@ def main(argv=None):
         f"LNA noise figure {10 * math.log10(lna['f_lna_alone']):.4g} dB alone, "
         f"{figs['nf_lna_db']:.4g} dB loaded (the mixer's own {100 * lna['mixer_share_at_lna']:.3g} % "
         "of the noise at the LNA output left out)",
+        f"LNA and commutated part {10 * math.log10(direct):.4g} dB on the whole chain across SA-SB, "
+        f"{10 * math.log10(by_friis):.4g} dB by Friis",
         f"single-sideband cascade {figs['nf_db'] + 10 * math.log10(2):.4g} dB",
     ]
     for note in notes:
