@@ -79,13 +79,15 @@ Cifn if_n 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A noise run at one frequency leaves its spectrum as the current plot.
 ac lin 1 {FRF:g} {FRF:g}
 let h_re = real(v(xdut.lna_out))
 let h_im = imag(v(xdut.lna_out))
 let sa_re = real(v(xdut.xmixer.sa) - v(xdut.xmixer.sb))
 let sa_im = imag(v(xdut.xmixer.sa) - v(xdut.xmixer.sb))
 wrdata lna_loaded_ac.txt h_re h_im sa_re sa_im
+
+* LNA NOISE
+* A noise run at one frequency leaves its spectrum as the current plot.
 noise v(xdut.lna_out) vrf lin 1 {FRF:g} {FRF:g} 1
 wrdata lna_loaded_noise.txt all
 
@@ -213,12 +215,16 @@ def mixer_groups(text):
     """(commutated, if_side): leaf paths of copmix_mixer in each part of the estimate.
 
     Switches are the MOSFETs with drain and source on SA or SB and on drain_p or
-    drain_n.  The IF side is every
-    device on a switch drain, an IF output, an LO input, VB_SW or a switch gate;
-    the rest of the mixer is the commutated part."""
+    drain_n.  The IF side is every device on a switch drain, an IF output, an
+    LO input, VB_SW or a switch gate; the rest of the mixer is the commutated
+    part.  An extraction names its devices by number, so they are told apart
+    by their nets."""
     leaves = netlist.leaves(netlist.subcircuits(text), "copmix_mixer")
-    switches = [(path, nets) for path, nets, _ in leaves
-                if len(nets) == 4 and {nets[0], nets[2]} & {"sa", "sb"} and {nets[0], nets[2]} & {"drain_p", "drain_n"}]
+    switches = []
+    for path, nets, _ in leaves:
+        ends = {nets[0], nets[2]} if len(nets) == 4 else set()
+        if ends & {"sa", "sb"} and ends & {"drain_p", "drain_n"}:
+            switches.append((path, nets))
     if len(switches) < 4:
         raise ValueError(f"copmix_mixer has {len(switches)} devices from SA or SB to drain_p or drain_n, "
                          "not the four switches or more")
@@ -314,15 +320,15 @@ def direct_check(folder, groups):
     Friis gives the same figure from f_lna, g_a and the mixer's commutated
     part alone, so the two must agree."""
     path = Path(folder) / "chain_sa_noise.txt"
+    totals = noise_point(path)
     try:
-        sums = rf.split(noise_point(path), {
+        return rf.split(totals, {
             "lna": lambda p: p.startswith(("xdut.xlna.", "xdut.xbias.")),
             "commutated": under(groups[0], "xdut.xmixer."),
             "rest": lambda p: True,
         })
     except ValueError as e:
         raise ValueError(f"{path}: {e}") from None
-    return sums
 
 
 def mixer_figures(folder, groups):
@@ -339,8 +345,9 @@ def mixer_figures(folder, groups):
     sums = {}
     for part, name in (("rf", "mixer_rf_noise.txt"), ("if", "mixer_if_noise.txt")):
         path = folder / name
+        totals = noise_point(path)
         try:
-            sums[part] = rf.split(noise_point(path), tests)
+            sums[part] = rf.split(totals, tests)
         except ValueError as e:
             raise ValueError(f"{path}: {e}") from None
         whole = sum(sums[part].values())
@@ -351,11 +358,13 @@ def mixer_figures(folder, groups):
 
 
 def mixer_factor(m, rs):
-    """(noise factor, commutated share, IF share) of the mixer estimate; see the module's text."""
+    """(noise factor, commutated part, IF part) of the mixer estimate, each part as added to the factor.
+
+    The source noise reaches the IF from both sidebands, hence the 2 beside the
+    conversion gain."""
     added_rf = m["rf"]["commutated"] / rf.source_psd(rs, m["h_sa"])
     added_if = m["if"]["if"] / (2 * m["gain"] ** 2 * rf.source_psd(rs, m["h_in"]))
-    f = rf.noise_factor(added_rf + added_if, 1.0)
-    return f, added_rf, added_if
+    return 1 + added_rf + added_if, added_rf, added_if
 
 
 def figures(lna, mix_f):
@@ -372,15 +381,6 @@ def figures(lna, mix_f):
 
 # COMMAND
 
-def simulate_lna(folder, pre_top, pre):
-    sim.run(folder, "lna_loaded", lna_loaded(pre_top))
-    sim.run(folder, "lna_alone", lna_alone(pre))
-
-
-def simulate_mixer(folder, pre, zout):
-    sim.run(folder, "mixer", mixer(pre, zout))
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     read_only = argv == ["--read-only"]
@@ -392,14 +392,15 @@ def main(argv=None):
         header, cells = sim.environment()
         groups = mixer_groups(Path(cells).read_text())
         if not read_only:
-            pre_top = sim.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest", header, cells)
-            pre = sim.preamble("Cascade noise, LNA alone", header, cells, top=False)
-            simulate_lna(folder, pre_top, pre)
+            sim.run(folder, "lna_loaded", lna_loaded(
+                sim.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest", header, cells)))
+            sim.run(folder, "lna_alone", lna_alone(
+                sim.preamble("Cascade noise, LNA alone", header, cells, top=False)))
         lna = lna_figures(folder)
         if not read_only:
-            pre = sim.preamble("Cascade noise, mixer driven from the LNA's output impedance", header, cells,
-                               top=False)
-            simulate_mixer(folder, pre, lna["zout"])
+            sim.run(folder, "mixer", mixer(
+                sim.preamble("Cascade noise, mixer driven from the LNA's output impedance", header, cells,
+                             top=False), lna["zout"]))
         mix = mixer_figures(folder, groups)
         mix_f, added_rf, added_if = mixer_factor(mix, lna["zout"].real)
         figs = figures(lna, mix_f)
