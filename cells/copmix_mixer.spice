@@ -7,9 +7,11 @@ Xquad SA SB LOP LON drain_p drain_n VBSW VDD VSS copmix_quad
 
 * RF COUPLING
 * top plates on the drains, so the bottom plates sit on the low-impedance common sources
-* 5 pF is 13 ohm at 2.45 GHz and 80 ohm at 0.4 GHz, small beside the 1.2 kohm drain loads
-XCca DA SA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 0.81 pF against the 1.2 kohm drain loads puts the high-pass corner near 160 MHz, so little of the class AB
+* stage's 5 MHz envelope current reaches the switch pairs. The cost is about 0.35 dB of gain at 2.45 GHz and
+* 0.8 dB at 0.4 GHz.
+XCca DA SA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TAILS
 * Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
@@ -20,9 +22,13 @@ XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61
 XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * TAIL BIAS
-* 50 kohm and 3.2 pF put the corner near 1 MHz, under the 5 MHz beat of two tones
-XRbt IN VBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
-XCbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Four 51 kohm segments and 6.3 pF put the corner near 120 kHz, far under the 5 MHz beat of two tones, so
+* IN's envelope no longer moves the tail gates.
+XRbt1 IN bt1 VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XRbt2 bt1 bt2 VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XRbt3 bt2 bt3 VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XRbt4 bt3 VBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
+XCbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 
 * IF SERIES RESISTORS
 * 257 ohm into the 1 pF output load adds a pole near 620 MHz, which takes the LO line at the IF down by

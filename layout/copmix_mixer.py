@@ -22,14 +22,15 @@ SIZES = {
     "rg_l": 21.0,
     "rs_w": 2.85,         # IF series resistors, res_high_po
     "rs_l": 1.0,
-    "rt_w": 0.35,         # tail bias resistor, res_high_po
+    "rt_w": 0.35,         # tail bias resistor segments, res_high_po
     "rt_l": 52.0,
+    "rt_segments": 4,
     "cif_side": 29.0,     # C_IF, cap_mim_m3_1
     "clo_side": 22.0,     # C_LO
     "ccg_side": 30.0,     # C_CG
     "cs_side": 9.0,       # C_SA and C_SB, 0 when not fitted
-    "cc_side": 50.0,      # RF coupling capacitors
-    "ct_side": 40.0,      # tail bias capacitor
+    "cc_side": 20.0,      # RF coupling capacitors
+    "ct_side": 56.0,      # tail bias capacitor
 }
 
 # LAYERS (GDS layer, datatype)
@@ -457,13 +458,19 @@ def draw(sizes=SIZES):
     core.label(MET2, 0, y_vbt, "VBT")
 
     # TAIL BIAS
-    # R_bt runs up the left side from IN to VBT, and C_bt sits on the right.
+    # The R_bt segments step left from IN's end, joined on met1 at alternate ends, and C_bt sits on the right.
+    # With an even count VBT leaves from the bottom head, on met2 under IN's strap.
     x_rt = x_vbt - 2.0
-    low, high = resistor(core, x_rt, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
-    strap(core, low, y_rt, x_in)
-    y = (high[1] + high[3]) / 2
-    strap(core, high, y, x_vbt)
-    core.vwire(MET3, x_vbt, y_vbt - 0.3, y + 0.3, M3_W)
+    segments = [resistor(core, x_rt - 2.2 * k, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
+                for k in range(sizes["rt_segments"])]
+    strap(core, segments[0][0], y_rt, x_in)
+    for k in range(len(segments) - 1):
+        near, far = segments[k][1 - k % 2], segments[k + 1][1 - k % 2]
+        core.box(MET1, far[0], near[1], near[2], near[3])
+    head = segments[-1][len(segments) % 2]
+    y = head[1] + 0.3 if len(segments) % 2 == 0 else (head[1] + head[3]) / 2
+    strap(core, head, y, x_vbt)
+    core.vwire(MET3, x_vbt, min(y, y_vbt) - 0.3, max(y, y_vbt) + 0.3, M3_W)
     core.via2(x_vbt - M3_W / 2, y_vbt - 0.3, x_vbt + M3_W / 2, y_vbt + 0.3)
     x_ct = -x_vbt + M3_W / 2 + 2.5
     ct_bottom, top = mim(core, x_ct, tail_y, sizes["ct_side"])
