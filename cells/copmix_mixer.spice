@@ -8,8 +8,8 @@ Xquad SA SB LOP LON drain_p drain_n VBSW VDD VSS copmix_quad
 * RF COUPLING
 * top plates on the drains, so the bottom plates sit on the low-impedance common sources
 * 0.81 pF against the 1.2 kohm drain loads puts the high-pass corner near 160 MHz, so little of the class AB
-* stage's 5 MHz envelope current reaches the switch pairs. The cost is about 0.35 dB of gain at 2.45 GHz and
-* 0.8 dB at 0.4 GHz.
+* stage's 5 MHz envelope current reaches the switch pairs. At slow_cold it costs 1.2 dB of gain at 0.4 GHz and
+* under 0.1 dB at 2.45 GHz.
 XCca DA SA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
