@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest gds png signoff modcheck chain compression clean
+.PHONY: setup test pytest gds png model signoff modcheck chain compression clean
 
 setup: $(VENV)/.done
 
@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 
 test: pytest gds signoff modcheck
 
-pytest: setup
+pytest: setup model
 	$(VENV)/bin/pytest -q tests
 
 # LAYOUT
@@ -31,7 +31,14 @@ png: doc/copmix_mixer_layout.png
 doc/copmix_mixer_layout.png: build/gds/copmix_mixer.gds layout/plot_layout.py
 	$(VENV)/bin/python layout/plot_layout.py $< $@
 
-signoff: setup
+# MODEL
+model: build/model/copmix.osdi
+
+build/model/copmix.osdi: model/copmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: setup model
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -74,7 +81,7 @@ clean:
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
 CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
-CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_tone
+CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain model
 
 .PHONY: crossings crossings-tables
 

@@ -14,7 +14,7 @@ Copmix whole chain, two tones 5 MHz apart at 2.450 and 2.455 GHz
 
 .control
 set num_threads=1
-tran 5p 350n 0 $&tmax
+tran 5p $&tstop 0 $&tmax
 linearize
 let ifp = v(if_p)
 let ifn = v(if_n)

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from copmix import twotone
-from test_post import fails, figures, post, write_table
+from copmix import model, twotone
+from test_post import write_table
 
 F1, F2, FLO = 2.450e9, 2.455e9, 2.430e9
 PAR = dict(f1=F1, f2=F2, flo=FLO, vs=0.02, tstart=150e-9, tstop=350e-9)
@@ -96,9 +96,9 @@ def write_run(d):
     (d / "two_tone.par").write_text(PAR_TEXT)
 
 
-def test_post_prints_the_intercept(tmp_path):
+def test_model_bench_reads_the_intercept(tmp_path):
     write_run(tmp_path)
-    r = figures(post("two_tone", tmp_path))
+    r = model.two_tone_result(tmp_path, "two_tone")
     assert r["iip3_dbm"] == pytest.approx(-17.3, abs=0.01)
     assert r["p_tone_dbm"] == pytest.approx(-30.0, abs=1e-6)
 
@@ -130,6 +130,5 @@ BAD_RUN = {
 def test_bad_run_fails(tmp_path, case):
     write_run(tmp_path)
     BAD_RUN[case](tmp_path)
-    p = post("two_tone", tmp_path)
-    fails(p)
-    assert "two_tone" in p.stderr
+    with pytest.raises((OSError, ValueError), match="two_tone"):
+        model.two_tone_result(tmp_path, "two_tone")

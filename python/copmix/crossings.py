@@ -10,7 +10,7 @@ FIGURES = {
     "bias_startup": ("iref_ua", "settle_us", "vb_cg_v", "vb_sw_v", "idd_ma"),
     "lo_drive": ("gain_delta_db", "cg_hi_db", "cg_lo_db", "vds_min_q1_lo"),
     "chain": ("cg_db", "if_sfdr_db", "lo_line_dbc", "sum_line_dbc", "if_imbalance_db", "power_mw", "vds_min_q1", "vds_min_q4"),
-    "two_tone": ("iip3_dbm", "im3_low_dbc", "im3_high_dbc", "iip3_lna_dbm"),
+    "model": ("iip3_transistor_dbm", "im3_low_transistor_dbc", "im3_high_transistor_dbc", "iip3_dbm", "iip3_error_db"),
 }
 
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")

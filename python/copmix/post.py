@@ -1,7 +1,7 @@
 import math
 import sys
 
-from copmix import loop, spectrum, twotone, wrdata
+from copmix import loop, spectrum, wrdata
 
 
 def chain_run(stem):
@@ -35,18 +35,6 @@ def lo_drive():
 LOOP_STATES = ("50ohm", "open")
 
 
-def two_tone():
-    txt, parfile = wrdata.run_file("two_tone.txt"), wrdata.run_file("two_tone.par")
-    cols = wrdata.read_table(txt)
-    wrdata.need(cols, twotone.TWO_TONE_COLUMNS, txt)
-    par = wrdata.read_par(parfile)
-    wrdata.need(par, twotone.TWO_TONE_PARAMS, parfile)
-    try:
-        return twotone.two_tone_figures(cols["time"], cols, par), []
-    except ValueError as e:
-        raise ValueError(f"{txt}: {e}") from None
-
-
 def loop_gain():
     states, paths = {}, []
     for label in LOOP_STATES:
@@ -61,13 +49,13 @@ def loop_gain():
         raise ValueError(f"{' and '.join(paths)}: {e}") from None
 
 
-KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain, "two_tone": two_tone}
+KINDS = {"chain": chain, "lo_drive": lo_drive, "loop": loop_gain}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in KINDS:
-        print("usage: SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop|two_tone",
+        print("usage: SIGNOFF_DIR=<run folder> python3 -m copmix.post chain|lo_drive|loop",
               file=sys.stderr)
         return 2
     kind = argv[0]

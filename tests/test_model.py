@@ -1,0 +1,173 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from copmix import cubic, model, spectrum, twotone
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FRF, FLO = 2.45e9, 2.43e9
+TO_MIXER = 2.0                          # source EMF to the referral point
+
+
+def set_gains(c3i, c3q, levels_dbm=model.FIT_LEVELS_DBM, g0=12 * np.exp(0.7j)):
+    vs = np.array([model.emf(p) for p in levels_dbm])
+    return vs, g0 * (1 + cubic.relative_change(c3i, c3q, TO_MIXER * vs))
+
+
+# FIT
+
+def test_fit_recovers_the_set_terms():
+    vs, gains = set_gains(-0.3, 2.0)
+    g0, k, residual = cubic.fit(vs, gains)
+    assert g0 == pytest.approx(12 * np.exp(0.7j), rel=1e-9)
+    assert cubic.coefficients(k, TO_MIXER) == pytest.approx((-0.3, 2.0), rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_fit_ignores_small_misfits():
+    vs, gains = set_gains(-0.3, 2.0)
+    gains = gains * (1 + 1e-5 * np.array([1, -1j, -1, 1j, 1]))
+    _, k, residual = cubic.fit(vs, gains)
+    assert cubic.coefficients(k, TO_MIXER) == pytest.approx((-0.3, 2.0), rel=0.02)
+    assert 1e-6 < residual < 2e-5
+
+
+def if_waveforms(gains, vs, dt=5e-12):
+    """Differential IF of each level over the chain window, with the gain's phase on the line."""
+    t = np.arange(round(260e-9 / dt) + 1) * dt
+    return t, [abs(g) * v / 2 * np.cos(2 * np.pi * (FRF - FLO) * t + np.angle(g)) for g, v in zip(gains, vs)]
+
+
+@pytest.mark.parametrize("c3q", [2.0, -2.0])
+def test_phase_lead_is_a_positive_quadrature_term(c3q):
+    # through the phasor code that reads the simulations, so a phase taken with the wrong sign shows here
+    vs, gains = set_gains(0.0, c3q)
+    t, waves = if_waveforms(gains, vs)
+    measured = [cubic.phasor(t, x, FRF - FLO, 150e-9, 250e-9) / (v / 2) for x, v in zip(waves, vs)]
+    _, k, _ = cubic.fit(vs, measured)
+    c3i, fitted = cubic.coefficients(k, TO_MIXER)
+    assert fitted == pytest.approx(c3q, rel=1e-4)
+    assert abs(c3i) < 1e-4 * abs(c3q)
+
+
+def test_phasor_agrees_with_the_chain_phase():
+    t, (x,) = if_waveforms([0.5 * np.exp(1.2j)], [1.0])
+    w, dt = spectrum.window(t, 150e-9, 250e-9)
+    k = spectrum.tone_bin(FRF - FLO, (w.stop - w.start) * dt)
+    line = cubic.phasor(t, x, FRF - FLO, 150e-9, 250e-9)
+    assert abs(line) == pytest.approx(0.25, rel=1e-6)
+    assert math.degrees(np.angle(line)) == pytest.approx(spectrum.line_phase_deg(x[w], k, t[w.start], FRF - FLO), abs=1e-6)
+
+
+def test_fit_needs_three_distinct_levels():
+    vs, gains = set_gains(-0.3, 2.0)
+    with pytest.raises(ValueError, match="three levels"):
+        cubic.fit(vs[:2], gains[:2])
+    with pytest.raises(ValueError, match="distinct"):
+        cubic.fit([vs[0], vs[0], vs[1]], gains[:3])
+
+
+# INTERCEPT OF A KNOWN CUBIC
+
+def cubic_two_tone(c3i, c3q, vs=0.02, dt=5e-12):
+    """Two tones through y = x + c3i x^3 + c3q x^2 (dx/dt) / omega at x = TO_MIXER * EMF, then an ideal mixer."""
+    f1, f2 = FRF, FRF + 5e6
+    t = np.arange(round(360e-9 / dt) + 1) * dt
+    a = TO_MIXER * vs
+    x = a * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t))
+    dx = -a * 2 * np.pi * (f1 * np.sin(2 * np.pi * f1 * t) + f2 * np.sin(2 * np.pi * f2 * t))
+    y = x + c3i * x ** 3 + c3q * x ** 2 * dx / (2 * np.pi * FRF)
+    d = y * np.cos(2 * np.pi * FLO * t)
+    cols = {"ifp": 0.9 + d / 2, "ifn": 0.9 - d / 2, "lna": y}
+    par = dict(f1=f1, f2=f2, flo=FLO, vs=vs, tstart=150e-9, tstop=350e-9)
+    return t, cols, par
+
+
+@pytest.mark.parametrize("c3i, c3q", [(-20.0, 150.0), (-60.0, 0.0), (0.0, -150.0)])
+def test_known_cubic_gives_the_set_intercept(c3i, c3q):
+    k = cubic.relative_change(c3i, c3q, TO_MIXER)
+    r = twotone.two_tone_figures(*cubic_two_tone(c3i, c3q))
+    assert r["iip3_dbm"] == pytest.approx(cubic.intercept_dbm(k, 0.02), abs=0.03)
+    assert r["im3_low_dbc"] == pytest.approx(r["im3_high_dbc"], abs=0.1)
+
+
+# VERILOG-A MODEL
+
+# The 50 ohm input halves the EMF, so the mixer input is TO_MIXER times the EMF.
+MODEL = dict(r_in=50.0, lna_gain=TO_MIXER * 2, lna_noise=0.0, c3i=-5.0, c3q=37.5, f_fit=FRF,
+             r_lo=50.0, lo_limit=1.0, lo_gain=5.0, v_switch=0.1, gm_mix=1e-3, r_if=100.0, c_if=0.0)
+
+
+@pytest.fixture
+def model_run(tmp_path, monkeypatch):
+    if not (ROOT / model.OSDI).is_file():
+        pytest.fail(f"{model.OSDI} is missing: make model builds it")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.chdir(ROOT)
+    return tmp_path
+
+
+def test_model_two_tone_gives_the_set_intercept(model_run):
+    k = cubic.relative_change(MODEL["c3i"], MODEL["c3q"], TO_MIXER)
+    r = model.two_tone_run(model_run, "two_tone", model.model_dut(MODEL), {"frf": FRF, "frf2": FRF + 5e6}, "test")
+    assert r["p_tone_dbm"] == pytest.approx(-30.0, abs=1e-3)
+    assert r["iip3_dbm"] == pytest.approx(cubic.intercept_dbm(k, 0.02), abs=0.05)
+    assert r["im3_low_dbc"] == pytest.approx(r["im3_high_dbc"], abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_phase_follows_the_quadrature_term(model_run, sign):
+    parameters = dict(MODEL, c3i=0.0, c3q=sign * MODEL["c3q"])
+    lines = []
+    for p in (-50.0, -30.0):
+        if_line, _, vs = model.chain_run(model_run, f"level_{model.level_name(p)}", model.model_dut(parameters),
+                                         {"frf": FRF, "vs": model.emf(p)}, "test")
+        lines.append(if_line / vs)
+    change = np.angle(lines[1] / lines[0])
+    expected = np.angle(1 + cubic.relative_change(0.0, parameters["c3q"], 2 * model.emf(-30.0)))
+    assert change == pytest.approx(expected, rel=0.02)
+    assert np.sign(change) == sign
+
+
+# FAILED SIMULATIONS
+
+def bench(tmp_path, mode):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    env = dict(os.environ, FAKE_NGSPICE=mode, SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    return subprocess.run([sys.executable, "-m", "copmix.model"], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=120)
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("exit", "ngspice exited with 1"),
+    ("error", "Error: unknown subckt"),
+    ("silent", "wrote no"),
+    ("truncated", "last line is cut short"),
+])
+def test_failed_simulation_stops_the_bench(tmp_path, mode, message):
+    p = bench(tmp_path, mode)
+    assert p.returncode != 0
+    assert message in p.stderr
+    assert "two_tone" in p.stderr
+    assert not any(FIGURE.match(line) for line in p.stdout.splitlines()), p.stdout
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    p = subprocess.run([sys.executable, "-m", "copmix.model"], cwd=ROOT, env=env, capture_output=True, text=True,
+                       timeout=60)
+    assert p.returncode != 0
+    assert "SIGNOFF_DIR" in p.stderr
