@@ -104,3 +104,19 @@ crossings: setup gds
 
 crossings-tables: setup
 	@python3 -m copmix.crossings build/crossings/crossings.log
+
+# RECORDS
+# The model's records at tt, outside CI: IIP3 against RF frequency (each frequency with its own block runs,
+# fit and transistor two-tone), against tone spacing, and conversion gain against LO drive, written to
+# doc/model_records.md. A run that misses a row still leaves its figures, so signoff's verdict is ignored
+# here and copmix.records fails the target when a run left none.
+RECORD_FREQUENCIES := 4e8,9e8,1.5e9,2e9,2.45e9,2.5e9
+RECORD_FREQUENCY_RUN := signoff sim benches/records.toml model --corner tt --samples 0 -j 2 --at frf=$(RECORD_FREQUENCIES) --out build/records/frequency
+RECORD_SWEEP_RUN := signoff sim benches/records.toml model_sweeps --corner tt --samples 0 -j 1 --out build/records/sweeps
+
+.PHONY: records
+
+records: setup gds model
+	-$(RECORD_FREQUENCY_RUN)
+	-$(RECORD_SWEEP_RUN)
+	python3 -m copmix.records build/records/frequency "$(RECORD_FREQUENCY_RUN)" build/records/sweeps "$(RECORD_SWEEP_RUN)" doc/model_records.md

@@ -1,0 +1,116 @@
+"""doc/model_records.md from the run folders of make records."""
+
+import csv
+import sys
+from pathlib import Path
+
+from copmix import wrdata
+
+FREQUENCY_FIGURES = ("iip3_dbm", "iip3_transistor_dbm", "iip3_error_db", "im3_low_transistor_dbc",
+                     "im3_high_transistor_dbc", "cg_model_db", "cg_transistor_db", "fit_phase_change_deg")
+
+
+def figures(folder):
+    path = Path(folder) / "figures.txt"
+    if not path.is_file():
+        log = Path(folder) / "command.log"
+        last = log.read_text().strip().splitlines()[-1:] if log.is_file() else []
+        raise ValueError(f"{folder}: no figures" + (f" ({last[0]})" if last else ""))
+    return wrdata.read_par(path)
+
+
+def read_csv(path):
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def frequency_section(root, command):
+    runs = sorted(Path(root, "spec", "model").glob("tt_frf_*"), key=lambda p: float(p.name.split("_")[-1]))
+    if not runs:
+        raise ValueError(f"{root}: no runs of the bench model")
+    lines = ["## IIP3 against RF frequency", "",
+             "Each frequency has its own block runs, single-tone sweep, fit and transistor two-tone: tones at f and "
+             "f + 5 MHz of -30 dBm each, LO 20 MHz under f. The gap is the model's intercept less the transistors'.",
+             "",
+             "| RF (GHz) | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Gap (dB) | Transistor IM3 low, high (dBc) "
+             "| Model CG (dB) | Transistor CG (dB) | Fitted phase change at -30 dBm (deg) |",
+             "|---|---|---|---|---|---|---|---|"]
+    failed = []
+    for run in runs:
+        ghz = float(run.name.split("_")[-1]) / 1e9
+        try:
+            f = figures(run)
+            wrdata.need(f, FREQUENCY_FIGURES, run / "figures.txt")
+        except (OSError, ValueError) as e:
+            failed.append(str(e))
+            lines.append(f"| {ghz:g} | failed | | | | | | |")
+            continue
+        lines.append(f"| {ghz:g} | {f['iip3_dbm']:.2f} | {f['iip3_transistor_dbm']:.2f} "
+                     f"| {f['iip3_dbm'] - f['iip3_transistor_dbm']:+.2f} "
+                     f"| {f['im3_low_transistor_dbc']:.1f}, {f['im3_high_transistor_dbc']:.1f} "
+                     f"| {f['cg_model_db']:.2f} | {f['cg_transistor_db']:.2f} | {f['fit_phase_change_deg']:.3f} |")
+    lines += ["", f"Command: `{command}`", ""]
+    lines += [f"- Failed: {text}" for text in failed]
+    return lines, failed
+
+
+def sweeps_section(root, command):
+    run = Path(root, "spec", "model_sweeps", "tt")
+    f = figures(run)
+    lines = ["## IIP3 against tone spacing", "",
+             "The model fitted at 2.45 GHz, with tones at 2.450 GHz and 2.450 GHz plus the spacing, -30 dBm each, "
+             "and the LO 20 MHz under the lower tone. For the 20 MHz spacing the LO sits 30 MHz under it, because "
+             "the lower third-order line would otherwise fall at DC. The model holds no memory but its IF pole, so "
+             "the intercept moves only as the pole weighs the lines.", "",
+             "| Spacing (MHz) | IF of the lower tone (MHz) | Model IIP3 (dBm) | IM3 low (dBc) | IM3 high (dBc) |",
+             "|---|---|---|---|---|"]
+    for row in read_csv(run / "spacing.csv"):
+        lines.append(f"| {float(row['spacing_mhz']):g} | {float(row['if_mhz']):g} | {float(row['iip3_dbm']):.2f} "
+                     f"| {float(row['im3_low_dbc']):.1f} | {float(row['im3_high_dbc']):.1f} |")
+    lines += ["", f"At 5 MHz the transistors read {f['iip3_transistor_dbm']:.2f} dBm in the same run.", ""]
+
+    lines += ["## Conversion gain against LO drive", "",
+              "The model fitted at 2.45 GHz, and the transistors, at -40 dBm and 2.45 GHz. The LO drive is the "
+              "differential swing at the buffer input when matched, as in the lo_drive bench (400 mVpp is 0.2 V "
+              "peak EMF a side behind 50 ohm).", "",
+              "| LO (Vpp differential) | Transistor CG (dB) | Model CG (dB) | Model less transistors (dB) |",
+              "|---|---|---|---|"]
+    for row in read_csv(run / "lo_drive.csv"):
+        transistor, model = float(row["transistor_cg_db"]), float(row["model_cg_db"])
+        lines.append(f"| {float(row['lo_vpp']):g} | {transistor:.2f} | {model:.2f} | {model - transistor:+.2f} |")
+    lines += ["", f"Command: `{command}`", ""]
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 5:
+        print("usage: python3 -m copmix.records FREQUENCY_RUN FREQUENCY_COMMAND SWEEP_RUN SWEEP_COMMAND OUT",
+              file=sys.stderr)
+        return 2
+    frequency_run, frequency_command, sweep_run, sweep_command, out = argv
+    try:
+        frequency, failed = frequency_section(frequency_run, frequency_command)
+        sweeps = sweeps_section(sweep_run, sweep_command)
+    except (OSError, ValueError) as e:
+        print(f"copmix.records: {e}", file=sys.stderr)
+        return 1
+    text = ["# Model records", "",
+            "Generated by `make records` (python/copmix/records.py) from the runs named below. Edits by hand are "
+            "lost at the next run.", "",
+            "Every run is at tt, with the extracted mixer core in the transistor runs and the schematic LNA, LO "
+            "buffer and bias. The model's parameters come from block runs in the same run, and its cubic from a "
+            "single-tone sweep from -50 to -24 dBm on the transistors.", "",
+            *frequency, *sweeps]
+    Path(out).write_text("\n".join(text).rstrip("\n") + "\n")
+    if failed:
+        print(f"copmix.records: {len(failed)} run(s) failed, listed in {out}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
