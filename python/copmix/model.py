@@ -282,7 +282,7 @@ def lo_fundamental(limit, gain, amplitude):
 
 def lo_buffer(folder, frf):
     """r_lo, lo_limit and lo_gain from the LO buffer loaded by the quad at the LO frequency, RF at rest."""
-    pins, buffer, emfs = [], [], []
+    pins, buffer = [], []
     for n, vlo in enumerate(LO_LEVELS):
         stem = f"lo_{n}"
         body = ngspice.chain_text(ngspice.wrapper_text()) + LO_CONTROL.format(stem=stem, tstop=LO_WINDOW[1])
@@ -293,8 +293,7 @@ def lo_buffer(folder, frf):
         flo = ngspice.parameters(folder, stem, ("flo",))["flo"]
         pins.append(sine_amplitude(cols["time"], cols["pins"], flo, *LO_WINDOW))
         buffer.append(sine_amplitude(cols["time"], cols["buffer"], flo, *LO_WINDOW))
-        emfs.append(vlo)
-    pins, buffer, emfs = map(np.array, (pins, buffer, emfs))
+    pins, buffer, emfs = np.array(pins), np.array(buffer), np.array(LO_LEVELS)
 
     # Each pin sees its 50 ohm source, so a pin takes half the differential amplitude from its own EMF.
     share = float(np.mean(pins / 2 / emfs))
@@ -307,7 +306,7 @@ def lo_buffer(folder, frf):
     start = [buffer[-1] * math.pi / 4, buffer[0] / pins[0]]
     fit = least_squares(misfit, start, bounds=([1e-3, 1e-2], [10.0, 100.0]))
     return {"r_lo": R_SOURCE * share / (1 - share), "lo_limit": float(fit.x[0]), "lo_gain": float(fit.x[1]),
-            "lo_pins": pins, "lo_buffer": buffer, "lo_misfit_db": float(20 / math.log(10) * np.max(np.abs(fit.fun)))}
+            "lo_misfit_db": float(20 / math.log(10) * np.max(np.abs(fit.fun)))}
 
 
 # CHAIN RUNS
@@ -402,12 +401,12 @@ class Bench:
         transistor_folder, model_folder = self.folder / "transistor", self.folder / "model"
 
         # TRANSISTOR TWO-TONE
-        tt = two_tone_run(transistor_folder, "two_tone", ngspice.wrapper_text(), self.two_tone_overrides(),
+        measured = two_tone_run(transistor_folder, "two_tone", ngspice.wrapper_text(), self.two_tone_overrides(),
                           "Copmix two tones on the transistors")
-        f["iip3_transistor_dbm"] = tt["iip3_dbm"]
-        f["im3_low_transistor_dbc"] = tt["im3_low_dbc"]
-        f["im3_high_transistor_dbc"] = tt["im3_high_dbc"]
-        f["p_tone_dbm"] = tt["p_tone_dbm"]
+        f["iip3_transistor_dbm"] = measured["iip3_dbm"]
+        f["im3_low_transistor_dbc"] = measured["im3_low_dbc"]
+        f["im3_high_transistor_dbc"] = measured["im3_high_dbc"]
+        f["p_tone_dbm"] = measured["p_tone_dbm"]
 
         # BLOCKS
         blocks = block_runs(transistor_folder, self.frf)
@@ -441,12 +440,12 @@ class Bench:
         f["mixer_gain_db"] = 20 * math.log10(mixer_gain)
 
         # FIT
-        g0, k, residual = cubic.fit(levels, gains)
+        _, k, residual = cubic.fit(levels, gains)
         to_mixer = blocks["r_in"] / (R_SOURCE + blocks["r_in"]) * blocks["lna_gain"]
         c3 = cubic.coefficients(k, to_mixer)
         f["c3i"] = c3[0]
         f["c3q"] = c3[1]
-        tone = emf(tt["p_tone_dbm"])
+        tone = emf(measured["p_tone_dbm"])
         f["fit_gain_change_db"] = 20 * math.log10(abs(1 + k * tone ** 2))
         f["fit_phase_change_deg"] = math.degrees(np.angle(1 + k * tone ** 2))
         f["fit_residual_ppm"] = residual * 1e6
@@ -475,11 +474,11 @@ class Bench:
         f["cg_error_db"] = abs(check["model"] - check["transistor"])
 
         # MODEL TWO-TONE
-        mt = two_tone_run(model_folder, "two_tone", dut, self.two_tone_overrides(), "Copmix two tones on the model")
-        f["iip3_dbm"] = mt["iip3_dbm"]
-        f["im3_low_dbc"] = mt["im3_low_dbc"]
-        f["im3_high_dbc"] = mt["im3_high_dbc"]
-        f["iip3_error_db"] = abs(mt["iip3_dbm"] - tt["iip3_dbm"])
+        predicted = two_tone_run(model_folder, "two_tone", dut, self.two_tone_overrides(), "Copmix two tones on the model")
+        f["iip3_dbm"] = predicted["iip3_dbm"]
+        f["im3_low_dbc"] = predicted["im3_low_dbc"]
+        f["im3_high_dbc"] = predicted["im3_high_dbc"]
+        f["iip3_error_db"] = abs(predicted["iip3_dbm"] - measured["iip3_dbm"])
 
         # MODEL NOISE
         f["model_lna_nf_db"] = model_noise(model_folder, parameters, self.frf)
@@ -492,7 +491,7 @@ class Bench:
             model_gains.append(if_line / (vs / 2))
         write_compression(self.folder / "compression.csv", FIT_LEVELS_DBM, gains, model_gains)
 
-        rows = [("transistor", tt)]
+        rows = [("transistor", measured)]
         for p in MODEL_TWO_TONE_DBM:
             rows.append(("model", two_tone_run(model_folder, f"two_tone_{level_name(p)}", dut,
                                                self.two_tone_overrides(vs=emf(p)), f"Copmix two tones at {p:g} dBm")))
