@@ -44,6 +44,7 @@ LO_WINDOW = (20e-9, 40e-9)
 CHAIN_CONTROL = """\
 .save v(if_p) v(if_n) v(xdut.lna_out)
 .control
+set num_threads=1
 tran 5p $&tstop 0 $&tmax
 linearize
 let ifp = v(if_p)
@@ -63,6 +64,7 @@ echo "tstop $&tstop" >> {stem}.par
 LO_CONTROL = """\
 .save v(lo_p) v(lo_n) v(xdut.lo_bp) v(xdut.lo_bn)
 .control
+set num_threads=1
 tran 5p {tstop:g} 0 $&tmax
 linearize
 let pins = v(lo_p) - v(lo_n)
@@ -94,6 +96,7 @@ Iifn 0 if_n dc 0 ac 0
 # The LO rests at 0 V behind 50 ohm, so both switches of each pair carry half the current.
 BLOCK_CONTROL = """\
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -134,6 +137,7 @@ wrdata if_impedance.txt z_re z_im
 
 NOISE_CONTROL = """\
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin 1 $&frf $&frf
@@ -161,6 +165,7 @@ Xsw1 dp gp sa sa {switch}
 Xsw2 dn gn sa sa {switch}
 Xtail sa vbt 0 0 {tail}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vdrive -0.6 0.6 0.005

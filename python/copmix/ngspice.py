@@ -43,7 +43,7 @@ def environment_file(name):
 
 
 def bench_text(name):
-    """A deck under benches/ without its title line and .end."""
+    """A deck under benches/ without its title line and .end, or a .spice fragment as it is."""
     path = root() / "benches" / name
     lines = path.read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
