@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest gds png signoff modcheck chain compression clean datasheet block-power
+.PHONY: setup test pytest gds png model signoff modcheck chain compression clean datasheet block-power
 
 setup: $(VENV)/.done
 
@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 
 test: pytest gds signoff modcheck
 
-pytest: setup
+pytest: setup model
 	$(VENV)/bin/pytest -q tests
 
 # LAYOUT
@@ -31,7 +31,14 @@ png: doc/copmix_mixer_layout.png
 doc/copmix_mixer_layout.png: build/gds/copmix_mixer.gds layout/plot_layout.py
 	$(VENV)/bin/python layout/plot_layout.py $< $@
 
-signoff: setup
+# MODEL
+model: build/model/copmix.osdi
+
+build/model/copmix.osdi: model/copmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: setup model
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -74,7 +81,7 @@ clean:
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
 CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
-CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain two_tone
+CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain model
 
 .PHONY: crossings crossings-tables sparams
 
@@ -119,3 +126,19 @@ sparams: setup gds
 	@mkdir -p build/sparams
 	@cp $(SPARAMS_RUN)/lna_two_port.s2p $(SPARAMS_RUN)/copmix_input.s1p build/sparams/
 	@cat $(SPARAMS_RUN)/command.log
+
+# RECORDS
+# The model's records at tt, outside CI: IIP3 against RF frequency (each frequency with its own block runs,
+# fit and transistor two-tone), against tone spacing, and conversion gain against LO drive, written to
+# doc/model_records.md. A run that misses a row still leaves its figures, so signoff's verdict is ignored
+# here and copmix.records fails the target when a run left none.
+RECORD_FREQUENCIES := 4e8,9e8,1.5e9,2e9,2.45e9,2.5e9
+RECORD_FREQUENCY_RUN := signoff sim benches/records.toml model --corner tt --samples 0 -j 2 --at frf=$(RECORD_FREQUENCIES) --out build/records/frequency
+RECORD_SWEEP_RUN := signoff sim benches/records.toml model_sweeps --corner tt --samples 0 -j 1 --out build/records/sweeps
+
+.PHONY: records
+
+records: setup gds model
+	-$(RECORD_FREQUENCY_RUN)
+	-$(RECORD_SWEEP_RUN)
+	python3 -m copmix.records build/records/frequency "$(RECORD_FREQUENCY_RUN)" build/records/sweeps "$(RECORD_SWEEP_RUN)" doc/model_records.md
