@@ -621,9 +621,10 @@ def read_two_tone(path):
     sources = set(table["source"])
     if sources != set(TWO_TONE_SOURCES):
         raise ValueError(f"{path}: sources {sorted(sources)}, expected model and transistor")
-    for source in TWO_TONE_SOURCES:
-        if table["source"].count(source) < 2:
-            raise ValueError(f"{path}: fewer than two rows of the {source}")
+    # The model is swept, the transistors run at the bench's one tone level
+    for source, least in (("model", 2), ("transistor", 1)):
+        if table["source"].count(source) < least:
+            raise ValueError(f"{path}: fewer than {least} rows of the {source}")
     return table
 
 
