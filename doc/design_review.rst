@@ -85,10 +85,12 @@ and stands on the pending list (``signoff/pending``).
      - The Friis cascade assumed 12 dB of LNA gain where the power gain into
        the micromixer is near 1.6 dB.
      - medium
-     - The cascade will use the LNA's available gain into R_mix and the mixer
-       noise for the LNA's output impedance.
-     - ``cascade_noise`` (stretch row ``cascade_noise_figure``), not built
-       yet and on the pending list.
+     - The cascade uses the LNA's available gain (10.9 dB at tt) and the
+       mixer's noise for the LNA's output impedance, the mixer term a .noise
+       estimate. It reads 10.5 dB at tt against 5.5 dB, so the stretch row
+       is unmet and stands on the pending list.
+     - ``cascade_noise`` (stretch row ``cascade_noise_figure``) and unit
+       tests of the Friis and available-gain code.
    * - DR9
      - A signed imbalance lets a mean of -0.6 dB with sigma 0.2 dB pass while
        samples reach -1.2 dB.
@@ -100,9 +102,12 @@ and stands on the pending list (``signoff/pending``).
        planned model fault would not trip.
      - medium
      - Each fault is run once on its patched copy before its entry names a
-       row. The model fault is a slip that costs linearity first (R_IF
-       entered 50 % high).
-     - The ``[[fault]]`` entries, not planted yet and on the pending list.
+       row. R_IF entered 50 % high was tried and tripped no model row
+       (IIP3 -12.8 dBm, intercept gap 0.38 dB at worst). The model fault is
+       the tail-bias segments entered a tenth as long, which lets the
+       envelope back into the tails (gap 1.03 to 1.71 dB).
+     - The ``[[fault]]`` entry ``tail_bias_short`` (row ``iip3_gap``), with
+       its trial in the design notes.
    * - SR1
      - The reference voltage of the conversion gain was not stated. Dividing
        the IF by the voltage at RF_IN instead of the voltage at a matched
@@ -141,8 +146,8 @@ R3-1 to R3-3 from the second.
        coupling capacitors, and each pair runs on a class A tail that
        copies Q2. Capacitors on SA and SB lower the quad's phase slope.
        The diagnosis and every attempt are in the design notes.
-     - ``two_tone`` and its own row ``iip3_transistors`` (min -15 dBm) at
-       every corner. Unit tests of the intercept code on a synthetic
+     - The transistor two-tone inside the bench ``model`` and its own row
+       ``iip3_transistors`` (min -15 dBm) at every corner. Unit tests of the intercept code on a synthetic
        two-tone with a set intercept, a doubled third-order line, a
        doubled drive, third-order lines placed where the tones belong, and
        a truncated or missing output.
@@ -207,8 +212,11 @@ R3-1 to R3-3 from the second.
        an IIP3 near -9 dBm and pass the model's row while the circuit
        fails.
      - high
-     - The model will fit the IF's gain and phase together, with a
-       quadrature term, and its bench will print the transistor two-tone
-       beside its own. The model is not built yet.
-     - The model bench and its intercept-gap row, not built yet and on the
-       pending list (``model``, ``copmix:spec:iip3``).
+     - The model fits the IF's gain and phase together, with a quadrature
+       term, and its bench prints the transistor two-tone beside its own.
+       With the first folded core the gap was 2.2 to 3.0 dB, because the
+       transistors' lines carried memory at the 5 MHz beat. Smaller coupling
+       capacitors and a slower tail bias removed it (design notes, Memory
+       at the beat), and the gap is now under 0.3 dB.
+     - The bench ``model`` and its row ``iip3_gap`` (max 1 dB) at every
+       corner, the fault ``tail_bias_short``, and unit tests of the fit.

@@ -219,7 +219,7 @@ def with_model(tmp_path):
             del item["pending"]
     (run / "report.json").write_text(json.dumps(report) + "\n")
     for corner in CORNERS:
-        (run / "spec" / "model" / corner).mkdir(parents=True)
+        run_folder(tmp_path, "model", corner)
     return run, records, run / "spec" / "model" / "tt"
 
 
@@ -276,3 +276,15 @@ def test_sim_curves_of_other_cells_fail(tmp_path):
     sim = stand_in(tmp_path, run, cells=CELLS.replace(", extracted by Magic", ""))
     with pytest.raises(ValueError, match="other cells"):
         datasheet.generate(tmp_path, run, records, [sim], "signoff/synth.toml", tmp_path / "doc")
+
+
+@pytest.mark.parametrize("bench, figure, source", [
+    ("model", "iip3_dbm", "model"),
+    ("model", "cg_error_db", "model"),
+    ("model", "iip3_transistor_dbm", "extracted core"),
+    ("model", "iip3_error_db", "model against the extracted core"),
+    ("chain", "cg_db", "extracted core"),
+    ("cascade_noise", "nf_db", "schematic LNA, extracted core, mixer term a .noise estimate"),
+])
+def test_source_of_each_figure(bench, figure, source):
+    assert datasheet.source_text(bench, True, figure) == source

@@ -230,13 +230,21 @@ def where_text(point):
     return ", ".join(parts)
 
 
-def source_text(bench, extracted):
+# Figures of the bench model that are measured on the transistors, or compare the model with them
+MODEL_TRANSISTOR_FIGURES = {"iip3_transistor_dbm": "{core}", "iip3_error_db": "model against the {core}"}
+
+
+def source_text(bench, extracted, figure=""):
     """Where a bench's figure comes from; extracted is None for a bench that did not run."""
-    if bench == "model":
+    if bench == "model" and figure not in MODEL_TRANSISTOR_FIGURES:
         return "model"
     if extracted is None:
         return ""
     core = "extracted core" if extracted else "schematic core"
+    if bench == "model":
+        return MODEL_TRANSISTOR_FIGURES[figure].format(core=core)
+    if bench == "cascade_noise":
+        return f"schematic LNA, {core}, mixer term a .noise estimate"
     if bench in LNA_BENCHES:
         return f"schematic LNA, {core} as load"
     if bench == "bias_startup":
@@ -272,7 +280,7 @@ def results(config_name, rows, values, report, pending, extracted):
         points = values.get(row["name"], [])
         item = report["spec_items"].get(row["name"])
         entry = {"row": row, "bench": bench, "points": points, "worst": None, "reason": "",
-                 "source": source_text(bench, extracted.get(bench))}
+                 "source": source_text(bench, extracted.get(bench), row["figure"].split(".", 1)[1])}
         if points:
             entry["worst"] = worst(row, points)
             met = margin(row, entry["worst"].value) >= 0
@@ -675,7 +683,7 @@ def generate(root, run, records, sims, config, doc):
 
     benches = {row["figure"].split(".")[0] for row in rows}
     extracted = {bench: (core_extracted(bench_folders(runs.run, bench)) if bench_folders(runs.run, bench) else None)
-                 for bench in benches if bench != "model"}
+                 for bench in benches}
     entries = results(config_name, rows, values, report, pending, extracted)
     chain_source = caption_source("chain", extracted.get("chain"))
     lna_source = caption_source("lna_ac", extracted.get("lna_ac"))

@@ -64,7 +64,7 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 ## Power at tt
 
-`chain` at 2.45 GHz: 19.6 mW with the LO running. `bias_startup` at rest: 10.66 mA. Of that, the LNA takes 7.24 mA, the LO buffer 2.5 mA, the mixer 0.5 mA and the bias, replicas and start-up 0.38 mA, read from device currents in scratch transients at tt.
+`chain` at 2.45 GHz on the first cut: 19.6 mW with the LO running. With the folded, extracted core, `make block-power` (`signoff sim benches/records.toml block_power --corner tt --samples 0`, each block's VDD through its own 0 V source, LO running, -40 dBm at 2.45 GHz) reads 20.81 mW in all: the LNA 7.24 mA (13.03 mW), the mixer core 1.40 mA (2.51 mW, the branches, drain loads, tails and IF loads), the LO buffer 2.55 mA (4.59 mW) and the bias 0.381 mA (0.69 mW). The total equals `chain`'s power_mw at tt.
 
 ## Run times
 
