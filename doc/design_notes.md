@@ -126,9 +126,9 @@ A cut of the RF current into the mixer returns nearly a dB of IIP3 for each dB o
 
 ### The folded core
 
-Q1 and Q4 now drive their own 1.2 kohm drain loads (DA and DB) and reach the switch pairs through 5 pF MIMs (13 ohm at 2.45 GHz). Each switch pair runs on a class A tail, a 6-finger copy of Q2 whose gate sits at IN's DC level through 50 kohm and 3.2 pF. The switches then commutate a current that the envelope does not move, and the 165 fF MIMs on SA and SB stay. Q1's drain no longer sits on the switches' common source, so it keeps about 0.5 V at slow_cold (0.06 V before), and the 0.1 V that the stack was short there is found. The gain cut into the mixer was taken out again and R_f is back at 330 ohm. Power at tt rose from 19.57 to 20.81 mW, for the tails.
+Q1 and Q4 now drive their own 1.2 kohm drain loads (DA and DB) and reach the switch pairs through coupling MIMs, first 5 pF (13 ohm at 2.45 GHz) and now 0.81 pF (see Memory at the beat). Each switch pair runs on a class A tail, a 6-finger copy of Q2 whose gate sits at IN's DC level through a low-pass, first 50 kohm and 3.2 pF, now four 51 kohm segments and 6.3 pF. The switches then commutate a current that the envelope does not move, and the 165 fF MIMs on SA and SB stay. Q1's drain no longer sits on the switches' common source, so it keeps about 0.5 V at slow_cold (0.06 V before), and the 0.1 V that the stack was short there is found. The gain cut into the mixer was taken out again and R_f is back at 330 ohm. Power at tt rose from 19.57 to 20.81 mW, for the tails.
 
-Final figures, `signoff run signoff/copmix.toml` with the extracted core:
+Figures of the first folded core (5 pF coupling MIMs, 1 MHz tail bias), `signoff run signoff/copmix.toml` with the extracted core:
 
 | Corner | IIP3 (dBm) | IM3 low, high (dBc) | LNA output alone (dBm) | CG at 2.45 GHz (dB) | least Vds of Q1 at 2.45 / 0.4 GHz (V) |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Final figures, `signoff run signoff/copmix.toml` with the extracted core:
 | slow_hot | -10.63 | -44.4, -38.7 | -3.5 | 21.18 | 0.462 / 0.414 |
 | fast_cold | -13.31 | -40.5, -33.4 | -7.7 | 26.33 | 0.736 / 0.620 |
 
-The two third-order lines now differ by 5 to 7 dB, and the intercept is taken from the larger. The tails' gate low-pass (about 1 MHz, 160 ns) is not the cause. In the two-tone at tt the tail gate moves by about 1.4 mV peak to peak at the beat and drifts 2.5 mV over the first 350 ns, because the LO shifts IN's mean a little from the rest state. With the gate held by an ideal source at its rest level (a scratch copy of the signoff run folder), the intercept moves from -11.7 to -11.2 dBm and the lines still differ by 5.6 dB. The cause of the difference was not found. The 20 MHz IF also leaks into the tails through that low-pass, and most of the IF imbalance comes that way: 0.27 dB at worst, 0.001 dB with the tail gate held (a scratch run on the schematic core).
+The two third-order lines of that core differed by 5 to 7 dB, and the intercept is taken from the larger. The tails' gate low-pass (about 1 MHz, 160 ns) is not the cause alone. In the two-tone at tt the tail gate moves by about 1.4 mV peak to peak at the beat and drifts 2.5 mV over the first 350 ns, because the LO shifts IN's mean a little from the rest state. With the gate held by an ideal source at its rest level (a scratch copy of the signoff run folder), the intercept moves from -11.7 to -11.2 dBm and the lines still differ by 5.6 dB. The difference was traced later to two paths together (Memory at the beat). The 20 MHz IF also leaks into the tails through that low-pass, and most of the IF imbalance comes that way: 0.27 dB at worst, 0.001 dB with the tail gate held (a scratch run on the schematic core).
 
 Two-tone at tt (extracted core), `signoff sim signoff/copmix.toml two_tone --corner tt --samples 0 [--at vs=0.01]`:
 
@@ -158,34 +158,151 @@ From -40 to -30 dBm the IF phase now moves 0.44 degrees (3.0 before) and the gai
 
 The LNA noise figure with M_LNA's estimated gate resistance (3 ohm, about 4.5 % of the output noise) is 3.94 dB at worst (slow_hot, 0.4 GHz) and 4.05 dB at the worst crossing, from `signoff run` and doc/crossings.md. S11 is -8.85 dB at worst (fast_cold), less margin than the first cut's -10.2 dB, because the larger branch current lowers the mixer's input resistance.
 
+### Memory at the beat
+
+A memoryless cubic fitted to a single tone predicts both third-order lines of a two-tone at the same level, and equal. With the 5 pF coupling MIMs and the 1 MHz tail-bias low-pass the lines differed by 5 to 7 dB and the larger one sat 5 dB over that prediction at tt, so the model could not agree with the transistors. Two paths let the 5 MHz envelope of the class AB input stage back into the switch pairs with a phase shift:
+
+- The coupling MIM against the 1.2 kohm drain load is a high-pass near 23 MHz, so about a fifth of Q1's envelope current reached the switch pair, 78 deg ahead.
+- IN's DC level follows the envelope, because Q2 is a diode on a class AB current, and the tail-bias low-pass passed about a fifth of it to the tail gates, 79 deg behind.
+
+Each path alone left the other in place, which is why holding the tail gate with the 5 pF MIMs fitted moved the lines little. Trials on copies of the tt run folder of `two_tone` (extracted core, -30 dBm a tone, device sizes edited in the extracted netlist):
+
+| Change | IM3 low, high (dBc) | IIP3 (dBm) | IF tone (mV) |
+|---|---|---|---|
+| as drawn, C_c 50x50 | -42.2, -36.5 | -11.7 | 127.3 |
+| C_c 100x100 | -35.0, -32.2 | -13.9 | 129.4 |
+| C_c 35x35 | -42.1, -38.1 | -10.9 | 126.1 |
+| C_c 25x25 | -41.6, -38.9 | -10.5 | 124.2 |
+| C_c 20x20 | -41.3, -39.2 | -10.4 | 122.4 |
+| C_c 15x15 | -41.1, -39.4 | -10.3 | 119.3 |
+| C_c 50x50, C_CG 60x60 | -42.0, -36.7 | -11.7 | 128.0 |
+| C_c 20x20, tail gate held by 10 nF | -41.3, -40.4 | -9.8 | |
+| C_c 20x20, switch gate-bias resistors a tenth | -41.2, -39.1 | -10.5 | |
+| C_c 20x20, VB_LNA, VB_CG, VB_SW and VB_TAIL held by 10 nF each | -41.6, -39.1 | -10.5 | |
+| C_c 20x20, R_bt and C_bt each twice (RC four times) | -41.1, -39.9 | -10.1 | |
+| C_c 20x20, R_bt three times, C_bt 70x70 (RC nine times) | -41.2, -40.2 | -9.9 | 122.8 |
+| C_c 20x20, four R_bt segments, C_bt 56x56 (kept) | -41.2, -40.1 | -9.9 | |
+
+The single tone at -50 and -30 dBm on the same copies gives the prediction of a memoryless cubic, and the gap to the larger two-tone line is what the model's intercept row would see:
+
+| Corner | Core | Single tone, -50 to -30 dBm | Memoryless prediction | Two-tone, larger line | Gap |
+|---|---|---|---|---|---|
+| tt | C_c 50x50, 1 MHz tail bias | +0.002 dB, +0.484 deg | -41.5 dBc, -9.3 dBm | -36.5 dBc, -11.7 dBm | 2.5 dB |
+| tt | C_c 20x20, 1 MHz tail bias | +0.004 dB, +0.478 deg | -41.6 dBc, -9.2 dBm | -39.2 dBc, -10.4 dBm | 1.2 dB |
+| tt | kept | +0.016 dB, +0.561 deg | -40.0 dBc, -10.0 dBm | -40.1 dBc, -10.0 dBm | 0.0 dB |
+| slow_cold | C_c 20x20, 1 MHz tail bias | +0.030 dB, +0.693 deg | -38.0 dBc, -11.0 dBm | -37.1 dBc, -11.5 dBm | 0.5 dB |
+| slow_cold | C_c 20x20, RC nine times | +0.048 dB, +0.769 deg | -36.7 dBc, -11.6 dBm | -37.8 dBc, -11.1 dBm | 0.6 dB |
+| slow_hot | C_c 20x20, 1 MHz tail bias | -0.015 dB, +0.369 deg | -43.5 dBc, -8.2 dBm | -41.1 dBc, -9.5 dBm | 1.2 dB |
+| slow_hot | C_c 20x20, RC nine times | -0.008 dB, +0.446 deg | -42.1 dBc, -8.9 dBm | -41.8 dBc, -9.1 dBm | 0.2 dB |
+| fast_cold | C_c 20x20, 1 MHz tail bias | -0.023 dB, +0.686 deg | -38.2 dBc, -10.9 dBm | -35.1 dBc, -12.5 dBm | 1.6 dB |
+| fast_cold | kept | -0.019 dB, +0.891 deg | -36.1 dBc, -12.0 dBm | -36.0 dBc, -12.0 dBm | 0.0 dB |
+
+The kept core has 20x20 coupling MIMs (0.81 pF, corner near 160 MHz) and a tail bias of four 51 kohm segments in series with 6.3 pF (near 120 kHz). Note that the tail-bias time constant (1.3 us) is long against the benches' 350 ns, so in every transient the tail gates stay at their operating-point level, as the single tone and the two-tone both see it. The smaller coupling MIMs cost 1.2 dB of gain at 0.4 GHz at slow_cold (24.4 dB) and under 0.1 dB at 2.45 GHz, where the smaller extracted overlap on SA and SB (118 fF, 334 fF before) makes up for them. The core grew from 24053 to 25880 um².
+
+## The model
+
+model/copmix.va (module `copmix_model`, compiled by `make model` with OpenVAF into build/model/copmix.osdi) holds the LNA as an input resistance, a voltage gain into the mixer and a white input-referred noise source, the third-order term y = x + c3i x³ + c3q x² (dx/dt)/ω at the mixer input, the LO buffer as a tanh limiter, the quad as tanh commutation and the IF as R_IF in parallel with C_IF on each side. The bench `model` (`python3 -m copmix.model`) finds every parameter at its corner from block runs of the transistors, in this order:
+
+- the operating point, the LNA's AC gain, input impedance and .noise at 2.45 GHz with the LO at rest, and the IF impedance sweep (R_IF, C_IF);
+- a DC sweep of one switch pair with its tail at the chain's rest point (v_switch), and four short LO transients from 0.2 to 1.6 Vpp with the RF at rest, which set the buffer's tanh (lo_limit, lo_gain);
+- a single tone of the whole chain at -50, -44, -36, -30 and -24 dBm. The mixer gain is the IF line over the LNA output line at -50 dBm, and the cubic is a least-squares fit of the complex IF gain, relative to -50 dBm, against the amplitude squared. The window ends at -24 dBm, because two tones of -30 dBm peak like one of -24 dBm, and -24 dBm is 8 dB under the input 1 dB compression point;
+- the transistor two-tone (the deck text of benches/two_tone.sp, -30 dBm a tone) and a transistor run at -40 dBm that the fit does not use.
+
+Then it simulates the model's two-tone with the same window and intercept code, and its conversion gain at -40 dBm. Note that cg_error_db compares the LNA's small-signal gain and match with the LO at rest, composed with the mixer gain from the -50 dBm run, against the -40 dBm run. It shows that the model composes its blocks as the chain does, and is not an independent prediction of the mixer's gain. One corner takes 4.0 to 4.3 minutes of one core.
+
+`signoff sim signoff/copmix.toml model --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 4` (extracted core):
+
+| Corner | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Gap (dB) | Transistor IM3 low, high (dBc) | Model IM3 low, high (dBc) | c3i, c3q (1/V²) | CG model, transistors (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | -9.84 | -10.01 | 0.17 | -40.8, -40.0 | -40.3, -41.0 | 0.34, 26.0 | 22.240, 22.248 |
+| slow_cold | -11.05 | -11.11 | 0.06 | -38.4, -37.8 | -37.9, -38.3 | 3.26, 39.3 | 20.845, 20.855 |
+| slow_hot | -9.04 | -9.31 | 0.27 | -42.1, -41.4 | -41.9, -42.4 | -1.91, 23.2 | 21.135, 21.145 |
+| fast_cold | -11.41 | -11.67 | 0.26 | -38.1, -36.7 | -37.2, -37.9 | -4.14, 34.8 | 26.298, 26.307 |
+
+The quadrature part is 10 to 70 times the in-phase part, as the single tone showed. The model's two lines differ by 0.5 to 0.8 dB only through the IF pole, which sits under the upper line at 30 MHz. The model's LNA noise figure from its own .noise equals the block run's (3.01 dB at tt).
+
+### Attempts at the first folded core
+
+With the 5 pF coupling MIMs and the 1 MHz tail bias the same bench read a gap of 2.72, 2.17, 2.27 and 2.99 dB at tt, slow_cold, slow_hot and fast_cold, the model 2.2 to 3.0 dB optimistic. The fit window and method were not moved. Three attempts were made on that core, at tt:
+
+| Attempt | Model IIP3 (dBm) | Gap (dB) |
+|---|---|---|
+| 1. a memoryless fifth-order term fitted to the same window | -8.92 | 2.82 |
+| 2. the cubic plus a high-pass envelope term, hp(2x²) (cmi x + cmq (dx/dt)/ω) with a 12 ns time constant, identified from a transistor two-tone 10 MHz apart | -11.26 | 0.48 |
+| 3. as 2, identified from two-tones 2.5 and 10 MHz apart | -11.36 | 0.38 |
+
+The envelope term of attempts 2 and 3 showed the cause (a term at the beat behind a high-pass, about 55 deg at 5 MHz, that one tone cannot see), but it needed extra transistor two-tones in the bench and was not kept. The cause was removed in the circuit instead (Memory at the beat, under Linearity), and the plain cubic now agrees.
+
+### Records
+
+`make records` runs the model at tt outside CI and writes doc/model_records.md (generated by python/copmix/records.py): IIP3 against RF frequency from 0.4 to 2.5 GHz, each frequency with its own block runs, fit and transistor two-tone, IIP3 against tone spacing from 1 to 20 MHz, and conversion gain against LO drive from 0.2 to 1.6 Vpp.
+
+## Cascade noise figure
+
+The bench `cascade_noise` (`python3 -m copmix.cascade`, about 37 s at tt) adds the mixer to the LNA by the Friis formula at 2.45 GHz, F = F_LNA + (F_mix - 1)/G_A. The LNA's output impedance and available gain come from the LNA alone with 50 ohm at its input, because Friis needs what the LNA presents to the mixer. Its noise figure is taken with the mixer as its load and counts the LNA's and the bias block's noise only. The mixer's noise figure, for a source equal to the LNA's output impedance, is a .noise estimate, because ngspice has no periodic noise analysis:
+
+- the input stage, tails and bias, from .noise at 2.45 GHz across SA to SB (the tails inject at SA and SB, so DA to DB would miss them);
+- the switches, IF loads, gate-bias resistors and LO buffer, from .noise at the 20 MHz IF with the LO at rest, referred to the mixer input through the conversion gain from IN to the IF of a short transient (10.7 dB at tt). With both switches of a pair half on, this part is an upper bound, and the switches are 95 % of it;
+- the image band carries the same noise as the signal band (double sideband), and noise folded from the LO's odd harmonics is left out.
+
+`signoff sim signoff/copmix.toml cascade_noise --corner tt --samples 0` (extracted core):
+
+| Figure | Value |
+|---|---|
+| LNA noise figure | 2.91 dB |
+| LNA available gain | 10.86 dB |
+| LNA output impedance | 31.1 - j18.6 ohm |
+| mixer noise figure (estimate) | 20.5 dB |
+| cascade, double sideband | 10.47 dB |
+| cascade, single sideband (printed as a note) | 13.48 dB |
+
+The stretch row cascade_noise_figure (5.5 dB) is not met. The commutated part alone gives 5.21 dB, the same on the whole chain across SA and SB as by Friis (the bench fails if the two differ by more than 0.2 dB), so the IF part would have to add under 2.8 to the mixer's noise factor against 95 now. The at-rest switch term is pessimistic, but more LNA available gain or a quieter quad would be needed to meet the row. On the schematic core the cascade reads 9.21 dB.
+
+## LNA S-parameters
+
+`make sparams` (`signoff sim benches/records.toml sparams --corner tt --samples 0`) writes build/sparams/lna_two_port.s2p (the LNA alone between 50 ohm ports, 0.1 to 10 GHz) and copmix_input.s1p (the input with the mixer as the LNA's load), read with scikit-rf. S11 with the mixer is -10.06, -13.70, -13.24 and -13.24 dB at 0.4, 0.9, 2.45 and 2.5 GHz, the same as `lna_ac`. The LNA alone at 2.45 GHz has S11 -11.4 dB, S21 10.4 dB, S12 -19.4 dB and S22 -9.9 dB. The Rollett factor K is 1.23 at 0.4 GHz, 1.32 at 2.45 GHz and 1.76 at 10 GHz, and |Delta| stays under 0.69. Below 0.17 GHz K falls under 1 (0.61 at 0.1 GHz, |Delta| 0.07), so the LNA alone is only conditionally stable there, under the band. The loop benches, with the 50 ohm source and with the input open, show 69 deg or more of phase margin at every corner and crossing.
+
 ## The drawn mixer core
 
-layout/copmix_mixer.py draws copmix_mixer with klayout.db (`make gds`, `make png` for doc/copmix_mixer_layout.png, which is generated and committed with its generator layout/plot_layout.py). Q2 and Q3 form an ABBA common centroid with a dummy at each end, the tails T_A and T_B an ABBA pair above it in the substrate, Q1 and Q4 sit mirror-symmetric in their own isolated p-wells, and each switch pair is interdigitated in its own well. R_IF, C_IF, the LO capacitors, the gate-bias resistors, the drain loads and the coupling MIMs are mirror pairs about the axis. The deep n-well rings are tied to VDD and only VSS taps the substrate. `signoff run signoff/copmix_mixer.toml` gives zero DRC errors in the KLayout and Magic decks, an LVS match (29 devices, 9 ports), 24053 um² and core_conversion_gain of 22.24, 20.91, 21.18 and 26.33 dB at tt, slow_cold, slow_hot and fast_cold (limit 14).
+layout/copmix_mixer.py draws copmix_mixer with klayout.db (`make gds`, `make png` for doc/copmix_mixer_layout.png, which is generated and committed with its generator layout/plot_layout.py). Q2 and Q3 form an ABBA common centroid with a dummy at each end, the tails T_A and T_B an ABBA pair above it in the substrate, Q1 and Q4 sit mirror-symmetric in their own isolated p-wells, and each switch pair is interdigitated in its own well. R_IF, C_IF, the LO capacitors, the gate-bias resistors, the drain loads and the coupling MIMs are mirror pairs about the axis. The deep n-well rings are tied to VDD and only VSS taps the substrate. The four tail-bias segments stand side by side, joined by met1 straps alternately at top and bottom. `signoff run signoff/copmix_mixer.toml` gives zero DRC errors in the KLayout and Magic decks, an LVS match (32 devices, 9 ports), 25880 um² and core_conversion_gain of 22.25, 20.86, 21.15 and 26.31 dB at tt, slow_cold, slow_hot and fast_cold (limit 14). The first folded core had 29 devices and 24053 um².
 
 The schematic core lost its wire loads and plain capacitors once drawn. What the capacitance-only extraction carries, summed from build/signoff/copmix_mixer/netlists/copmix_mixer.spice (fF):
 
 | Node | Total | Main parts |
 |---|---|---|
-| SA, SB | 334 | to DA or DB 221, to VSS 71, to VDD 17.5 |
-| DA, DB | 248 | to SA or SB 221, to IN or MB 16, to VSS 8 |
-| IN | 65.5 | to VSS 25, to VDD 17, to DA 16 |
-| MB | 55.4 | to VSS 17, to VDD 16, to DB 16 |
-| VBT | 165 | to VSS 160 |
+| SA, SB | 118 (334 with 5 pF coupling MIMs) | to DA or DB 39, to VSS 37, to VDD 17.5 |
+| DA, DB | 62 (248) | to SA or SB 39, to IN or MB 16, to VSS 4 |
+| IN | 66 | to VSS 25, to VDD 17, to DA 16 |
+| VBT | 297 (165) | to VSS 291 |
 | IF drains (before R_s) | 114 | to VSS 85 |
 
 - The p-well to deep n-well junction is there, as Magic's overlap term of 0.12 fF/um², on the nodes that tie the wells (IN for Q1, MB for Q4, SA and SB for the switch pairs). Each well has about 100 um² over deep n-well, about 12 fF, and with the wiring the capacitance to VDD is 16 to 18 fF a node. The first cut's schematic had 35 to 40 fF there, taken from the kit diode at 1 V reverse. The extracted figures are therefore lower than the schematic's.
-- The MIM bottom plates are there. The coupling MIMs put about 40 fF of bottom plate on SA and SB (most of their 71 fF to VSS), and the LO capacitors put 10.5 fF on LOP and LON.
-- Magic also adds met4 over met3 at 0.084 fF/um² over every MIM, about 4.4 % of each, which is the 221 fF from DA to SA, most of VBT's 160 fF and the 45 fF from each LO input to its gate. The MIM model should already hold that overlap, so these figures are somewhat pessimistic. It is in the kit's extraction deck and we left it.
+- The MIM bottom plates are there. The 5 pF coupling MIMs put about 40 fF of bottom plate on SA and SB (most of their 71 fF to VSS then), and the LO capacitors put 10.5 fF on LOP and LON.
+- Magic also adds met4 over met3 at 0.084 fF/um² over every MIM, about 4.4 % of each, which was the 221 fF from DA to SA with the 5 pF coupling MIMs (39 fF now), is most of VBT's load and is the 45 fF from each LO input to its gate. The MIM model should already hold that overlap, so these figures are somewhat pessimistic. It is in the kit's extraction deck and we left it.
 - The extracted core costs about 1.9 dB of conversion gain against the schematic at tt and raises the LO line at the IF from -58.7 to -42.5 dBc, so the IF line stands 42.5 dB over the largest spur at tt (40.2 dB at slow_cold, limit 30).
 
 ## Checks made once
 
 - S11 with the LO running: the chain transient at tt and 2.45 GHz (before C_IF was raised to 1.7 pF, which does not touch the input), with the RF source voltage and current saved and read by FFT, gives Z_in = 46.6 - j19.3 ohm and S11 = -14.0 dB. `lna_ac` with the LO at rest gives -14.3 dB at 2.45 GHz, so the rest state that the AC and noise benches see is a fair stand-in.
-- The planned R_f fault (w and l exchanged, 801 ohm) was run on a scratch copy of the LNA. It trips S11 at every corner: -6.2, -7.3, -6.6 and -5.6 dB at tt, slow_cold, slow_hot and fast_cold. It is not a `[[fault]]` entry yet.
-- The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone, in a scratch folder with the signoff deck and the kit's corner files swapped, after the start-up fix below. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. No other bench has run at the crossings.
+- The planned R_f fault (w and l exchanged, 801 ohm) was run on a scratch copy of the LNA. It trips S11 at every corner: -6.2, -7.3, -6.6 and -5.6 dB at tt, slow_cold, slow_hot and fast_cold. It is now the `[[fault]]` entry rf_swapped.
+- The five crossings (ss -40 C 1.62 V high R; ff 85 C 1.62 V low and high R; tt low and high R) were run for `bias_startup` alone, in a scratch folder with the signoff deck and the kit's corner files swapped, after the start-up fix below. The bias starts at each, with iref from 34.9 to 69.0 uA and settling at most 94.3 us. The later crossing runs of every block's bench are in doc/crossings.md.
+
+## Planted faults
+
+Each fault was run on a patched copy before its entry named a row.
+
+| Fault | Patch | Trial | Entry |
+|---|---|---|---|
+| R_f with w and l exchanged (801 ohm) | tests/faults/rf_swapped.patch | S11 -6.2, -7.3, -6.6, -5.6 dB (scratch copy of the LNA) | `spec:s11` in signoff/copmix.toml |
+| one unit of the Q2/Q3 centroid wired to the other drain | tests/faults/centroid_wiring.patch | LVS mismatch (Xin/XQ2 w=60 against 80) | `lvs` in signoff/copmix_mixer.toml |
+| R_IF entered 50 % high (l=5.85), schematic and layout | not kept | `signoff sim signoff/copmix.toml model` at the four corners on a patched clone: iip3 -12.78 dBm, model_agreement 0.009 dB, iip3_gap 0.38 dB at worst, no row tripped | none, because it trips no row of the model |
+| the four tail-bias segments entered 5.2 um long in place of 52, schematic and layout | tests/faults/tail_bias_short.patch | the same run: iip3_gap 1.03 to 1.71 dB (worst at fast_cold), iip3 -10.39 dBm and iip3_transistors -12.10 dBm at worst, both still met | `spec:iip3_gap` in signoff/copmix.toml |
+
+R_IF was the slip that the plan named. With the higher load the IF swing and the quad's phase slope grow together, so the model follows the transistors and the intercept falls only to -12.8 dBm. The tail-bias slip puts the corner of the tail-bias low-pass near 1.2 MHz, so the envelope at the beat reaches the tails again and the single-tone fit misses the two-tone by more than 1 dB.
 
 ## Design failures
 
+- The first folded core's third-order lines differed by 5 to 7 dB, and the model's memoryless cubic read 2.2 to 3.0 dB optimistic against them. The 5 pF coupling MIMs and the 1 MHz tail-bias low-pass both passed the class AB stage's 5 MHz envelope into the switch pairs with a phase shift. 0.81 pF coupling MIMs and a 120 kHz tail bias remove it (Memory at the beat).
 - The first cut's two-tone IIP3 was -17.4 dBm at tt, because the switch pairs commutated the class AB stage's current and its envelope moved their conversion phase. The folded core with class A tails under the switches repairs it (see Linearity).
 - A larger LO buffer tail (3.5 mA) lowered the quad's phase slope but put the switches in triode at the 1.2 Vpp LO at slow_hot, and lo_drive read 4.03 dB. The tail stays at 2.5 mA.
 - A 101 ohm cut between the LNA and the mixer met -14 dBm but took the noise figure to 5.16 dB at the crossing ff, 85 C, 1.62 V, low R. Inside the LNA's loop a cut took S11 to -7.5 dB at fast_cold instead. It was removed once the folded core carried the linearity.
