@@ -62,6 +62,7 @@ The project needs these on the machine:
 
 - `signoff`, the project's sign-off command, which judges every bench, the layout and the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- OpenVAF, which compiles the Verilog-A model (model/copmix.va) for ngspice.
 - Magic, netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction. The layout script uses the `klayout` Python module.
 - Python 3.10 or newer with `venv`. The measurement code uses numpy, scipy, scikit-rf and matplotlib (pinned in `requirements.txt`).
 
@@ -74,7 +75,7 @@ make chain    # the whole chain at tt: 0.4, 0.9, 2.45 and 3 GHz RF, printing its
 make test     # the unit tests, the core's GDS, then signoff run on every configuration in signoff/
 ```
 
-`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md).
+`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz) and `make block-power` (each block's supply current at tt). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
 
 `make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench of each corner, extracted core included, with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It ends with the verdict of `signoff run`, which is SIGNOFF OPEN while the pending list holds items.
 
@@ -85,7 +86,8 @@ make test     # the unit tests, the core's GDS, then signoff run on every config
 | cells/ | one subcircuit a file, `copmix.spice` is the top level |
 | benches/ | ngspice decks, one for each transistor row, and the crossing corners |
 | layout/ | the mixer core's layout script and the picture maker |
-| python/copmix/ | measurement code called by the benches' post scripts |
+| model/ | the Verilog-A model |
+| python/copmix/ | measurement code, the command benches (model, cascade noise, S-parameters) and the datasheet generator |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| doc/ | design notes, crossing runs, the design review table and the layout picture |
+| doc/ | the datasheet and its plots, design notes, crossing runs, model records, the design review table and the layout picture |

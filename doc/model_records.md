@@ -10,12 +10,12 @@ Each frequency has its own block runs, single-tone sweep, fit and transistor two
 
 | RF (GHz) | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Gap (dB) | Transistor IM3 low, high (dBc) | Model CG (dB) | Transistor CG (dB) | Fitted phase change at -30 dBm (deg) |
 |---|---|---|---|---|---|---|---|
-| 0.4 | -8.22 | -11.85 | +3.62 | -48.2, -36.3 | 27.53 | 27.55 | 0.114 |
-| 0.9 | -9.52 | -12.53 | +3.01 | -39.5, -34.9 | 26.65 | 26.67 | 0.451 |
-| 1.5 | -9.02 | -11.90 | +2.88 | -41.6, -36.2 | 25.24 | 25.26 | 0.415 |
-| 2 | -9.02 | -11.80 | +2.78 | -42.4, -36.4 | 23.77 | 23.77 | 0.421 |
-| 2.45 | -9.02 | -11.74 | +2.72 | -42.2, -36.5 | 22.24 | 22.24 | 0.437 |
-| 2.5 | -9.02 | -11.73 | +2.71 | -42.2, -36.5 | 22.06 | 22.07 | 0.438 |
+| 0.4 | -5.33 | -7.61 | +2.28 | -49.5, -44.8 | 26.69 | 26.71 | 0.180 |
+| 0.9 | -10.36 | -10.81 | +0.45 | -39.1, -38.4 | 26.35 | 26.38 | 0.591 |
+| 1.5 | -9.94 | -10.27 | +0.32 | -40.4, -39.5 | 25.06 | 25.08 | 0.543 |
+| 2 | -9.84 | -10.08 | +0.25 | -40.8, -39.8 | 23.69 | 23.70 | 0.534 |
+| 2.45 | -9.84 | -10.01 | +0.17 | -40.8, -40.0 | 22.24 | 22.25 | 0.536 |
+| 2.5 | -9.84 | -10.00 | +0.16 | -40.8, -40.0 | 22.07 | 22.08 | 0.535 |
 
 Command: `signoff sim benches/records.toml model --corner tt --samples 0 -j 2 --at frf=4e8,9e8,1.5e9,2e9,2.45e9,2.5e9 --out build/records/frequency`
 
@@ -25,13 +25,13 @@ The model fitted at 2.45 GHz, with tones at 2.450 GHz and 2.450 GHz plus the spa
 
 | Spacing (MHz) | IF of the lower tone (MHz) | Model IIP3 (dBm) | IM3 low (dBc) | IM3 high (dBc) |
 |---|---|---|---|---|
-| 1 | 20 | -8.91 | -42.2 | -42.3 |
-| 2 | 20 | -8.94 | -42.1 | -42.4 |
-| 5 | 20 | -9.02 | -42.0 | -42.6 |
-| 10 | 20 | -9.15 | -41.7 | -43.0 |
-| 20 | 30 | -9.61 | -40.8 | -44.3 |
+| 1 | 20 | -9.73 | -40.5 | -40.7 |
+| 2 | 20 | -9.76 | -40.5 | -40.7 |
+| 5 | 20 | -9.84 | -40.3 | -41.0 |
+| 10 | 20 | -9.96 | -40.1 | -41.3 |
+| 20 | 30 | -10.39 | -39.2 | -42.7 |
 
-At 5 MHz the transistors read -11.74 dBm in the same run.
+At 5 MHz the transistors read -10.01 dBm in the same run.
 
 ## Conversion gain against LO drive
 
@@ -39,13 +39,13 @@ The model fitted at 2.45 GHz, and the transistors, at -40 dBm and 2.45 GHz. The 
 
 | LO (Vpp differential) | Transistor CG (dB) | Model CG (dB) | Model less transistors (dB) |
 |---|---|---|---|
-| 0.2 | 21.58 | 21.97 | +0.40 |
-| 0.4 | 22.24 | 22.24 | -0.01 |
+| 0.2 | 21.59 | 21.98 | +0.39 |
+| 0.4 | 22.25 | 22.24 | -0.01 |
 | 0.6 | 22.32 | 22.28 | -0.04 |
 | 0.8 | 22.32 | 22.30 | -0.02 |
-| 1 | 22.30 | 22.30 | +0.00 |
+| 1 | 22.30 | 22.31 | +0.01 |
 | 1.2 | 22.28 | 22.31 | +0.03 |
 | 1.4 | 22.25 | 22.31 | +0.06 |
-| 1.6 | 22.22 | 22.31 | +0.09 |
+| 1.6 | 22.23 | 22.31 | +0.09 |
 
 Command: `signoff sim benches/records.toml model_sweeps --corner tt --samples 0 -j 1 --out build/records/sweeps`
