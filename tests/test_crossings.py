@@ -27,3 +27,12 @@ def test_a_missing_figure_fails():
 def test_an_empty_log_fails():
     with pytest.raises(ValueError):
         crossings.tables(*crossings.read([]))
+
+
+def test_summary_cut_short_by_signoff():
+    line = ("model tt_low_rc: iip3_transistor_dbm=-9.04, im3_low_transistor_dbc=-42.7, im3_high_transistor_dbc=-41.9, "
+            "cg_error_db=0.007, iip3_dbm=-9.5 and 4 more")
+    runs, commands = crossings.read(["== signoff sim benches/crossings.toml model --corner tt_low_rc", line])
+    assert runs["model"]["tt_low_rc"]["iip3_dbm"] == "-9.5"
+    text = crossings.tables(runs, commands)
+    assert "| tt_low_rc | -9.04 | -42.7 | -41.9 | -9.5 | 0.007 | 0.46 |" in text

@@ -10,10 +10,15 @@ FIGURES = {
     "bias_startup": ("iref_ua", "settle_us", "vb_cg_v", "vb_sw_v", "idd_ma"),
     "lo_drive": ("gain_delta_db", "cg_hi_db", "cg_lo_db", "vds_min_q1_lo"),
     "chain": ("cg_db", "if_sfdr_db", "lo_line_dbc", "sum_line_dbc", "if_imbalance_db", "power_mw", "vds_min_q1", "vds_min_q4"),
-    "model": ("iip3_transistor_dbm", "im3_low_transistor_dbc", "im3_high_transistor_dbc", "iip3_dbm", "iip3_error_db"),
+    "model": ("iip3_transistor_dbm", "im3_low_transistor_dbc", "im3_high_transistor_dbc", "iip3_dbm", "cg_error_db"),
 }
 
+# signoff's summary line ends after about 35 figures ("and 4 more"), so the model's intercept gap, printed last,
+# is worked out here from the two intercepts as the bench does
+DERIVED = {"model": {"iip3_gap_db": lambda v: abs(float(v["iip3_dbm"]) - float(v["iip3_transistor_dbm"]))}}
+
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
+TRUNCATED = re.compile(r" and \d+ more$")
 
 
 def read(lines):
@@ -26,7 +31,8 @@ def read(lines):
         if not match or match.group(1) not in FIGURES:
             continue
         bench, corner = match.group(1), match.group(2)
-        values = dict(pair.split("=", 1) for pair in match.group(3).split(", ") if "=" in pair)
+        shown = TRUNCATED.sub("", match.group(3))
+        values = dict(pair.split("=", 1) for pair in shown.split(", ") if "=" in pair)
         runs.setdefault(bench, {})[corner] = values
         commands.setdefault(bench, {})[corner] = command
     return runs, commands
@@ -38,13 +44,15 @@ def tables(runs, commands):
         if bench not in runs:
             continue
         out.append(f"### {bench}\n")
-        out.append("| Crossing | " + " | ".join(names) + " |")
-        out.append("|---" * (len(names) + 1) + "|")
+        derived = DERIVED.get(bench, {})
+        out.append("| Crossing | " + " | ".join(list(names) + list(derived)) + " |")
+        out.append("|---" * (len(names) + len(derived) + 1) + "|")
         for corner, values in runs[bench].items():
             missing = [name for name in names if name not in values]
             if missing:
                 raise ValueError(f"{bench} {corner}: no {', '.join(missing)} in the log")
-            out.append(f"| {corner} | " + " | ".join(f"{float(values[name]):.4g}" for name in names) + " |")
+            cells = [float(values[name]) for name in names] + [rule(values) for rule in derived.values()]
+            out.append(f"| {corner} | " + " | ".join(f"{value:.4g}" for value in cells) + " |")
         out.append("")
         out.append("Commands:\n")
         for corner in runs[bench]:
