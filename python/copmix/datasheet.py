@@ -260,14 +260,14 @@ def caption_source(bench, extracted):
     return f"mixer core from {core}, LNA, LO buffer and bias schematic"
 
 
-def pending_reason(config_name, row, pending, item):
+def pending_reason(config_name, row, pending, item, measured=False):
     bench = row["figure"].split(".")[0]
     for key in (f"{config_name}:spec:{row['name']}", bench):
         if key in pending:
             return pending[key]
     if item is not None:
         return item.get("pending") or item.get("text", "")
-    return f"no value in the run (bench {bench})"
+    return "misses the limit, and no pending entry names it" if measured else f"no value in the run (bench {bench})"
 
 
 def results(config_name, rows, values, report, pending, extracted):
@@ -294,7 +294,7 @@ def results(config_name, rows, values, report, pending, extracted):
                 entry["status"] = "met"
             else:
                 entry["status"] = "not met"
-                entry["reason"] = pending_reason(config_name, row, pending, item) if not met else item["text"]
+                entry["reason"] = pending_reason(config_name, row, pending, item, True) if not met else item["text"]
         else:
             entry["status"] = "not measured"
             entry["reason"] = pending_reason(config_name, row, pending, item)

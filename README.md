@@ -32,25 +32,26 @@ From `signoff run signoff/copmix.toml` at commit time (`make test`), worst case 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core |
-| S11, 0.4 to 2.5 GHz | at most -8 dB | -8.85 dB | fast_cold | schematic LNA |
-| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.94 dB | slow_hot | schematic LNA |
-| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.43 dB | slow_hot | extracted core |
-| IF imbalance at 2.45 GHz | at most 1 dB | 0.27 dB | fast_cold | extracted core |
-| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.53 dB | tt | extracted core |
+| S11, 0.4 to 2.5 GHz | at most -8 dB | -9.04 dB | fast_cold | schematic LNA |
+| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.93 dB | slow_hot | schematic LNA |
+| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.45 dB | slow_hot | extracted core |
+| IF imbalance at 2.45 GHz | at most 1 dB | 0.054 dB | fast_cold | extracted core |
+| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.26 dB | tt | extracted core |
+| Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm | -11.4 dBm | fast_cold | model |
 | Supply power, tt, 1.8 V, 27 C | at most 22 mW | 20.8 mW | tt | extracted core |
-| IF line over the largest other line, tt | at least 30 dB | 42.5 dB | tt | extracted core |
-| IF line over the largest other line | at least 30 dB | 40.2 dB | slow_cold | extracted core |
-| LNA loop phase margin | at least 45 deg | 76.4 deg | slow_cold | schematic LNA |
+| Model conversion gain against the transistors | at most 1 dB | 0.011 dB | slow_hot | model against extracted core |
+| IF line over the largest other line, tt | at least 30 dB | 42.4 dB | tt | extracted core |
+| IF line over the largest other line | at least 30 dB | 40.0 dB | slow_cold | extracted core |
+| LNA loop phase margin | at least 45 deg | 74.0 deg | slow_cold | schematic LNA |
 | LNA loop gain margin | at least 10 dB | 38.3 dB | slow_cold | schematic LNA |
 | Bias reference current after the supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias |
 | Bias settling from the ramp start | at most 120 us | 94.6 us | slow_cold | schematic bias |
-| Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -30 dBm (own row) | at least -15 dBm | -13.3 dBm | fast_cold | extracted core |
-| Receiver IIP3 at 2.45 GHz (model) | at least -15 dBm | not measured (model not built) | | |
-| Model against transistors | at most 1 dB | not measured (model not built) | | |
+| Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -30 dBm (own row) | at least -15 dBm | -11.7 dBm | fast_cold | extracted core |
+| Model intercept against the transistors' (own row) | at most 1 dB | 0.27 dB | slow_hot | model against extracted core |
 | Conversion gain at 3 GHz (stretch) | at least 14 dB | 19.0 dB | slow_cold | extracted core |
-| Cascade noise figure (stretch) | at most 5.5 dB | not measured | | |
+| Cascade noise figure at tt (stretch) | at most 5.5 dB | 10.5 dB, not met | tt | extracted core, mixer term a .noise estimate |
 
-The two-tone IIP3 is -11.7 dBm at tt, -12.5 at slow_cold, -10.6 at slow_hot and -13.3 at fast_cold. The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and core_conversion_gain of 20.9 dB at worst. Each block's bench also ran once at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
+The datasheet (doc/datasheet.md) holds the same table generated from the last run, with every corner, the power by block and the main curves. The two-tone IIP3 on the transistors is -10.0 dBm at tt, -11.1 at slow_cold, -9.3 at slow_hot and -11.7 at fast_cold, and the model's is within 0.27 dB of it at each. The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and core_conversion_gain of 20.9 dB at worst. Each block's bench also ran once at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ![Mixer core layout](doc/copmix_mixer_layout.png)
 

@@ -58,28 +58,29 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 03:41 UTC) unless its caption names another run. The run predates the present files in: benches/lna_ac.sp, benches/lna_noise.sp.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict PASS, report written 2026-12-23 05:38 UTC) unless its caption names another run. The run's inputs are the present files.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | `conversion_gain` | Conversion gain, differential IF over RF at the matched input, 20 MHz IF | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
-| `s11` | S11 from 0.4 to 2.5 GHz, LNA loaded by the mixer input stage | at most -8 dB | -8.85 dB | fast_cold | schematic LNA, extracted core as load | lna_ac | met |
-| `lna_noise_figure` | LNA noise figure from 0.4 to 2.5 GHz, .noise with a 50 ohm source | at most 5 dB | 3.94 dB | slow_hot | schematic LNA, extracted core as load | lna_noise | met |
-| `lo_drive` | Gain change from 1.2 Vpp to 400 mVpp differential LO at the buffer input, 2.45 GHz | at most 1 dB | 0.434 dB | slow_hot | extracted core | lo_drive | met |
-| `if_imbalance` | IF+ to IF- amplitude imbalance magnitude at 2.45 GHz, untrimmed | at most 1 dB | 0.272 dB | fast_cold, 2.45 GHz | extracted core | chain | met |
-| `if_imbalance_mismatch` | IF+ to IF- amplitude imbalance at 2.45 GHz, untrimmed, mean plus three sigma of the mismatch run | at most 1 dB | 0.528 dB | tt, 2.45 GHz, mean plus 3 sigma of 12 samples | extracted core | chain | met |
-| `iip3` | Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm |  |  | model | model | not measured: the model bench is not built yet, so receiver IIP3 is not measured |
+| `s11` | S11 from 0.4 to 2.5 GHz, LNA loaded by the mixer input stage | at most -8 dB | -9.04 dB | fast_cold | schematic LNA, extracted core as load | lna_ac | met |
+| `lna_noise_figure` | LNA noise figure from 0.4 to 2.5 GHz, .noise with a 50 ohm source | at most 5 dB | 3.93 dB | slow_hot | schematic LNA, extracted core as load | lna_noise | met |
+| `lo_drive` | Gain change from 1.2 Vpp to 400 mVpp differential LO at the buffer input, 2.45 GHz | at most 1 dB | 0.449 dB | slow_hot | extracted core | lo_drive | met |
+| `if_imbalance` | IF+ to IF- amplitude imbalance magnitude at 2.45 GHz, untrimmed | at most 1 dB | 0.0536 dB | fast_cold, 2.45 GHz | extracted core | chain | met |
+| `if_imbalance_mismatch` | IF+ to IF- amplitude imbalance at 2.45 GHz, untrimmed, mean plus three sigma of the mismatch run | at most 1 dB | 0.262 dB | tt, 2.45 GHz, mean plus 3 sigma of 12 samples | extracted core | chain | met |
+| `iip3` | Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm | -11.4 dBm | fast_cold | model | model | met |
 | `supply_power` | Supply power with the LO running, typical, 1.8 V, 27 C | at most 22 mW | 20.8 mW | tt, 2.45 GHz | extracted core | chain | met |
-| `model_agreement` | Model conversion gain against the transistors with the extracted core, 2.45 GHz | at most 1 dB |  |  | model | model | not measured: the model bench is not built yet |
-| `if_clean_typical` | Whole chain: 20 MHz IF line over the largest other line of the differential IF, typical | at least 30 dB | 42.5 dB | tt, 2.45 GHz | extracted core | chain | met |
-| `if_clean` | Whole chain: 20 MHz IF line over the largest other line of the differential IF | at least 30 dB | 40.2 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
-| `lna_phase_margin` | LNA feedback loop phase margin, loop gain by double injection | at least 45 deg | 76.4 deg | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
+| `model_agreement` | Model conversion gain against the transistors with the extracted core, 2.45 GHz | at most 1 dB | 0.0105 dB | slow_hot | model | model | met |
+| `if_clean_typical` | Whole chain: 20 MHz IF line over the largest other line of the differential IF, typical | at least 30 dB | 42.4 dB | tt, 2.45 GHz | extracted core | chain | met |
+| `if_clean` | Whole chain: 20 MHz IF line over the largest other line of the differential IF | at least 30 dB | 40.0 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `lna_phase_margin` | LNA feedback loop phase margin, loop gain by double injection | at least 45 deg | 74.0 deg | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
 | `lna_gain_margin` | LNA feedback loop gain margin, loop gain by double injection | at least 10 dB | 38.3 dB | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
 | `bias_startup_current` | Bias reference current 50 us after a 100 us supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias, extracted core in the chain | bias_startup | met |
 | `bias_startup_time` | Time from the start of the 100 us supply ramp until the reference current stays within 2 % of its final value | at most 120 us | 94.6 us | slow_cold | schematic bias, extracted core in the chain | bias_startup | met |
-| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB |  |  |  | cascade_noise | not measured (stretch): the command bench cascade_noise (Friis, mixer term a .noise estimate) is not built yet |
+| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB | 10.5 dB | tt | schematic LNA, extracted core, mixer term a .noise estimate | cascade_noise | not met (stretch): the stretch row cascade_noise_figure reads 10.5 dB at tt (double sideband) against 5.5 dB; the mixer term is a .noise estimate with the switches at rest, an upper bound, and the commutated part alone already gives 5.2 dB |
 | `conversion_gain_3ghz` | Conversion gain at 3 GHz RF, 20 MHz IF | at least 14 dB | 19.0 dB | slow_cold, 3 GHz | extracted core | chain | met (stretch) |
-| `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -13.3 dBm | fast_cold | extracted core | two_tone | met |
+| `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -11.7 dBm | fast_cold | extracted core | model | met |
+| `iip3_gap` (own) | The model's two-tone intercept against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.270 dB | slow_hot | model against the extracted core | model | met |
 
 - Sources: the mixer core is the Magic-extracted layout in every transistor run, and the LNA, LO buffer and bias are schematic. A schematic LNA or bias row is simulated with the mixer core as its load. A model row comes from the Verilog-A model.
 - Rows marked (own) are the project's own, on top of the specification's.
@@ -89,21 +90,25 @@ Worst value of each measured row at each corner:
 
 | Row | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| `conversion_gain` | dB | 22.2 | 20.9 | 21.2 | 26.3 |
-| `s11` | dB | -10.1 | -10.0 | -9.87 | -8.85 |
-| `lna_noise_figure` | dB | 3.34 | 3.02 | 3.94 | 2.76 |
-| `lo_drive` | dB | 0.0344 | 0.0996 | 0.434 | 0.264 |
-| `if_imbalance` | dB | 0.204 | 0.152 | 0.145 | 0.272 |
-| `if_imbalance_mismatch` | dB | 0.528 |  |  |  |
+| `conversion_gain` | dB | 22.2 | 20.9 | 21.1 | 26.3 |
+| `s11` | dB | -10.2 | -10.1 | -10.0 | -9.04 |
+| `lna_noise_figure` | dB | 3.33 | 3.01 | 3.93 | 2.75 |
+| `lo_drive` | dB | 0.0292 | 0.0969 | 0.449 | 0.256 |
+| `if_imbalance` | dB | 0.0260 | 0.0454 | 0.0422 | 0.0536 |
+| `if_imbalance_mismatch` | dB | 0.262 |  |  |  |
+| `iip3` | dBm | -9.84 | -11.1 | -9.04 | -11.4 |
 | `supply_power` | mW | 20.8 |  |  |  |
-| `if_clean_typical` | dB | 42.5 |  |  |  |
-| `if_clean` | dB | 42.5 | 40.2 | 41.5 | 46.3 |
-| `lna_phase_margin` | deg | 85.2 | 76.4 | 78.9 | 101 |
-| `lna_gain_margin` | dB | 38.9 | 38.3 | 38.4 | 39.5 |
+| `model_agreement` | dB | 0.00786 | 0.0102 | 0.0105 | 0.00906 |
+| `if_clean_typical` | dB | 42.4 |  |  |  |
+| `if_clean` | dB | 42.4 | 40.0 | 41.3 | 46.1 |
+| `lna_phase_margin` | deg | 81.9 | 74.0 | 76.3 | 96.2 |
+| `lna_gain_margin` | dB | 38.8 | 38.3 | 38.4 | 39.5 |
 | `bias_startup_current` | uA | 50.9 | 51.1 | 70.8 | 36.7 |
 | `bias_startup_time` | us | 92.9 | 94.6 | 92.8 | 94.0 |
-| `conversion_gain_3ghz` | dB | 20.3 | 19.0 | 19.2 | 24.8 |
-| `iip3_transistors` | dBm | -11.7 | -12.5 | -10.6 | -13.3 |
+| `cascade_noise_figure` | dB | 10.5 |  |  |  |
+| `conversion_gain_3ghz` | dB | 20.3 | 19.0 | 19.2 | 24.9 |
+| `iip3_transistors` | dBm | -10.0 | -11.1 | -9.31 | -11.7 |
+| `iip3_gap` | dB | 0.169 | 0.0574 | 0.270 | 0.263 |
 
 ## Power by block
 
@@ -125,13 +130,19 @@ Conversion gain against RF frequency at each corner, -40 dBm available, 20 MHz I
 
 ![S11 and LNA noise figure](datasheet_lna.png)
 
-S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and `lna_noise` benches), schematic LNA loaded by the mixer core from the extracted layout. The curves come from `signoff sim signoff/copmix.toml lna_ac lna_noise --corner tt,slow_cold,slow_hot,fast_cold --samples 0`, which simulated the same cells as `signoff run signoff/copmix.toml` and gave the same figures. The dashed lines are the specification's limits.
+S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and `lna_noise` benches), schematic LNA loaded by the mixer core from the extracted layout. Run: `signoff run signoff/copmix.toml`. The dashed lines are the specification's limits.
 
 ![Differential IF spectrum](datasheet_if_spectrum.png)
 
-Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.5 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
+Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.4 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
-The single-tone compression and two-tone curves of the model beside the transistors are not drawn, because the run holds no `model` bench: the Verilog-A model, its corner fits and the command bench model are not built yet; its conversion gain must take the differential IF over half the source EMF, as the chain bench does.
+![Single-tone compression, model and transistors](datasheet_compression.png)
+
+Single-tone conversion gain and IF phase at 2.45 GHz and tt against available RF power, the model beside the transistors (`model` bench). Run: `signoff run signoff/copmix.toml`, model and mixer core from the extracted layout, LNA, LO buffer and bias schematic.
+
+![Two-tone lines, model and transistors](datasheet_two_tone.png)
+
+Two-tone IF and third-order lines at tt, tones 2.450 and 2.455 GHz, the model beside the transistors (`model` bench). Run: `signoff run signoff/copmix.toml`, model and mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
 ## Open items
 
@@ -139,15 +150,11 @@ The pending list at generation, which CI prints:
 
 | Item | Reason |
 |---|---|
-| `copmix:spec:iip3` | the model bench is not built yet, so receiver IIP3 is not measured |
-| `copmix:spec:model_agreement` | the model bench is not built yet |
-| `model` | the Verilog-A model, its corner fits and the command bench model are not built yet; its conversion gain must take the differential IF over half the source EMF, as the chain bench does |
-| `cascade_noise` | the command bench cascade_noise (Friis, mixer term a .noise estimate) is not built yet |
-| `datasheet` | the datasheet and its plots are not written yet |
-| `fault_rif_high` | planned fault (R_IF entered 50 % high, trips iip3 through the model fit) waits for the model |
+| `cascade_noise` | the stretch row cascade_noise_figure reads 10.5 dB at tt (double sideband) against 5.5 dB; the mixer term is a .noise estimate with the switches at rest, an upper bound, and the commutated part alone already gives 5.2 dB |
 | `model_parameter_check` | tool: signoff runs ngspice with its model parameter check off, so a device in an invalid model bin simulates without a word; make modcheck reruns the lna_ac deck of every corner, extracted mixer core included, with the check on, and stands in |
 | `power_low_r` | the crossing runs read 24.9 mW at tt with low R and 22.5 mW at ff, 85 C, 1.62 V, low R; the 22 mW limit holds at typical only (20.8 mW), but the bias currents scale as 1/R_B^2 |
 | `device_voltage_lo` | at fast_cold with the 1.2 Vpp LO the quad gates peak at 2.07 V above VSS, across the gate-bias resistors' poly to substrate, and the LO buffer outputs at 2.00 V, over the plan's 1.98 V between two terminals |
+| `if_clean_400mhz` | at 0.4 GHz RF the IF line stands only 22.7 (slow_cold) to 26.6 dB (tt) over the largest other line, the f_RF + f_LO line at 0.82 GHz; the if_clean rows hold it at 2.45 GHz only, and the IF loads' single pole leaves that sum line close |
 
 <!-- END GENERATED -->
 

@@ -158,6 +158,17 @@ From -40 to -30 dBm the IF phase now moves 0.44 degrees (3.0 before) and the gai
 
 The LNA noise figure with M_LNA's estimated gate resistance (3 ohm, about 4.5 % of the output noise) is 3.94 dB at worst (slow_hot, 0.4 GHz) and 4.05 dB at the worst crossing, from `signoff run` and doc/crossings.md. S11 is -8.85 dB at worst (fast_cold), less margin than the first cut's -10.2 dB, because the larger branch current lowers the mixer's input resistance.
 
+Figures of the present core (0.81 pF coupling MIMs, 120 kHz tail bias), `signoff run signoff/copmix.toml` with the extracted core. IIP3 and the lines are the transistor two-tone inside the bench `model`.
+
+| Corner | IIP3 (dBm) | IM3 low, high (dBc) | CG at 2.45 GHz (dB) | least Vds of Q1 at 2.45 / 0.4 GHz (V) | least Vds of the switches, tails (V) |
+|---|---|---|---|---|---|
+| tt | -10.01 | -40.8, -40.0 | 22.25 | 0.637 / 0.551 | 0.270, 0.810 |
+| slow_cold | -11.11 | -38.4, -37.8 | 20.86 | 0.513 / 0.451 | 0.268, 0.823 |
+| slow_hot | -9.31 | -42.1, -41.4 | 21.15 | 0.459 / 0.403 | 0.208, 0.811 |
+| fast_cold | -11.67 | -38.1, -36.7 | 26.31 | 0.731 / 0.613 | 0.247, 0.807 |
+
+The slower tail bias also keeps the 20 MHz IF out of the tails, so the IF imbalance fell from 0.27 to 0.054 dB at worst (fast_cold) and the mismatch run's mean plus three sigma from 0.53 to 0.26 dB. The IF line stands 40.0 dB over the largest other line at 2.45 GHz (slow_cold) and 22.7 to 26.6 dB at 0.4 GHz, where the f_RF + f_LO line is close. No row judges IF cleanliness at 0.4 GHz, and the first folded core read the same there.
+
 ### Memory at the beat
 
 A memoryless cubic fitted to a single tone predicts both third-order lines of a two-tone at the same level, and equal. With the 5 pF coupling MIMs and the 1 MHz tail-bias low-pass the lines differed by 5 to 7 dB and the larger one sat 5 dB over that prediction at tt, so the model could not agree with the transistors. Two paths let the 5 MHz envelope of the class AB input stage back into the switch pairs with a phase shift:
