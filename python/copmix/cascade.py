@@ -39,7 +39,7 @@ import math
 import sys
 from pathlib import Path
 
-from copmix import netlist, rf, sim, spectrum, wrdata
+from copmix import netlist, ngspice, rf, spectrum, wrdata
 
 FRF = 2.45e9
 FIF = 20e6
@@ -65,16 +65,9 @@ def lna_loaded(pre):
 Vdd vdd 0 {{vdd}}
 Vrf rf_src 0 dc 0 ac 1
 Rrf rf_src rf_in {RS:g} noisy=0
-Vlop lo_psrc 0 0
-Vlon lo_nsrc 0 0
-Rlop lo_psrc lo_p 50
-Rlon lo_nsrc lo_n 50
-
+{ngspice.LO_AT_REST}
 * DEVICE UNDER TEST
-Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
-Cifp if_p 0 1p
-Cifn if_n 0 1p
-
+{ngspice.RECEIVER}
 .control
 set num_threads=1
 set wr_singlescale
@@ -389,18 +382,16 @@ def main(argv=None):
         return 2
     try:
         folder = Path(wrdata.run_file("."))
-        header, cells = sim.environment()
-        groups = mixer_groups(Path(cells).read_text())
+        groups = mixer_groups(ngspice.environment_file("SIGNOFF_NETLIST").read_text())
         if not read_only:
-            sim.run(folder, "lna_loaded", lna_loaded(
-                sim.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest", header, cells)))
-            sim.run(folder, "lna_alone", lna_alone(
-                sim.preamble("Cascade noise, LNA alone", header, cells, top=False)))
+            ngspice.run(folder, "lna_loaded", lna_loaded(
+                ngspice.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest")))
+            ngspice.run(folder, "lna_alone", lna_alone(ngspice.preamble("Cascade noise, LNA alone", top=False)))
         lna = lna_figures(folder)
         if not read_only:
-            sim.run(folder, "mixer", mixer(
-                sim.preamble("Cascade noise, mixer driven from the LNA's output impedance", header, cells,
-                             top=False), lna["zout"]))
+            ngspice.run(folder, "mixer", mixer(
+                ngspice.preamble("Cascade noise, mixer driven from the LNA's output impedance", top=False),
+                lna["zout"]))
         mix = mixer_figures(folder, groups)
         mix_f, added_rf, added_if = mixer_factor(mix, lna["zout"].real)
         figs = figures(lna, mix_f)

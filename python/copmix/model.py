@@ -80,13 +80,7 @@ BLOCK_SOURCES = """\
 Vdd vdd 0 {vdd}
 Vrf rf_src 0 dc 0 ac 1
 Rrf rf_src rf_in 50 noisy=0
-Vlop lo_psrc 0 0
-Vlon lo_nsrc 0 0
-Rlop lo_psrc lo_p 50
-Rlon lo_nsrc lo_n 50
-Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
-Cifp if_p 0 1p
-Cifn if_n 0 1p
+""" + ngspice.LO_AT_REST + ngspice.RECEIVER + """\
 Iifp 0 if_p dc 0 ac 0
 Iifn 0 if_n dc 0 ac 0
 .param frf=2.45e9

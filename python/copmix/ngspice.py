@@ -18,12 +18,28 @@ FAILURE = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such command|is not a valid .* line|^undefined parameter|unable to open|cannot open|no such vector|"
     r"is not available or has zero length|^too (few|many) parameters for subcircuit|could not find a valid modelname|"
-    r"unknown model",
+    r"unknown model|no such plot",
     re.IGNORECASE | re.MULTILINE)
 
 WRAPPER_INCLUDE = re.compile(r"(?im)^\.include\s+\S*cells/copmix\.spice\s*$")
 CHAIN_INCLUDE = re.compile(r"(?im)^\.include\s+chain_common\.spice\s*$")
 SAVE_CARD = re.compile(r"(?im)^\.save\b.*(\n\+.*)*")
+
+
+# The LO inputs rest at 0 V behind 50 ohm, so both switches of each pair carry half the current
+LO_AT_REST = """\
+Vlop lo_psrc 0 0
+Vlon lo_nsrc 0 0
+Rlop lo_psrc lo_p 50
+Rlon lo_nsrc lo_n 50
+"""
+
+# The whole receiver, each IF output loaded by 1 pF
+RECEIVER = """\
+Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
+Cifp if_p 0 1p
+Cifn if_n 0 1p
+"""
 
 
 def root():
@@ -88,6 +104,16 @@ def two_tone_text(dut, stem="two_tone"):
         raise ValueError("benches/two_tone.sp no longer includes chain_common.spice")
     text = CHAIN_INCLUDE.sub(lambda _: chain_text(dut).rstrip("\n"), text)
     return text.replace("two_tone.txt", f"{stem}.txt").replace("two_tone.par", f"{stem}.par")
+
+
+def preamble(title, top=True):
+    """Title line and includes of a deck written whole by its bench: the header, the netlist and, with top,
+    the wrapper cells/copmix.spice, which includes nothing."""
+    lines = [title, "", f'.include "{environment_file("SIGNOFF_HEADER")}"',
+             f'.include "{environment_file("SIGNOFF_NETLIST")}"']
+    if top:
+        lines.append(f'.include "{root() / "cells" / "copmix.spice"}"')
+    return "\n".join(lines) + "\n"
 
 
 def deck(title, body, parameters=None, netlist=True, osdi=None):

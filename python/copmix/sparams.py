@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from copmix import rf, sim, wrdata
+from copmix import ngspice, rf, wrdata
 
 FSTART, FSTOP, POINTS = 1e8, 1e10, 991          # 10 MHz steps put the spot frequencies on the grid
 SPOTS = (0.4e9, 0.9e9, 2.45e9, 2.5e9)
@@ -71,16 +71,9 @@ def one_port(pre):
 Vdd vdd 0 {{vdd}}
 V1 p1 0 dc 0 ac 1
 R1 p1 rf_in {Z0:g}
-Vlop lo_psrc 0 0
-Vlon lo_nsrc 0 0
-Rlop lo_psrc lo_p 50
-Rlon lo_nsrc lo_n 50
-
+{ngspice.LO_AT_REST}
 * DEVICE UNDER TEST
-Xdut rf_in lo_p lo_n if_p if_n vdd 0 copmix
-Cifp if_p 0 1p
-Cifn if_n 0 1p
-
+{ngspice.RECEIVER}
 .control
 set num_threads=1
 set wr_singlescale
@@ -178,11 +171,9 @@ def main(argv=None):
     try:
         folder = Path(wrdata.run_file("."))
         if not read_only:
-            header, cells = sim.environment()
-            sim.run(folder, "two_port", two_port(sim.preamble("LNA two-port, 50 ohm ports", header, cells,
-                                                                top=False)))
-            sim.run(folder, "one_port", one_port(sim.preamble("Receiver input loaded by the mixer core, LO at rest",
-                                                                header, cells)))
+            ngspice.run(folder, "two_port", two_port(ngspice.preamble("LNA two-port, 50 ohm ports", top=False)))
+            ngspice.run(folder, "one_port", one_port(
+                ngspice.preamble("Receiver input loaded by the mixer core, LO at rest")))
         lna, receiver = networks(folder)
         figs, k, delta = figures(lna, receiver)
         for name, value in figs.items():

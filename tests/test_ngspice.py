@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from copmix import sim
+from copmix import ngspice
 
 GOOD = "good deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
 
@@ -13,9 +13,9 @@ def needs_ngspice():
 
 
 def test_good_deck_keeps_its_log(tmp_path):
-    log = sim.run(tmp_path, "good", GOOD)
-    assert log == tmp_path / "good.log"
-    assert "v(a) = 1" in log.read_text()
+    text = ngspice.run(tmp_path, "good", GOOD)
+    assert "v(a) = 1" in text
+    assert (tmp_path / "good.log").read_text() == text
     assert (tmp_path / "good.sp").read_text() == GOOD
 
 
@@ -26,27 +26,32 @@ def test_good_deck_keeps_its_log(tmp_path):
 def test_errors_that_leave_exit_status_zero(tmp_path, control, match):
     # ngspice exits 0 after these, so only its log tells
     deck = GOOD.replace("print v(a)", control)
-    with pytest.raises(sim.SimulationError, match=match):
-        sim.run(tmp_path, "bad", deck)
+    with pytest.raises(ValueError, match=match):
+        ngspice.run(tmp_path, "bad", deck)
 
 
 def test_unknown_subcircuit_stops_ngspice(tmp_path):
-    with pytest.raises(sim.SimulationError, match="bad.sp"):
-        sim.run(tmp_path, "bad", GOOD.replace("R1 a 0 1k", "X1 a 0 nothing"))
+    with pytest.raises(ValueError, match="bad.sp"):
+        ngspice.run(tmp_path, "bad", GOOD.replace("R1 a 0 1k", "X1 a 0 nothing"))
 
 
-def test_environment(tmp_path, monkeypatch):
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(ValueError, match="wrote no .*out.txt"):
+        ngspice.run(tmp_path, "good", GOOD, outputs=("out.txt",))
+
+
+def test_preamble_needs_both_files(tmp_path, monkeypatch):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* corner\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(ValueError, match="SIGNOFF_NETLIST is not set"):
-        sim.environment()
+        ngspice.preamble("Title line")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     with pytest.raises(ValueError, match="is not a file"):
-        sim.environment()
+        ngspice.preamble("Title line")
     cells.write_text("* cells\n")
-    assert sim.environment() == (str(header), str(cells))
-    text = sim.preamble("Title line", header, cells)
-    assert text.splitlines()[0] == "Title line"
-    assert text.splitlines()[-1].endswith("cells/copmix.spice")
+    lines = ngspice.preamble("Title line").splitlines()
+    assert lines[0] == "Title line"
+    assert lines[-1].endswith('cells/copmix.spice"')
+    assert not ngspice.preamble("Title line", top=False).splitlines()[-1].endswith('cells/copmix.spice"')

@@ -258,7 +258,7 @@ The bench `cascade_noise` (`python3 -m copmix.cascade`, about 37 s at tt) adds t
 - the switches, IF loads, gate-bias resistors and LO buffer, from .noise at the 20 MHz IF with the LO at rest, referred to the mixer input through the conversion gain from IN to the IF of a short transient (10.7 dB at tt). With both switches of a pair half on, this part is an upper bound, and the switches are 95 % of it;
 - the image band carries the same noise as the signal band (double sideband), and noise folded from the LO's odd harmonics is left out.
 
-`signoff sim signoff/copmix.toml cascade_noise --corner tt --samples 0` (extracted core):
+`signoff sim signoff/copmix.toml cascade_noise --corner tt --samples 0` (extracted core, first folded core; the present core reads 10.50 dB, with the mixer term 20.57 dB and the LNA parts unchanged):
 
 | Figure | Value |
 |---|---|
@@ -273,7 +273,7 @@ The stretch row cascade_noise_figure (5.5 dB) is not met. The commutated part al
 
 ## LNA S-parameters
 
-`make sparams` (`signoff sim benches/records.toml sparams --corner tt --samples 0`) writes build/sparams/lna_two_port.s2p (the LNA alone between 50 ohm ports, 0.1 to 10 GHz) and copmix_input.s1p (the input with the mixer as the LNA's load), read with scikit-rf. S11 with the mixer is -10.06, -13.70, -13.24 and -13.24 dB at 0.4, 0.9, 2.45 and 2.5 GHz, the same as `lna_ac`. The LNA alone at 2.45 GHz has S11 -11.4 dB, S21 10.4 dB, S12 -19.4 dB and S22 -9.9 dB. The Rollett factor K is 1.23 at 0.4 GHz, 1.32 at 2.45 GHz and 1.76 at 10 GHz, and |Delta| stays under 0.69. Below 0.17 GHz K falls under 1 (0.61 at 0.1 GHz, |Delta| 0.07), so the LNA alone is only conditionally stable there, under the band. The loop benches, with the 50 ohm source and with the input open, show 69 deg or more of phase margin at every corner and crossing.
+`make sparams` (`signoff sim benches/records.toml sparams --corner tt --samples 0`) writes build/sparams/lna_two_port.s2p (the LNA alone between 50 ohm ports, 0.1 to 10 GHz) and copmix_input.s1p (the input with the mixer as the LNA's load), read with scikit-rf. S11 with the mixer is -10.25, -13.84, -13.28 and -13.28 dB at 0.4, 0.9, 2.45 and 2.5 GHz, the same as `lna_ac` at tt. The LNA alone at 2.45 GHz has S11 -11.4 dB, S21 10.4 dB, S12 -19.4 dB and S22 -9.9 dB. The Rollett factor K is 1.23 at 0.4 GHz, 1.32 at 2.45 GHz and 1.76 at 10 GHz, and |Delta| stays under 0.69. Below 0.17 GHz K falls under 1 (0.61 at 0.1 GHz, |Delta| 0.07), so the LNA alone is only conditionally stable there, under the band. The loop benches, with the 50 ohm source and with the input open, show 69 deg or more of phase margin at every corner and crossing.
 
 ## The drawn mixer core
 
