@@ -68,7 +68,7 @@ F - 1 is 0.94 at tt and 1.25 at slow_hot. Gate resistance is not in the model. W
 
 ## Run times
 
-With the folded, extracted core, .ci/run on a clean clone took 3 min 29 s to 4 min 25 s on 8 cores and 19 to 25 CPU-minutes (three runs).
+With the folded, extracted core, .ci/run on a clean clone took 3 min 29 s to 4 min 25 s on 8 cores and 19 to 25 CPU-minutes (three runs). With the bench `model` (4.0 to 4.3 minutes of one core a corner), the cascade noise bench and the model fault, which reruns the model at every corner, it took 12 min 16 s on 8 cores (one run, with three benches of other work running beside it for part of the time).
 
 The chain transient at 2.45 GHz takes 12 to 16 s of one core (three timings) (`time ngspice -b run.sp` in the signoff run folder of `chain` at tt, 2.45 GHz), against a budget of 90 s. A whole `signoff run signoff/copmix.toml` took about 1 minute on 8 cores and 6.2 CPU-minutes.
 
