@@ -78,7 +78,7 @@ make test     # the unit tests, the core's GDS, then signoff run on every config
 
 `make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz) and `make block-power` (each block's supply current at tt). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
 
-`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench of each corner, extracted core included, with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It prints signoff/pending first. Both configurations now end in SIGNOFF PASS, because every row that signoff judges is met. The pending list's remaining items are the project's own (keys without a colon), which signoff prints and does not judge: a missed stretch row, a tool gap with its stand-in, and figures seen outside the specification's rows.
+`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench of each corner, extracted core included, with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It prints signoff/pending first. Both configurations now end in SIGNOFF PASS, because every row that signoff judges is met. The pending list's remaining items are the project's own (keys without a colon), which `make signoff` prints and signoff does not judge: a missed stretch row, a tool gap with its stand-in, and figures seen outside the specification's rows.
 
 ## Layout of the repository
 
