@@ -18,6 +18,18 @@ estimate from .noise with the LO at rest, in two parts:
   of a pair are half on, the state of largest noise gain that they pass through
   at each LO crossing, so this part is an upper bound for white noise.
 
+The at-rest figure is kept as that bound.  The main figure weights the
+switches' share of the IF part by the time average of the pair's
+transconductance G(t) = gm1 gm2/(gm1 + gm2) over one LO period, over G at rest,
+after the cyclostationary analysis of switching-pair noise (Noise in
+Current-Commutating CMOS Mixers, IEEE JSSC, June 1999).  G against the
+differential gate voltage comes from the derivative of a DC sweep of one
+switch pair with its tail at the mixer's rest point, and the gate voltage over time comes
+from the same transient as the conversion gain, in which the LO buffer drives
+the quad at the chain bench's LO level.  This assumes white channel noise and
+quasi-static switching at 2.43 GHz.  The IF loads, the gate resistors and the
+LO buffer keep their at-rest noise, unweighted.
+
 Both parts are double-sideband: the source noise at the signal and at the
 image frequency reaches the IF.  For a wanted signal on one sideband with no
 image filter ahead of the mixer, the receiver's noise figure is 3.01 dB higher.
@@ -50,10 +62,19 @@ VS_TONE = 6.325e-3          # -40 dBm available from 50 ohm
 VLO = 0.2                   # 400 mVpp differential at the LO pins, as the chain bench
 HOLD = 1e9                  # DC path for the LNA output, which is AC coupled
 CHECK_DB = 0.2              # Friis against the whole chain, commutated part
+SWEEP_V = 1.5               # switch pair sweep, differential gate voltage either side of rest
+SWEEP_STEP = 5e-3
 
 NOTE = ("mixer noise figure is a .noise estimate (no periodic noise analysis): the input stage, tails and "
-        "bias at 2.45 GHz across SA-SB, plus the quad, IF loads and LO buffer at 20 MHz with the LO at rest "
-        "(an upper bound), referred to IN by the transient conversion gain; double-sideband")
+        "bias at 2.45 GHz across SA-SB, plus the quad, IF loads and LO buffer at 20 MHz with the LO at rest, "
+        "referred to IN by the transient conversion gain; double-sideband. nf_db and nf_mixer_db weight the "
+        "switches' noise by the time average of the pair's G(t) over the LO period against G at rest "
+        "(white channel noise, quasi-static switching at 2.43 GHz; the IF loads', gate resistors' and LO "
+        "buffer's noise not weighted). nf_at_rest_db and nf_mixer_at_rest_db leave it at rest, an upper bound")
+
+# Nets of the mixer deck on the ports of copmix_mixer
+MIXER_PORTS = {"in": "in", "lop": "lo_bp", "lon": "lo_bn", "ifp": "if_p", "ifn": "if_n", "vbcg": "vb_cg",
+               "vbsw": "vb_sw", "vdd": "vdd", "vss": "0"}
 
 
 # DECKS
@@ -149,7 +170,8 @@ def source_impedance(zout, f=FRF):
     return "\n".join(lines)
 
 
-def mixer(pre, zout):
+def mixer(pre, zout, gates):
+    gate_p, gate_n = (deck_node(net) for net in gates)
     return pre + f"""
 * SOURCES
 * The source stands for the LNA's output at 2.45 GHz. The LO sources are the bench's,
@@ -174,6 +196,16 @@ Cifn if_n 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* REST POINT
+op
+let gate_bias = v(vb_sw)
+let input_dc = v(in)
+let output_dc = v(if_p)
+echo "vb_sw $&gate_bias" > mixer.par
+echo "in_dc $&input_dc" >> mixer.par
+echo "if_dc $&output_dc" >> mixer.par
+
 ac lin 1 {FRF:g} {FRF:g}
 let in_re = real(v(in))
 let in_im = imag(v(in))
@@ -189,30 +221,67 @@ wrdata mixer_rf_noise.txt all
 noise v(if_p, if_n) vs lin 1 {FIF:g} {FIF:g} 1
 wrdata mixer_if_noise.txt all
 
-* CONVERSION GAIN
-save v(in) v(if_p) v(if_n)
+* CONVERSION GAIN AND GATE DRIVE
+save v(in) v(if_p) v(if_n) v({gate_p}) v({gate_n})
 tran 5p {TSTOP * 1e9:g}n 0 {1 / (80 * FRF):.6g}
 linearize
 let vin = v(in)
 let ifp = v(if_p)
 let ifn = v(if_n)
-wrdata mixer_tran.txt vin ifp ifn
+let lo_gate = v({gate_p}) - v({gate_n})
+wrdata mixer_tran.txt vin ifp ifn lo_gate
 .endc
 .end
 """
 
 
+def deck_node(net):
+    """Node of the mixer deck for a net of copmix_mixer as netlist.leaves names it."""
+    return MIXER_PORTS.get(net, f"xmixer.{net}")
+
+
+SWITCH_PAIR = """\
+* SWITCH PAIR
+* One pair of the quad with its tail at the mixer's rest point. The extraction adds capacitance only, so
+* the schematic devices give the drawn pair's DC transfer.
+Vcm gcm 0 {vb_sw:.6g}
+Vdrive drive 0 0
+Egp gp gcm drive 0 0.5
+Egn gn gcm drive 0 -0.5
+Vdp dp 0 {if_dc:.6g}
+Vdn dn 0 {if_dc:.6g}
+Vbt vbt 0 {in_dc:.6g}
+Xsw1 dp gp sa sa {switch}
+Xsw2 dn gn sa sa {switch}
+Xtail sa vbt 0 0 {tail}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdrive {low:g} {high:g} {step:g}
+let vgate = v(gp) - v(gn)
+let share = (i(vdp) - i(vdn))/(i(vdp) + i(vdn))
+let tail = -(i(vdp) + i(vdn))
+wrdata switch_sweep.txt vgate share tail
+.endc
+"""
+
+
+def switch_pair(rest):
+    """Deck body of the DC sweep of one switch pair with its tail; rest holds vb_sw, in_dc and if_dc."""
+    # copmix.model loads scipy, which a read-only run never needs, so it is imported only here
+    from copmix import model
+    return SWITCH_PAIR.format(switch=model.device_card("copmix_quad", "XM1"),
+                              tail=model.device_card("copmix_mixer", "XTa"),
+                              low=-SWEEP_V, high=SWEEP_V, step=SWEEP_STEP, **rest)
+
+
 # MIXER DEVICES
 
-def mixer_groups(text):
-    """(commutated, if_side): leaf paths of copmix_mixer in each part of the estimate.
+def switch_devices(leaves):
+    """[(path, nets)] of the switches: MOSFETs with drain and source on SA or SB and on drain_p or drain_n.
 
-    Switches are the MOSFETs with drain and source on SA or SB and on drain_p or
-    drain_n.  The IF side is every device on a switch drain, an IF output, an
-    LO input, VB_SW or a switch gate; the rest of the mixer is the commutated
-    part.  An extraction names its devices by number, so they are told apart
-    by their nets."""
-    leaves = netlist.leaves(netlist.subcircuits(text), "copmix_mixer")
+    An extraction names its devices by number, so they are told apart by their nets."""
     switches = []
     for path, nets, _ in leaves:
         ends = {nets[0], nets[2]} if len(nets) == 4 else set()
@@ -221,11 +290,37 @@ def mixer_groups(text):
     if len(switches) < 4:
         raise ValueError(f"copmix_mixer has {len(switches)} devices from SA or SB to drain_p or drain_n, "
                          "not the four switches or more")
+    return switches
+
+
+def mixer_groups(text):
+    """(commutated, if_side, switches): leaf paths of copmix_mixer in each part of the estimate.
+
+    The IF side is every device on a switch drain, an IF output, an LO input,
+    VB_SW or a switch gate, and holds the switches; the rest of the mixer is the
+    commutated part."""
+    leaves = netlist.leaves(netlist.subcircuits(text), "copmix_mixer")
+    switches = switch_devices(leaves)
     if_nets = {"drain_p", "drain_n", "ifp", "ifn", "lop", "lon", "vbsw"} | {nets[1] for _, nets in switches}
     commutated, if_side = set(), set()
     for path, nets, _ in leaves:
         (if_side if set(nets) & if_nets else commutated).add(path)
-    return commutated, if_side
+    return commutated, if_side, {path for path, _ in switches}
+
+
+def pair_gates(text):
+    """(gate on drain_p, gate on drain_n) of the switch pair on SA, as nets of copmix_mixer."""
+    switches = switch_devices(netlist.leaves(netlist.subcircuits(text), "copmix_mixer"))
+    gates = []
+    for drain in ("drain_p", "drain_n"):
+        nets = {n[1] for _, n in switches if {n[0], n[2]} == {"sa", drain}}
+        if len(nets) != 1:
+            raise ValueError(f"the switches from SA to {drain} have {len(nets)} gate nets "
+                             f"({', '.join(sorted(nets)) or 'none'}), not one")
+        gates.append(nets.pop())
+    if gates[0] == gates[1]:
+        raise ValueError(f"both switches on SA have their gates on {gates[0]}")
+    return tuple(gates)
 
 
 def under(paths, prefix):
@@ -327,10 +422,11 @@ def direct_check(folder, groups):
 def mixer_figures(folder, groups):
     """Noise factor of the mixer from its run files; groups as mixer_groups gives them."""
     folder = Path(folder)
-    commutated, if_side = groups
+    commutated, if_side, switches = groups
     vals, _ = one_point(folder / "mixer_ac.txt", ("in_re", "in_im", "sa_re", "sa_im"))
     h_in, h_sa = complex(vals["in_re"], vals["in_im"]), complex(vals["sa_re"], vals["sa_im"])
     tests = {
+        "switches": under(switches, "xmixer."),
         "commutated": lambda p: under(commutated, "xmixer.")(p) or p.startswith("xbias."),
         "if": lambda p: under(if_side, "xmixer.")(p) or p.startswith("xlobuf."),
         "bench": lambda p: "." not in p,
@@ -350,22 +446,65 @@ def mixer_figures(folder, groups):
     return {"h_in": h_in, "h_sa": h_sa, "rf": sums["rf"], "if": sums["if"], "gain": gain}
 
 
-def mixer_factor(m, rs):
-    """(noise factor, commutated part, IF part) of the mixer estimate, each part as added to the factor.
+def switch_weight(folder):
+    """(weight, peak, fundamental) of the switch noise: rf.switch_noise_weight from the sweep and the
+    transient's gate drive, and the drive's peak and LO line in volts."""
+    folder = Path(folder)
+    path = folder / "switch_sweep.txt"
+    sweep = wrdata.read_table(path)
+    wrdata.need(sweep, ("vgate", "share", "tail"), path)
+    low, high = float(sweep["vgate"].min()), float(sweep["vgate"].max())
+    slack = SWEEP_STEP / 2
+    if low > -SWEEP_V + slack or high < SWEEP_V - slack:
+        raise ValueError(f"{path}: the sweep runs from {low:.4g} to {high:.4g} V, not from {-SWEEP_V:g} to "
+                         f"{SWEEP_V:g} V (truncated run?)")
 
+    tran = folder / "mixer_tran.txt"
+    cols = wrdata.read_table(tran)
+    wrdata.need(cols, ("time", "lo_gate"), tran)
+    try:
+        t = spectrum.check_columns(cols["time"], cols, ("lo_gate",))
+        w, dt = spectrum.window(t, TSTART, TSTOP)
+        drive = cols["lo_gate"][w]
+        fundamental = spectrum.line_amplitudes(drive)[spectrum.tone_bin(FLO, (w.stop - w.start) * dt, "flo")]
+    except ValueError as e:
+        raise ValueError(f"{tran}: {e}") from None
+    try:
+        weight = rf.switch_noise_weight(sweep["vgate"], sweep["share"], drive, sweep["tail"])
+    except ValueError as e:
+        raise ValueError(f"{path} with the gate drive of {tran}: {e}") from None
+    return weight, max(-float(drive.min()), float(drive.max())), float(fundamental)
+
+
+def mixer_factor(m, rs, weight=1.0):
+    """Parts of the mixer estimate, each as added to the noise factor, and the factor.
+
+    The switches' IF noise is scaled by weight; the rest of the IF part is not.
     The source noise reaches the IF from both sidebands, hence the 2 beside the
     conversion gain."""
     added_rf = m["rf"]["commutated"] / rf.source_psd(rs, m["h_sa"])
-    added_if = m["if"]["if"] / (2 * m["gain"] ** 2 * rf.source_psd(rs, m["h_in"]))
-    return 1 + added_rf + added_if, added_rf, added_if
+    if_unit = 2 * m["gain"] ** 2 * rf.source_psd(rs, m["h_in"])
+    switches = m["if"]["switches"] / if_unit
+    rest = m["if"]["if"] / if_unit
+    return {
+        "f": 1 + added_rf + weight * switches + rest,
+        "commutated": added_rf,
+        "switches": weight * switches,
+        "switches_at_rest": switches,
+        "if_rest": rest,
+    }
 
 
-def figures(lna, mix_f):
+def figures(lna, mix_f, mix_f_at_rest, weight):
     f = rf.friis(lna["f_lna"], mix_f, lna["ga"])
+    f_at_rest = rf.friis(lna["f_lna"], mix_f_at_rest, lna["ga"])
     return {
         "nf_db": rf.db10(f, "cascade noise factor"),
+        "nf_at_rest_db": rf.db10(f_at_rest, "cascade noise factor at rest"),
         "nf_lna_db": rf.db10(lna["f_lna"], "LNA noise factor"),
         "nf_mixer_db": rf.db10(mix_f, "mixer noise factor"),
+        "nf_mixer_at_rest_db": rf.db10(mix_f_at_rest, "mixer noise factor at rest"),
+        "switch_noise_weight": weight,
         "ga_lna_db": rf.db10(lna["ga"], "LNA available gain"),
         "zout_re_ohm": lna["zout"].real,
         "zout_im_ohm": lna["zout"].imag,
@@ -382,7 +521,8 @@ def main(argv=None):
         return 2
     try:
         folder = Path(wrdata.run_file("."))
-        groups = mixer_groups(ngspice.environment_file("SIGNOFF_NETLIST").read_text())
+        text = ngspice.environment_file("SIGNOFF_NETLIST").read_text()
+        groups, gates = mixer_groups(text), pair_gates(text)
         if not read_only:
             ngspice.run(folder, "lna_loaded", lna_loaded(
                 ngspice.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest")))
@@ -391,10 +531,17 @@ def main(argv=None):
         if not read_only:
             ngspice.run(folder, "mixer", mixer(
                 ngspice.preamble("Cascade noise, mixer driven from the LNA's output impedance", top=False),
-                lna["zout"]))
+                lna["zout"], gates), ("mixer.par", "mixer_tran.txt"))
+            rest = ngspice.parameters(folder, "mixer", ("vb_sw", "in_dc", "if_dc"))
+            ngspice.run(folder, "switch_pair", ngspice.deck("Cascade noise, switch pair DC transfer",
+                                                            switch_pair(rest), netlist=False),
+                        ("switch_sweep.txt",))
         mix = mixer_figures(folder, groups)
-        mix_f, added_rf, added_if = mixer_factor(mix, lna["zout"].real)
-        figs = figures(lna, mix_f)
+        weight, drive_peak, drive_line = switch_weight(folder)
+        parts = mixer_factor(mix, lna["zout"].real, weight)
+        at_rest = mixer_factor(mix, lna["zout"].real)
+        figs = figures(lna, parts["f"], at_rest["f"], weight)
+        added_rf = parts["commutated"]
         chain = direct_check(folder, groups)
         direct = rf.noise_factor(chain["lna"] + chain["commutated"], rf.source_psd(RS, lna["h_sa"]))
         by_friis = rf.friis(lna["f_lna"], 1 + added_rf, lna["ga"])
@@ -415,14 +562,19 @@ def main(argv=None):
     notes = [
         NOTE,
         f"mixer source impedance {lna['zout'].real:.4g}{lna['zout'].imag:+.4g}j ohm, the LNA alone at 2.45 GHz",
-        f"mixer noise factor 1 + {added_rf:.4g} (commutated) + {added_if:.4g} (IF part), "
+        f"mixer noise factor 1 + {added_rf:.4g} (commutated) + {parts['switches'] + parts['if_rest']:.4g} "
+        f"(IF part: switches {parts['switches']:.4g}, {at_rest['switches']:.4g} at rest, "
+        f"IF resistors, gate resistors and LO buffer {parts['if_rest']:.4g}), "
         f"conversion gain IN to IF {20 * math.log10(mix['gain']):.4g} dB",
+        f"switch noise weight {weight:.4g}, the time average of the pair's G over G at rest, with "
+        f"{drive_peak:.4g} V peak ({drive_line:.4g} V at the LO) differential at the quad gates",
         f"LNA noise figure {10 * math.log10(lna['f_lna_alone']):.4g} dB alone, "
         f"{figs['nf_lna_db']:.4g} dB loaded (the mixer's own {100 * lna['mixer_share_at_lna']:.3g} % "
         "of the noise at the LNA output left out)",
         f"LNA and commutated part {10 * math.log10(direct):.4g} dB on the whole chain across SA-SB, "
         f"{10 * math.log10(by_friis):.4g} dB by Friis",
-        f"single-sideband cascade {figs['nf_db'] + 10 * math.log10(2):.4g} dB",
+        f"single-sideband cascade {figs['nf_db'] + 10 * math.log10(2):.4g} dB, "
+        f"{figs['nf_at_rest_db'] + 10 * math.log10(2):.4g} dB at rest",
     ]
     for note in notes:
         print(f"copmix.cascade: note: {note}", file=sys.stderr)

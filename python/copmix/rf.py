@@ -136,3 +136,49 @@ def s_from_ports(v1_drive1, v2_drive1, v1_drive2, v2_drive2, emf=1.0):
     s[:, 0, 1] = 2 * v[2]
     s[:, 1, 1] = 2 * v[3] - 1
     return s
+
+
+# SWITCH PAIR NOISE
+
+def switch_noise_weight(sweep, share, drive, tail=None):
+    """Time average of a switch pair's transconductance G over its gate drive, over G at rest.
+
+    sweep and share are a DC sweep of the pair in either order: the differential gate voltage against the
+    share (i1 - i2)/(i1 + i2) of the tail current, which is tail (constant if not given).  drive is the
+    differential gate voltage at uniform steps over whole LO periods.  The white channel noise that a
+    commutating pair puts on its output follows G(t) = gm1 gm2/(gm1 + gm2), so its time-averaged PSD is
+    the PSD at rest (both switches half on, drive 0) times this weight.
+
+    G is taken as tail/2 times the derivative of the share.  The derivative of i1 - i2 would also carry the
+    tail's output conductance once one switch is off, which makes no switch noise."""
+    v, x = np.asarray(sweep, float), np.asarray(drive, float)
+    r = np.asarray(share, float)
+    t = np.ones_like(v) if tail is None else np.asarray(tail, float)
+    if v.ndim != 1 or v.shape != r.shape or v.shape != t.shape or v.size < 5:
+        raise ValueError(f"the switch pair sweep needs at least five points of voltage and current, has {v.size}")
+    if x.ndim != 1 or x.size < 2:
+        raise ValueError("the gate drive needs at least two points")
+    if not all(np.all(np.isfinite(a)) for a in (v, r, t, x)):
+        raise ValueError("the switch pair sweep or the gate drive has NaN or infinite values")
+
+    order = np.argsort(v)
+    v, r, t = v[order], r[order], t[order]
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("the switch pair sweep repeats a gate voltage")
+    if not v[0] < 0 < v[-1]:
+        raise ValueError(f"the switch pair sweep from {v[0]:.4g} to {v[-1]:.4g} V does not hold the rest point 0 V")
+    if not np.all(t > 0):
+        raise ValueError("the switch pair's tail current is not positive over the sweep")
+    low, high = float(x.min()), float(x.max())
+    if low < v[0] or high > v[-1]:
+        raise ValueError(f"the gate drive runs from {low:.4g} to {high:.4g} V, beyond the switch pair sweep "
+                         f"from {v[0]:.4g} to {v[-1]:.4g} V")
+
+    g = t * np.gradient(r, v)
+    at_rest = float(np.interp(0.0, v, g))
+    if not abs(at_rest) > 0:
+        raise ValueError("the switch pair has no transconductance at rest")
+    weight = float(np.mean(np.interp(x, v, g))) / at_rest
+    if not weight > 0:
+        raise ValueError(f"switch noise weight {weight:.6g} is not positive")
+    return weight
