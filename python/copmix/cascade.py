@@ -23,12 +23,13 @@ switches' share of the IF part by the time average of the pair's
 transconductance G(t) = gm1 gm2/(gm1 + gm2) over one LO period, over G at rest,
 after the cyclostationary analysis of switching-pair noise (Noise in
 Current-Commutating CMOS Mixers, IEEE JSSC, June 1999).  G against the
-differential gate voltage comes from the derivative of a DC sweep of one
-switch pair with its tail at the mixer's rest point, and the gate voltage over time comes
-from the same transient as the conversion gain, in which the LO buffer drives
-the quad at the chain bench's LO level.  This assumes white channel noise and
-quasi-static switching at 2.43 GHz.  The IF loads, the gate resistors and the
-LO buffer keep their at-rest noise, unweighted.
+differential gate voltage comes from a DC sweep of one switch pair with its
+tail at the mixer's rest point, as the tail current times the slope of its
+share.  The gate voltage over time comes from the same transient as the
+conversion gain, in which the LO buffer drives the quad at the chain bench's
+LO level.  This assumes white channel noise and quasi-static switching at
+2.43 GHz.  The IF loads and series resistors, the gate resistors and the LO
+buffer keep their at-rest noise, unweighted.
 
 Both parts are double-sideband: the source noise at the signal and at the
 image frequency reaches the IF.  For a wanted signal on one sideband with no
