@@ -87,8 +87,10 @@ and stands on the pending list (``signoff/pending``).
      - medium
      - The cascade uses the LNA's available gain (10.9 dB at tt) and the
        mixer's noise for the LNA's output impedance, the mixer term a .noise
-       estimate. It reads 10.5 dB at tt against 5.5 dB, so the stretch row
-       is unmet and stands on the pending list.
+       estimate, with the switches' noise weighted by their time-averaged
+       transconductance. It reads 6.74 dB at tt against 5.5 dB (10.50 dB
+       with the switches at rest), so the stretch row is unmet and stands on
+       the pending list.
      - ``cascade_noise`` (stretch row ``cascade_noise_figure``) and unit
        tests of the Friis and available-gain code.
    * - DR9

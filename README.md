@@ -49,7 +49,7 @@ From `signoff run signoff/copmix.toml` at commit time (`make test`), worst case 
 | Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -30 dBm (own row) | at least -15 dBm | -11.7 dBm | fast_cold | extracted core |
 | Model intercept against the transistors' (own row) | at most 1 dB | 0.27 dB | slow_hot | model against extracted core |
 | Conversion gain at 3 GHz (stretch) | at least 14 dB | 19.0 dB | slow_cold | extracted core |
-| Cascade noise figure at tt (stretch) | at most 5.5 dB | 10.5 dB, not met | tt | extracted core, mixer term a .noise estimate |
+| Cascade noise figure at tt (stretch) | at most 5.5 dB | 6.74 dB, not met | tt | extracted core, mixer term a .noise estimate |
 
 The datasheet (doc/datasheet.md) holds the same table generated from the last run, with every corner, the power by block and the main curves. The two-tone IIP3 on the transistors is -10.0 dBm at tt, -11.1 at slow_cold, -9.3 at slow_hot and -11.7 at fast_cold, and the model's is within 0.27 dB of it at each. The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and core_conversion_gain of 20.9 dB at worst. Each block's bench also ran once at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
 

@@ -51,7 +51,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 - The LNA loop margins come from the loop gain by double injection at the feedback port, with the input driven from 50 ohm and with the input open, each figure the lesser of the two.
 - The two-tone IIP3 of the project's own row drives the whole chain on the transistors with tones at 2.450 and 2.455 GHz, -30 dBm each, and takes the larger third-order line. The specification's IIP3 row is judged on the model.
 - The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise, the LO buffer's and a switch pair's transfer, and a single tone of the whole chain from -50 to -24 dBm, to whose IF gain and phase the cubic is fitted with an in-phase and a quadrature part. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB. Its conversion gain is compared with a whole-chain transistor run at -40 dBm that the fit does not use.
-- The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, with the switches at rest, because ngspice has no periodic noise analysis.
+- The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, because ngspice has no periodic noise analysis. The switches' noise, taken at rest, is weighted by the time average of the pair's transconductance over the LO period.
 - Bias start-up ramps VDD from zero in 100 us. The reference current is read 50 us after the ramp, and the settling time runs from the start of the ramp until the current stays within 2 % of its final value.
 
 <!-- BEGIN GENERATED: `make datasheet` (python3 -m copmix.datasheet) rewrites everything down to the end marker, with the plots, from the last signoff run. Edit the generator, not this part. -->

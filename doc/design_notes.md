@@ -252,24 +252,26 @@ From 0.9 to 2.5 GHz the model's intercept lies 0.16 to 0.45 dB over the transist
 
 ## Cascade noise figure
 
-The bench `cascade_noise` (`python3 -m copmix.cascade`, about 37 s at tt) adds the mixer to the LNA by the Friis formula at 2.45 GHz, F = F_LNA + (F_mix - 1)/G_A. The LNA's output impedance and available gain come from the LNA alone with 50 ohm at its input, because Friis needs what the LNA presents to the mixer. Its noise figure is taken with the mixer as its load and counts the LNA's and the bias block's noise only. The mixer's noise figure, for a source equal to the LNA's output impedance, is a .noise estimate, because ngspice has no periodic noise analysis:
+The bench `cascade_noise` (`python3 -m copmix.cascade`, about 33 s at tt) adds the mixer to the LNA by the Friis formula at 2.45 GHz, F = F_LNA + (F_mix - 1)/G_A. The LNA's output impedance and available gain come from the LNA alone with 50 ohm at its input, because Friis needs what the LNA presents to the mixer. Its noise figure is taken with the mixer as its load and counts the LNA's and the bias block's noise only. The mixer's noise figure, for a source equal to the LNA's output impedance, is a .noise estimate, because ngspice has no periodic noise analysis:
 
 - the input stage, tails and bias, from .noise at 2.45 GHz across SA to SB (the tails inject at SA and SB, so DA to DB would miss them);
-- the switches, IF loads, gate-bias resistors and LO buffer, from .noise at the 20 MHz IF with the LO at rest, referred to the mixer input through the conversion gain from IN to the IF of a short transient (10.7 dB at tt). With both switches of a pair half on, this part is an upper bound, and the switches are 95 % of it;
-- the image band carries the same noise as the signal band (double sideband), and noise folded from the LO's odd harmonics is left out.
+- the switches, IF loads, gate-bias resistors and LO buffer, from .noise at the 20 MHz IF with the LO at rest, referred to the mixer input through the conversion gain from IN to the IF of a short transient (10.7 dB at tt). With both switches of a pair half on, this is an upper bound;
+- the switches' share of that IF noise is then weighted by the time average, over one LO period, of the pair's small-signal transconductance G = gm1 gm2/(gm1 + gm2), over G at rest, as in the cyclostationary analysis of switching pairs ("Noise in Current-Commutating CMOS Mixers", IEEE JSSC, June 1999). G against the differential gate voltage comes from a DC sweep of one pair with its tail (the tail current times the slope of the current share), and the gate drive from the LO-buffer transient (0.60 V peak differential at tt). The weight is 0.123 at tt. A check with ngspice's gm of each switch gave 0.1231 against 0.1226. Taken from the slope of the difference current instead, the weight read 0.163, because the tail's output conductance stays in that slope once one switch is off;
+- the channel noise is white and the switching quasi-static, the IF loads, gate resistors and LO buffer are not weighted, the image band carries the same noise as the signal band (double sideband), and noise folded from the LO's odd harmonics and the switches' flicker noise are left out.
 
-`signoff sim signoff/copmix.toml cascade_noise --corner tt --samples 0` (extracted core, first folded core; the present core reads 10.50 dB, with the mixer term 20.57 dB and the LNA parts unchanged):
+`signoff run signoff/copmix.toml`, row cascade_noise_figure, extracted core:
 
 | Figure | Value |
 |---|---|
 | LNA noise figure | 2.91 dB |
 | LNA available gain | 10.86 dB |
 | LNA output impedance | 31.1 - j18.6 ohm |
-| mixer noise figure (estimate) | 20.5 dB |
-| cascade, double sideband | 10.47 dB |
-| cascade, single sideband (printed as a note) | 13.48 dB |
+| mixer noise factor | 1 + 17.6 (input stage, tails, bias) + 11.1 (switches, weighted) + 5.1 (rest of the IF part) |
+| mixer noise figure (estimate) | 15.4 dB, 20.6 dB with the switches at rest |
+| cascade, double sideband | 6.74 dB, 10.50 dB with the switches at rest |
+| cascade, single sideband (printed as a note) | 9.75 dB |
 
-The stretch row cascade_noise_figure (5.5 dB) is not met. The commutated part alone gives 5.21 dB, the same on the whole chain across SA and SB as by Friis (the bench fails if the two differ by more than 0.2 dB), so the IF part would have to add under 2.8 to the mixer's noise factor against 95 now. The at-rest switch term is pessimistic, but more LNA available gain or a quieter quad would be needed to meet the row. On the schematic core the cascade reads 9.21 dB.
+The stretch row cascade_noise_figure (5.5 dB) is not met. The LNA with the input stage, tails and bias alone gives 5.31 dB, the same on the whole chain across SA and SB as by Friis (the bench fails if the two differ by more than 0.2 dB), so the switches and the rest of the IF part would have to add under about 1.7 to the mixer's noise factor, against 16.2 now. With the mixer as it is, the row needs about 18.7 (12.7 dB) of LNA available gain, 1.9 dB more than now, which on the trend of the linearity attempts would cost about as much IIP3, or else a quieter input stage. No design attempt was made on this stretch row.
 
 ## LNA S-parameters
 
