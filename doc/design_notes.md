@@ -271,7 +271,7 @@ The bench `cascade_noise` (`python3 -m copmix.cascade`, about 33 s at tt) adds t
 | cascade, double sideband | 6.74 dB, 10.50 dB with the switches at rest |
 | cascade, single sideband (printed as a note) | 9.75 dB |
 
-The stretch row cascade_noise_figure (5.5 dB) is not met. The LNA with the input stage, tails and bias alone gives 5.31 dB, the same on the whole chain across SA and SB as by Friis (the bench fails if the two differ by more than 0.2 dB), so the switches and the rest of the IF part would have to add under about 1.7 to the mixer's noise factor, against 16.2 now. With the mixer as it is, the row needs about 21 (13.3 dB) of LNA available gain, 2.4 dB more than now, which on the trend of the linearity attempts would cost about as much IIP3, or else a quieter input stage. No design attempt was made on this stretch row.
+The stretch row cascade_noise_figure (5.5 dB) is not met. The LNA with the input stage, tails and bias alone gives 5.31 dB, the same on the whole chain across SA and SB as by Friis (the bench fails if the two differ by more than 0.2 dB), so the switches and the rest of the IF part would have to add under about 1.9 to the mixer's noise factor, against 16.2 now. With the mixer as it is, the row needs about 21 (13.3 dB) of LNA available gain, 2.4 dB more than now, which on the trend of the linearity attempts would cost about as much IIP3, or else a quieter input stage. No design attempt was made on this stretch row.
 
 ## LNA S-parameters
 
