@@ -58,7 +58,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict PASS, report written 2026-12-23 05:38 UTC) unless its caption names another run. The run's inputs are the present files.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict PASS, report written 2026-12-23 06:23 UTC) unless its caption names another run. The run's inputs are the present files.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, v
 | `lna_gain_margin` | LNA feedback loop gain margin, loop gain by double injection | at least 10 dB | 38.3 dB | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
 | `bias_startup_current` | Bias reference current 50 us after a 100 us supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias, extracted core in the chain | bias_startup | met |
 | `bias_startup_time` | Time from the start of the 100 us supply ramp until the reference current stays within 2 % of its final value | at most 120 us | 94.6 us | slow_cold | schematic bias, extracted core in the chain | bias_startup | met |
-| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB | 10.5 dB | tt | schematic LNA, extracted core, mixer term a .noise estimate | cascade_noise | not met (stretch): the stretch row cascade_noise_figure reads 10.5 dB at tt (double sideband) against 5.5 dB; the mixer term is a .noise estimate with the switches at rest, an upper bound, and the commutated part alone already gives 5.2 dB |
+| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB | 6.74 dB | tt | schematic LNA, extracted core, mixer term a .noise estimate | cascade_noise | not met (stretch): the stretch row cascade_noise_figure reads 6.74 dB at tt (double sideband, switch noise weighted by the pairs' time-averaged transconductance; 10.50 dB with the switches at rest) against 5.5 dB; the LNA with the input stage, tails and bias alone gives 5.31 dB |
 | `conversion_gain_3ghz` | Conversion gain at 3 GHz RF, 20 MHz IF | at least 14 dB | 19.0 dB | slow_cold, 3 GHz | extracted core | chain | met (stretch) |
 | `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -11.7 dBm | fast_cold | extracted core | model | met |
 | `iip3_gap` (own) | The model's two-tone intercept against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.270 dB | slow_hot | model against the extracted core | model | met |
@@ -105,7 +105,7 @@ Worst value of each measured row at each corner:
 | `lna_gain_margin` | dB | 38.8 | 38.3 | 38.4 | 39.5 |
 | `bias_startup_current` | uA | 50.9 | 51.1 | 70.8 | 36.7 |
 | `bias_startup_time` | us | 92.9 | 94.6 | 92.8 | 94.0 |
-| `cascade_noise_figure` | dB | 10.5 |  |  |  |
+| `cascade_noise_figure` | dB | 6.74 |  |  |  |
 | `conversion_gain_3ghz` | dB | 20.3 | 19.0 | 19.2 | 24.9 |
 | `iip3_transistors` | dBm | -10.0 | -11.1 | -9.31 | -11.7 |
 | `iip3_gap` | dB | 0.169 | 0.0574 | 0.270 | 0.263 |
@@ -150,7 +150,7 @@ The pending list at generation, which CI prints:
 
 | Item | Reason |
 |---|---|
-| `cascade_noise` | the stretch row cascade_noise_figure reads 10.5 dB at tt (double sideband) against 5.5 dB; the mixer term is a .noise estimate with the switches at rest, an upper bound, and the commutated part alone already gives 5.2 dB |
+| `cascade_noise` | the stretch row cascade_noise_figure reads 6.74 dB at tt (double sideband, switch noise weighted by the pairs' time-averaged transconductance; 10.50 dB with the switches at rest) against 5.5 dB; the LNA with the input stage, tails and bias alone gives 5.31 dB |
 | `model_parameter_check` | tool: signoff runs ngspice with its model parameter check off, so a device in an invalid model bin simulates without a word; make modcheck reruns the lna_ac deck of every corner, extracted mixer core included, with the check on, and stands in |
 | `power_low_r` | the crossing runs read 24.9 mW at tt with low R and 22.5 mW at ff, 85 C, 1.62 V, low R; the 22 mW limit holds at typical only (20.8 mW), but the bias currents scale as 1/R_B^2 |
 | `device_voltage_lo` | at fast_cold with the 1.2 Vpp LO the quad gates peak at 2.07 V above VSS, across the gate-bias resistors' poly to substrate, and the LO buffer outputs at 2.00 V, over the plan's 1.98 V between two terminals |
