@@ -241,40 +241,11 @@ def deck_node(net):
     return MIXER_PORTS.get(net, f"xmixer.{net}")
 
 
-SWITCH_PAIR = """\
-* SWITCH PAIR
-* One pair of the quad with its tail at the mixer's rest point. The extraction adds capacitance only, so
-* the schematic devices give the drawn pair's DC transfer.
-Vcm gcm 0 {vb_sw:.6g}
-Vdrive drive 0 0
-Egp gp gcm drive 0 0.5
-Egn gn gcm drive 0 -0.5
-Vdp dp 0 {if_dc:.6g}
-Vdn dn 0 {if_dc:.6g}
-Vbt vbt 0 {in_dc:.6g}
-Xsw1 dp gp sa sa {switch}
-Xsw2 dn gn sa sa {switch}
-Xtail sa vbt 0 0 {tail}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vdrive {low:g} {high:g} {step:g}
-let vgate = v(gp) - v(gn)
-let share = (i(vdp) - i(vdn))/(i(vdp) + i(vdn))
-let tail = -(i(vdp) + i(vdn))
-wrdata switch_sweep.txt vgate share tail
-.endc
-"""
-
-
 def switch_pair(rest):
     """Deck body of the DC sweep of one switch pair with its tail; rest holds vb_sw, in_dc and if_dc."""
     # copmix.model loads scipy, which a read-only run never needs, so it is imported only here
     from copmix import model
-    return SWITCH_PAIR.format(switch=model.device_card("copmix_quad", "XM1"),
-                              tail=model.device_card("copmix_mixer", "XTa"),
-                              low=-SWEEP_V, high=SWEEP_V, step=SWEEP_STEP, **rest)
+    return model.switch_pair_text(rest, -SWEEP_V, SWEEP_V, SWEEP_STEP, "switch_sweep")
 
 
 # MIXER DEVICES

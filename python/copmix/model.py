@@ -162,10 +162,11 @@ Xtail sa vbt 0 0 {tail}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vdrive -0.6 0.6 0.005
+dc vdrive {low:g} {high:g} {step:g}
 let vgate = v(gp) - v(gn)
 let share = (i(vdp) - i(vdn))/(i(vdp) + i(vdn))
-wrdata switch_pair.txt vgate share
+let tail = -(i(vdp) + i(vdn))
+wrdata {stem}.txt vgate share tail
 .endc
 """
 
@@ -246,10 +247,15 @@ def device_card(cell, instance):
     raise ValueError(f"{path}: no device {instance} with parameters")
 
 
+def switch_pair_text(rest, low=-0.6, high=0.6, step=0.005, stem="switch_pair"):
+    """Deck body of the DC sweep of one switch pair with its tail; rest holds vb_sw, in_dc and if_dc."""
+    return SWITCH_PAIR.format(switch=device_card("copmix_quad", "XM1"), tail=device_card("copmix_mixer", "XTa"),
+                              low=low, high=high, step=step, stem=stem, **rest)
+
+
 def switch_pair(folder, rest):
     """v_switch of a tanh fitted to the current share of one switch pair against its gate drive."""
-    body = SWITCH_PAIR.format(switch=device_card("copmix_quad", "XM1"), tail=device_card("copmix_mixer", "XTa"),
-                              **rest)
+    body = switch_pair_text(rest)
     ngspice.run(folder, "switch_pair", ngspice.deck("Copmix switch pair DC transfer", body, netlist=False),
                 ("switch_pair.txt",))
     cols = ngspice.table(folder, "switch_pair", ("vgate", "share"))
