@@ -107,8 +107,7 @@ crossings-tables: setup
 
 # DATASHEET
 # The generated part of doc/datasheet.md and its plots come from the last signoff run of signoff/copmix.toml
-# and the power record below. DATASHEET_ARGS passes options, such as --sim with a signoff sim folder whose
-# curve files stand in for a run that predates them.
+# and the power record below. DATASHEET_ARGS passes options (python3 -m copmix.datasheet --help).
 datasheet: setup
 	$(VENV)/bin/python -m copmix.datasheet $(DATASHEET_ARGS)
 

@@ -67,7 +67,7 @@ def synthetic_root(root):
 
 
 def generate(root, run, records):
-    return datasheet.generate(root, run, records, [], "signoff/synth.toml", root / "doc")
+    return datasheet.generate(root, run, records, "signoff/synth.toml", root / "doc")
 
 
 @pytest.fixture
@@ -249,33 +249,13 @@ def test_model_files_that_are_not_whole_fail(tmp_path, fault):
         generate(tmp_path, run, records)
 
 
-# STAND-IN CURVES
+# CURVE FILES
 
-def stand_in(tmp_path, run, cells=CELLS):
-    """Move the S11 curves of the run into a signoff sim folder of lna_ac."""
-    sim = tmp_path / "build" / "signoff" / "synth.sim.lna_ac"
-    for corner in CORNERS:
-        folder = sim / "spec" / "lna_ac" / corner
-        folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text(cells.format(bench="lna_ac"))
-        (run / "spec" / "lna_ac" / corner / "lna_ac.txt").rename(folder / "lna_ac.txt")
-    return sim
-
-
-def test_sim_curves_stand_in_for_the_same_cells(tmp_path):
+def test_run_without_its_curve_files_fails(tmp_path):
     run, records = synthetic_root(tmp_path)
-    sim = stand_in(tmp_path, run)
+    (run / "spec" / "lna_ac" / "slow_hot" / "lna_ac.txt").unlink()
     with pytest.raises(ValueError, match="predates"):
         generate(tmp_path, run, records)
-    text, _ = datasheet.generate(tmp_path, run, records, [sim], "signoff/synth.toml", tmp_path / "doc")
-    assert "The curves come from `signoff sim signoff/synth.toml lna_ac --corner tt,slow_hot --samples 0`" in text
-
-
-def test_sim_curves_of_other_cells_fail(tmp_path):
-    run, records = synthetic_root(tmp_path)
-    sim = stand_in(tmp_path, run, cells=CELLS.replace(", extracted by Magic", ""))
-    with pytest.raises(ValueError, match="other cells"):
-        datasheet.generate(tmp_path, run, records, [sim], "signoff/synth.toml", tmp_path / "doc")
 
 
 @pytest.mark.parametrize("bench, figure, source", [

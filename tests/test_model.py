@@ -51,7 +51,7 @@ def test_phase_lead_is_a_positive_quadrature_term(c3q):
     # through the phasor code that reads the simulations, so a phase taken with the wrong sign shows here
     vs, gains = set_gains(0.0, c3q)
     t, waves = if_waveforms(gains, vs)
-    measured = [cubic.phasor(t, x, FRF - FLO, 150e-9, 250e-9) / (v / 2) for x, v in zip(waves, vs)]
+    measured = [spectrum.phasor(t, x, FRF - FLO, 150e-9, 250e-9) / (v / 2) for x, v in zip(waves, vs)]
     _, k, _ = cubic.fit(vs, measured)
     c3i, fitted = cubic.coefficients(k, TO_MIXER)
     assert fitted == pytest.approx(c3q, rel=1e-4)
@@ -62,7 +62,7 @@ def test_phasor_agrees_with_the_chain_phase():
     t, (x,) = if_waveforms([0.5 * np.exp(1.2j)], [1.0])
     w, dt = spectrum.window(t, 150e-9, 250e-9)
     k = spectrum.tone_bin(FRF - FLO, (w.stop - w.start) * dt)
-    line = cubic.phasor(t, x, FRF - FLO, 150e-9, 250e-9)
+    line = spectrum.phasor(t, x, FRF - FLO, 150e-9, 250e-9)
     assert abs(line) == pytest.approx(0.25, rel=1e-6)
     assert math.degrees(np.angle(line)) == pytest.approx(spectrum.line_phase_deg(x[w], k, t[w.start], FRF - FLO), abs=1e-6)
 

@@ -53,6 +53,7 @@ import sys
 from pathlib import Path
 
 from copmix import netlist, ngspice, rf, spectrum, wrdata
+from copmix.figures import report
 
 FRF = 2.45e9
 FIF = 20e6
@@ -339,13 +340,10 @@ def conversion_gain(path):
     wrdata.need(cols, names, path)
     try:
         t = spectrum.check_columns(cols["time"], cols, names[1:])
-        w, dt = spectrum.window(t, TSTART, TSTOP)
-        T = (w.stop - w.start) * dt
-        k_if, k_rf = spectrum.tone_bin(FIF, T, "fif"), spectrum.tone_bin(FRF, T, "frf")
-        if k_rf >= (w.stop - w.start) / 2:
-            raise ValueError(f"step {dt:.6g} s is too coarse for {FRF:g} Hz")
-        a_if = spectrum.line_amplitudes(cols["ifp"][w] - cols["ifn"][w])[k_if]
-        a_in = spectrum.line_amplitudes(cols["vin"][w])[k_rf]
+        if FRF * spectrum.time_step(t) >= 0.5:
+            raise ValueError(f"step {spectrum.time_step(t):.6g} s is too coarse for {FRF:g} Hz")
+        a_if = abs(spectrum.phasor(t, cols["ifp"] - cols["ifn"], FIF, TSTART, TSTOP))
+        a_in = abs(spectrum.phasor(t, cols["vin"], FRF, TSTART, TSTOP))
         if not (a_if > 0 and a_in > 0):
             raise ValueError(f"IF line {a_if:.6g} V or IN line {a_in:.6g} V is not positive")
     except ValueError as e:
@@ -485,51 +483,37 @@ def figures(lna, mix_f, mix_f_at_rest, weight):
 
 # COMMAND
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    read_only = argv == ["--read-only"]
-    if argv and not read_only:
-        print("usage: python3 -m copmix.cascade [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        folder = Path(wrdata.run_file("."))
-        text = ngspice.environment_file("SIGNOFF_NETLIST").read_text()
-        groups, gates = mixer_groups(text), pair_gates(text)
-        if not read_only:
-            ngspice.run(folder, "lna_loaded", lna_loaded(
-                ngspice.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest")))
-            ngspice.run(folder, "lna_alone", lna_alone(ngspice.preamble("Cascade noise, LNA alone", top=False)))
-        lna = lna_figures(folder)
-        if not read_only:
-            ngspice.run(folder, "mixer", mixer(
-                ngspice.preamble("Cascade noise, mixer driven from the LNA's output impedance", top=False),
-                lna["zout"], gates), ("mixer.par", "mixer_tran.txt"))
-            rest = ngspice.parameters(folder, "mixer", ("vb_sw", "in_dc", "if_dc"))
-            ngspice.run(folder, "switch_pair", ngspice.deck("Cascade noise, switch pair DC transfer",
-                                                            switch_pair(rest), netlist=False),
-                        ("switch_sweep.txt",))
-        mix = mixer_figures(folder, groups)
-        weight, drive_peak, drive_line = switch_weight(folder)
-        parts = mixer_factor(mix, lna["zout"].real, weight)
-        at_rest = mixer_factor(mix, lna["zout"].real)
-        figs = figures(lna, parts["f"], at_rest["f"], weight)
-        added_rf = parts["commutated"]
-        chain = direct_check(folder, groups)
-        direct = rf.noise_factor(chain["lna"] + chain["commutated"], rf.source_psd(RS, lna["h_sa"]))
-        by_friis = rf.friis(lna["f_lna"], 1 + added_rf, lna["ga"])
-        if abs(rf.db10(direct, "direct noise factor") - rf.db10(by_friis, "Friis noise factor")) > CHECK_DB:
-            raise ValueError(f"LNA and commutated part: {10 * math.log10(direct):.4g} dB on the whole chain, "
-                             f"{10 * math.log10(by_friis):.4g} dB by Friis from the parts; they must agree "
-                             f"within {CHECK_DB} dB")
-        for name, value in figs.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not a finite number ({value})")
-    except FileNotFoundError as e:
-        print(f"copmix.cascade: error: missing file {e.filename}", file=sys.stderr)
-        return 1
-    except (OSError, ValueError) as e:
-        print(f"copmix.cascade: error: {e}", file=sys.stderr)
-        return 1
+def measure(read_only=False):
+    """(figures, notes) of the bench in its run folder; with read_only the decks are not run again."""
+    folder = Path(wrdata.run_file("."))
+    text = ngspice.environment_file("SIGNOFF_NETLIST").read_text()
+    groups, gates = mixer_groups(text), pair_gates(text)
+    if not read_only:
+        ngspice.run(folder, "lna_loaded", lna_loaded(
+            ngspice.preamble("Cascade noise, LNA loaded by the mixer core, LO at rest")))
+        ngspice.run(folder, "lna_alone", lna_alone(ngspice.preamble("Cascade noise, LNA alone", top=False)))
+    lna = lna_figures(folder)
+    if not read_only:
+        ngspice.run(folder, "mixer", mixer(
+            ngspice.preamble("Cascade noise, mixer driven from the LNA's output impedance", top=False),
+            lna["zout"], gates), ("mixer.par", "mixer_tran.txt"))
+        rest = ngspice.parameters(folder, "mixer", ("vb_sw", "in_dc", "if_dc"))
+        ngspice.run(folder, "switch_pair", ngspice.deck("Cascade noise, switch pair DC transfer",
+                                                        switch_pair(rest), netlist=False),
+                    ("switch_sweep.txt",))
+    mix = mixer_figures(folder, groups)
+    weight, drive_peak, drive_line = switch_weight(folder)
+    parts = mixer_factor(mix, lna["zout"].real, weight)
+    at_rest = mixer_factor(mix, lna["zout"].real)
+    figs = figures(lna, parts["f"], at_rest["f"], weight)
+    added_rf = parts["commutated"]
+    chain = direct_check(folder, groups)
+    direct = rf.noise_factor(chain["lna"] + chain["commutated"], rf.source_psd(RS, lna["h_sa"]))
+    by_friis = rf.friis(lna["f_lna"], 1 + added_rf, lna["ga"])
+    if abs(rf.db10(direct, "direct noise factor") - rf.db10(by_friis, "Friis noise factor")) > CHECK_DB:
+        raise ValueError(f"LNA and commutated part: {10 * math.log10(direct):.4g} dB on the whole chain, "
+                         f"{10 * math.log10(by_friis):.4g} dB by Friis from the parts; they must agree "
+                         f"within {CHECK_DB} dB")
 
     notes = [
         NOTE,
@@ -548,11 +532,16 @@ def main(argv=None):
         f"single-sideband cascade {figs['nf_db'] + 10 * math.log10(2):.4g} dB, "
         f"{figs['nf_at_rest_db'] + 10 * math.log10(2):.4g} dB at rest",
     ]
-    for note in notes:
-        print(f"copmix.cascade: note: {note}", file=sys.stderr)
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figs, notes
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    read_only = argv == ["--read-only"]
+    if argv and not read_only:
+        print("usage: python3 -m copmix.cascade [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    return report("copmix.cascade", lambda: measure(read_only))
 
 
 if __name__ == "__main__":

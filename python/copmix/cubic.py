@@ -10,17 +10,7 @@ import math
 
 import numpy as np
 
-from copmix import spectrum, twotone
-
-
-def phasor(t, x, f, tstart, tstop):
-    """Complex amplitude X of the line at f, referred to t = 0 (x = Re(X exp(j 2 pi f t))), over a window
-    of whole periods."""
-    w, dt = spectrum.window(t, tstart, tstop)
-    n = w.stop - w.start
-    k = spectrum.tone_bin(f, n * dt, f"the {f:.6g} Hz line")
-    line = np.fft.rfft(np.asarray(x, float)[w])[k]
-    return complex(2 * line / n * np.exp(-2j * np.pi * f * t[w.start]))
+from copmix import twotone
 
 
 def fit(vs, gain):

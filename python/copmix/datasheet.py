@@ -153,34 +153,6 @@ def read_pending(path):
     return pending
 
 
-def read_csv_table(path, columns, text_columns=()):
-    """{column: array or list} of a CSV file with at least the given columns and two rows."""
-    text = read_text(path, "written by the model bench")
-    lines = [fields for fields in csv.reader(io.StringIO(text)) if fields]
-    header = [name.strip() for name in lines[0]]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise ValueError(f"{path}: missing columns {', '.join(missing)} (has {', '.join(header)})")
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than two data rows")
-    table = {name: [] for name in header}
-    for n, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{n}: {len(fields)} fields, header has {len(header)}")
-        for name, field in zip(header, fields):
-            if name in text_columns:
-                table[name].append(field.strip())
-                continue
-            try:
-                number = float(field)
-            except ValueError:
-                raise ValueError(f"{path}:{n}: {name} is not a number: {field!r}") from None
-            if not math.isfinite(number):
-                raise ValueError(f"{path}:{n}: {name} is not finite: {field!r}")
-            table[name].append(number)
-    return {name: (column if name in text_columns else np.array(column)) for name, column in table.items()}
-
-
 # RESULTS TABLE
 
 def margin(row, value):
@@ -373,10 +345,10 @@ def corner_folder(run, bench, corner, frf=None):
 
 
 class Runs:
-    """The signoff run and any signoff sim runs that stand in for its curve files."""
+    """The signoff run and the project's root."""
 
-    def __init__(self, root, run, sims):
-        self.root, self.run, self.sims = root, Path(run), [Path(sim) for sim in sims]
+    def __init__(self, root, run):
+        self.root, self.run = root, Path(run)
 
     def command(self, folder, benches=None, corners=None):
         """The signoff command that made a run folder (build/signoff/NAME or NAME.sim.BENCHES)."""
@@ -389,26 +361,12 @@ class Runs:
         return f"signoff sim {config} {' '.join(benches)} --corner {','.join(corners)} --samples 0"
 
     def curve_folder(self, bench, corner, filename):
-        """(folder holding filename, the run it came from) for a bench at a corner.
-
-        A signoff sim folder is used only where the signoff run lacks the file, and only when it
-        simulated the same cells as the signoff run."""
+        """Run folder of a bench at a corner that holds filename."""
         folder = corner_folder(self.run, bench, corner)
-        if (folder / filename).exists():
-            return folder, self.run
-        for sim in self.sims:
-            try:
-                stand_in = corner_folder(sim, bench, corner)
-            except ValueError:
-                continue
-            if not (stand_in / filename).exists():
-                continue
-            if netlist_body(stand_in) != netlist_body(folder):
-                raise ValueError(f"{stand_in} simulated other cells than {folder}, so its {filename} "
-                                 "cannot stand for the signoff run")
-            return stand_in, sim
-        raise ValueError(f"{folder / filename} is missing: the signoff run predates that output of "
-                         f"benches/{bench}.sp (rerun signoff, or give --sim with a signoff sim folder of {bench})")
+        if not (folder / filename).exists():
+            raise ValueError(f"{folder / filename} is missing: the signoff run predates that output of "
+                             f"benches/{bench}.sp (rerun signoff)")
+        return folder
 
 
 def input_changes(report, root):
@@ -458,11 +416,11 @@ def gain_curves(rows, values):
 
 
 def lna_curves(runs, corners, values):
-    """{corner: (frequency, s11_db, nf_db)} and the runs they came from."""
-    curves, sources = {}, set()
+    """{corner: (frequency, s11_db, frequency, nf_db)}."""
+    curves = {}
     for corner in corners:
-        ac_folder, ac_run = runs.curve_folder("lna_ac", corner, "lna_ac.txt")
-        noise_folder, noise_run = runs.curve_folder("lna_noise", corner, "lna_noise.txt")
+        ac_folder = runs.curve_folder("lna_ac", corner, "lna_ac.txt")
+        noise_folder = runs.curve_folder("lna_noise", corner, "lna_noise.txt")
         ac = wrdata.read_table(ac_folder / "lna_ac.txt")
         wrdata.need(ac, ("frequency", "s11_db"), ac_folder / "lna_ac.txt")
         noise = wrdata.read_table(noise_folder / "lna_noise.txt")
@@ -472,8 +430,7 @@ def lna_curves(runs, corners, values):
         agree("the largest noise figure", float(np.max(noise["nf_db"])),
               value_at(values, "lna_noise_figure", corner), noise_folder / "lna_noise.txt")
         curves[corner] = (ac["frequency"], ac["s11_db"], noise["frequency"], noise["nf_db"])
-        sources |= {("lna_ac", ac_run), ("lna_noise", noise_run)}
-    return curves, sources
+    return curves
 
 
 def if_spectrum(folder, values):
@@ -625,7 +582,7 @@ def plot_two_tone(pyplot, table):
 
 
 def read_two_tone(path):
-    table = read_csv_table(path, TWO_TONE_COLUMNS, text_columns=("source",))
+    table = wrdata.read_csv(path, TWO_TONE_COLUMNS, text_columns=("source",), least_rows=2)
     sources = set(table["source"])
     if sources != set(TWO_TONE_SOURCES):
         raise ValueError(f"{path}: sources {sorted(sources)}, expected model and transistor")
@@ -660,14 +617,14 @@ def source_legend(extracted):
             "- A stretch row is printed and gates nothing."]
 
 
-def generate(root, run, records, sims, config, doc):
+def generate(root, run, records, config, doc):
     """(datasheet text, {png path: bytes}); raises ValueError on any missing or garbled input."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     root, doc = Path(root), Path(doc)
-    runs = Runs(root, run, sims)
+    runs = Runs(root, run)
     config_name, corners, rows = read_config(config, root)
     values = read_values(runs.run / "spec" / "values.csv")
     read_text(runs.run / "spec" / "table.md", "the table that signoff writes")
@@ -690,7 +647,7 @@ def generate(root, run, records, sims, config, doc):
 
     # DATA FOR THE CURVES
     gains = gain_curves(rows, values)
-    lna, lna_runs = lna_curves(runs, corners, values)
+    lna = lna_curves(runs, corners, values)
     spectrum_folder = corner_folder(runs.run, "chain", "tt", 2.45e9)
     frequency, level, chain_figures, chain_par = if_spectrum(spectrum_folder, values)
     records = Path(records)
@@ -704,7 +661,7 @@ def generate(root, run, records, sims, config, doc):
     model_tables = None
     if model_measured:
         model_folder = corner_folder(runs.run, "model", "tt")
-        model_tables = (read_csv_table(model_folder / "compression.csv", COMPRESSION_COLUMNS),
+        model_tables = (wrdata.read_csv(model_folder / "compression.csv", COMPRESSION_COLUMNS, least_rows=2),
                         read_two_tone(model_folder / "two_tone.csv"))
 
     # PLOTS
@@ -739,16 +696,8 @@ def generate(root, run, records, sims, config, doc):
             f"`{run_command}`, {chain_source}. The dashed line is the specification's limit over its band, "
             f"the dotted one the stretch row at 3 GHz.", "",
             "![S11 and LNA noise figure](datasheet_lna.png)", ""]
-    lna_commands = sorted({runs.command(sim, None if sim != runs.run else [bench], corners)
-                           for bench, sim in lna_runs})
-    stand_in = [command for command in lna_commands if command != run_command]
     lna_caption = (f"S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac` and "
-                   f"`lna_noise` benches), {lna_source}. ")
-    if stand_in:
-        lna_caption += ("The curves come from " + " and ".join(f"`{command}`" for command in stand_in)
-                        + f", which simulated the same cells as `{run_command}` and gave the same figures.")
-    else:
-        lna_caption += f"Run: `{run_command}`."
+                   f"`lna_noise` benches), {lna_source}. Run: `{run_command}`.")
     out += [lna_caption + " The dashed lines are the specification's limits.", "",
             "![Differential IF spectrum](datasheet_if_spectrum.png)", "",
             f"Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from "
@@ -789,13 +738,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/copmix.toml", help="configuration of that run")
     parser.add_argument("--records", default="build/signoff/copmix_records.sim.block_power",
                         help="folder of the block_power record (make block-power)")
-    parser.add_argument("--sim", action="append", default=[],
-                        help="a signoff sim folder whose curve files stand in where the run lacks them")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
-        text, files = generate(args.root, args.run, args.records, args.sim, args.config, args.doc)
+        text, files = generate(args.root, args.run, args.records, args.config, args.doc)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as e:
         print(f"copmix.datasheet: error: {e}; nothing was written", file=sys.stderr)
         return 1

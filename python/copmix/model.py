@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from copmix import cubic, ngspice, twotone
+from copmix import cubic, ngspice, spectrum, twotone
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -327,8 +327,8 @@ def chain_run(folder, stem, dut, overrides, title):
     t = cols["time"]
     window = (par["tstart"], par["tstop"])
     try:
-        if_line = cubic.phasor(t, cols["ifp"] - cols["ifn"], par["frf"] - par["flo"], *window)
-        lna_line = cubic.phasor(t, cols["lna"], par["frf"], *window)
+        if_line = spectrum.phasor(t, cols["ifp"] - cols["ifn"], par["frf"] - par["flo"], *window)
+        lna_line = spectrum.phasor(t, cols["lna"], par["frf"], *window)
     except ValueError as e:
         raise ValueError(f"{folder}/{stem}.txt: {e}") from None
     return if_line, lna_line, par["vs"]

@@ -1,7 +1,7 @@
-import math
 import sys
 
 from copmix import loop, spectrum, wrdata
+from copmix.figures import report
 
 
 def chain_run(stem):
@@ -59,22 +59,7 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     kind = argv[0]
-    try:
-        figs, notes = KINDS[kind]()
-        for name, value in figs.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not a finite number ({value})")
-    except FileNotFoundError as e:
-        print(f"copmix.post {kind}: error: missing file {e.filename}", file=sys.stderr)
-        return 1
-    except (OSError, ValueError) as e:
-        print(f"copmix.post {kind}: error: {e}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"copmix.post {kind}: {note}", file=sys.stderr)
-    for name, value in figs.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return report(f"copmix.post {kind}", KINDS[kind])
 
 
 if __name__ == "__main__":

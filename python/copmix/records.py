@@ -1,6 +1,5 @@
 """doc/model_records.md from the run folders of make records."""
 
-import csv
 import sys
 from pathlib import Path
 
@@ -19,12 +18,14 @@ def figures(folder):
     return wrdata.read_par(path)
 
 
-def read_csv(path):
-    with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    return rows
+SPACING_COLUMNS = ("spacing_mhz", "if_mhz", "iip3_dbm", "im3_low_dbc", "im3_high_dbc")
+LO_DRIVE_COLUMNS = ("lo_vpp", "transistor_cg_db", "model_cg_db")
+
+
+def rows(path, columns):
+    """The rows of a CSV file of the bench, as dicts of floats."""
+    table = wrdata.read_csv(path, columns)
+    return [dict(zip(columns, values)) for values in zip(*(table[name] for name in columns))]
 
 
 def frequency_section(root, command):
@@ -67,9 +68,9 @@ def sweeps_section(root, command):
              "the intercept moves only as the pole weighs the lines.", "",
              "| Spacing (MHz) | IF of the lower tone (MHz) | Model IIP3 (dBm) | IM3 low (dBc) | IM3 high (dBc) |",
              "|---|---|---|---|---|"]
-    for row in read_csv(run / "spacing.csv"):
-        lines.append(f"| {float(row['spacing_mhz']):g} | {float(row['if_mhz']):g} | {float(row['iip3_dbm']):.2f} "
-                     f"| {float(row['im3_low_dbc']):.1f} | {float(row['im3_high_dbc']):.1f} |")
+    for row in rows(run / "spacing.csv", SPACING_COLUMNS):
+        lines.append(f"| {row['spacing_mhz']:g} | {row['if_mhz']:g} | {row['iip3_dbm']:.2f} "
+                     f"| {row['im3_low_dbc']:.1f} | {row['im3_high_dbc']:.1f} |")
     lines += ["", f"At 5 MHz the transistors read {f['iip3_transistor_dbm']:.2f} dBm in the same run.", ""]
 
     lines += ["## Conversion gain against LO drive", "",
@@ -78,9 +79,9 @@ def sweeps_section(root, command):
               "peak EMF a side behind 50 ohm).", "",
               "| LO (Vpp differential) | Transistor CG (dB) | Model CG (dB) | Model less transistors (dB) |",
               "|---|---|---|---|"]
-    for row in read_csv(run / "lo_drive.csv"):
-        transistor, model = float(row["transistor_cg_db"]), float(row["model_cg_db"])
-        lines.append(f"| {float(row['lo_vpp']):g} | {transistor:.2f} | {model:.2f} | {model - transistor:+.2f} |")
+    for row in rows(run / "lo_drive.csv", LO_DRIVE_COLUMNS):
+        transistor, model = row["transistor_cg_db"], row["model_cg_db"]
+        lines.append(f"| {row['lo_vpp']:g} | {transistor:.2f} | {model:.2f} | {model - transistor:+.2f} |")
     lines += ["", f"Command: `{command}`", ""]
     return lines
 

@@ -9,7 +9,6 @@ receiver's input with the LNA loaded by the mixer core, LO at rest, as in the
 lna_ac bench; it is a one-port.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import numpy as np
 import skrf
 
 from copmix import ngspice, rf, wrdata
+from copmix.figures import report
 
 FSTART, FSTOP, POINTS = 1e8, 1e10, 991          # 10 MHz steps put the spot frequencies on the grid
 SPOTS = (0.4e9, 0.9e9, 2.45e9, 2.5e9)
@@ -162,41 +162,31 @@ def ranges(f, mask):
     return out
 
 
+def measure(read_only=False):
+    """(figures, notes) of the record in its run folder, with the Touchstone files written there."""
+    folder = Path(wrdata.run_file("."))
+    if not read_only:
+        ngspice.run(folder, "two_port", two_port(ngspice.preamble("LNA two-port, 50 ohm ports", top=False)))
+        ngspice.run(folder, "one_port", one_port(
+            ngspice.preamble("Receiver input loaded by the mixer core, LO at rest")))
+    lna, receiver = networks(folder)
+    figs, k, delta = figures(lna, receiver)
+    lna.write_touchstone(str(folder / TWO_PORT))
+    receiver.write_touchstone(str(folder / ONE_PORT))
+    notes = record(lna, k, delta)
+    for first, last in ranges(lna.f, (k <= 1) | (delta >= 1)):
+        notes.append(f"potentially unstable (K <= 1 or |Delta| >= 1) from {first / 1e9:g} to {last / 1e9:g} GHz")
+    notes.append(f"Touchstone files {TWO_PORT}.s2p and {ONE_PORT}.s1p in {folder}")
+    return figs, notes
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     read_only = argv == ["--read-only"]
     if argv and not read_only:
         print("usage: python3 -m copmix.sparams [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        folder = Path(wrdata.run_file("."))
-        if not read_only:
-            ngspice.run(folder, "two_port", two_port(ngspice.preamble("LNA two-port, 50 ohm ports", top=False)))
-            ngspice.run(folder, "one_port", one_port(
-                ngspice.preamble("Receiver input loaded by the mixer core, LO at rest")))
-        lna, receiver = networks(folder)
-        figs, k, delta = figures(lna, receiver)
-        for name, value in figs.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not a finite number ({value})")
-        lna.write_touchstone(str(folder / TWO_PORT))
-        receiver.write_touchstone(str(folder / ONE_PORT))
-    except FileNotFoundError as e:
-        print(f"copmix.sparams: error: missing file {e.filename}", file=sys.stderr)
-        return 1
-    except (OSError, ValueError) as e:
-        print(f"copmix.sparams: error: {e}", file=sys.stderr)
-        return 1
-    notes = record(lna, k, delta)
-    for first, last in ranges(lna.f, (k <= 1) | (delta >= 1)):
-        notes.append(f"potentially unstable (K <= 1 or |Delta| >= 1) from {first / 1e9:g} to {last / 1e9:g} GHz")
-    for line in notes:
-        print(f"copmix.sparams: note: {line}", file=sys.stderr)
-    print(f"copmix.sparams: note: Touchstone files {TWO_PORT}.s2p and {ONE_PORT}.s1p in {folder}", file=sys.stderr)
-    for name, value in figs.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
-
+    return report("copmix.sparams", lambda: measure(read_only))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -71,12 +71,24 @@ def line_amplitudes(x):
     return 2 * np.abs(np.fft.rfft(x)) / len(x)
 
 
+def line_phasor(x, k, t0, f):
+    """Complex amplitude X of the line at bin k and frequency f of x sampled from time t0,
+    referred to t = 0: x = Re(X exp(j 2 pi f t))."""
+    x = np.asarray(x, float)
+    return complex(2 * np.fft.rfft(x)[k] / len(x) * np.exp(-2j * np.pi * f * t0))
+
+
 def line_phase_deg(x, k, t0, f):
     """Phase in degrees, wrapped to (-180, 180], of the line at bin k and frequency f
     of x sampled from time t0, referred to t = 0: x = A cos(2 pi f t + phase)."""
-    x = np.asarray(x, float)
-    p = np.angle(np.fft.rfft(x)[k]) - 2 * np.pi * f * t0
-    return float(-((180 - np.degrees(p)) % 360 - 180))
+    return float(-((180 - np.degrees(np.angle(line_phasor(x, k, t0, f)))) % 360 - 180))
+
+
+def phasor(t, x, f, tstart, tstop):
+    """line_phasor of the line at f over a window of whole periods from tstart to tstop."""
+    w, dt = window(t, tstart, tstop)
+    k = tone_bin(f, (w.stop - w.start) * dt, f"the {f:.6g} Hz line")
+    return line_phasor(np.asarray(x, float)[w], k, t[w.start], f)
 
 
 def db20(a, b, what):

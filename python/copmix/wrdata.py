@@ -7,6 +7,7 @@ Parameter files hold ``key value`` lines.  Every problem raises ValueError
 file and the line.
 """
 
+import csv
 import math
 import os
 
@@ -109,3 +110,36 @@ def run_file(name):
     if not os.path.isdir(d):
         raise ValueError(f"SIGNOFF_DIR={d} is not a directory")
     return os.path.join(d, name)
+
+
+def read_csv(path, columns, text_columns=(), least_rows=1):
+    """{column: float array, or list of str for text_columns} of a CSV file that the command benches
+    write, with at least the given columns and least_rows data rows."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    with open(path, newline="") as f:
+        lines = [fields for fields in csv.reader(f) if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = [name.strip() for name in lines[0]]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise ValueError(f"{path}: missing columns {', '.join(missing)} (has {', '.join(header)})")
+    if len(lines) - 1 < least_rows:
+        raise ValueError(f"{path}: {len(lines) - 1} data rows, fewer than {least_rows}")
+    table = {name: [] for name in header}
+    for n, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{n}: {len(fields)} fields, header has {len(header)}")
+        for name, field in zip(header, fields):
+            if name in text_columns:
+                table[name].append(field.strip())
+                continue
+            try:
+                number = float(field)
+            except ValueError:
+                raise ValueError(f"{path}:{n}: {name} is not a number: {field!r}") from None
+            if not math.isfinite(number):
+                raise ValueError(f"{path}:{n}: {name} is not finite: {field!r}")
+            table[name].append(number)
+    return {name: (column if name in text_columns else np.array(column)) for name, column in table.items()}
