@@ -53,7 +53,7 @@ import sys
 from pathlib import Path
 
 from copmix import netlist, ngspice, rf, spectrum, wrdata
-from copmix.figures import report
+from copmix.figures import command
 
 FRF = 2.45e9
 FIF = 20e6
@@ -536,12 +536,7 @@ def measure(read_only=False):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    read_only = argv == ["--read-only"]
-    if argv and not read_only:
-        print("usage: python3 -m copmix.cascade [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    return report("copmix.cascade", lambda: measure(read_only))
+    return command("copmix.cascade", measure, argv)
 
 
 if __name__ == "__main__":

@@ -25,3 +25,13 @@ def report(program, measure):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+def command(program, measure, argv=None):
+    """The command line of a bench script that signoff runs in SIGNOFF_DIR. With --read-only,
+    measure(True) reads the outputs of an earlier run again and simulates nothing."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--read-only"]):
+        print(f"usage: python3 -m {program} [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    return report(program, lambda: measure(bool(argv)))

@@ -16,7 +16,7 @@ import numpy as np
 import skrf
 
 from copmix import ngspice, rf, wrdata
-from copmix.figures import report
+from copmix.figures import command
 
 FSTART, FSTOP, POINTS = 1e8, 1e10, 991          # 10 MHz steps put the spot frequencies on the grid
 SPOTS = (0.4e9, 0.9e9, 2.45e9, 2.5e9)
@@ -181,12 +181,8 @@ def measure(read_only=False):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    read_only = argv == ["--read-only"]
-    if argv and not read_only:
-        print("usage: python3 -m copmix.sparams [--read-only]   (run by signoff, in SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    return report("copmix.sparams", lambda: measure(read_only))
+    return command("copmix.sparams", measure, argv)
+
 
 if __name__ == "__main__":
     sys.exit(main())
