@@ -85,7 +85,8 @@ and stands on the pending list (``signoff/pending``).
      - The Friis cascade assumed 12 dB of LNA gain where the power gain into
        the micromixer is near 1.6 dB.
      - medium
-     - The cascade uses the LNA's available gain (10.9 dB at tt) and the
+     - From ``signoff run signoff/copmix.toml`` with the extracted core:
+       the cascade uses the LNA's available gain (10.9 dB at tt) and the
        mixer's noise for the LNA's output impedance, the mixer term a .noise
        estimate, with the switches' noise weighted by their time-averaged
        transconductance. It reads 6.74 dB at tt against 5.5 dB (10.50 dB
@@ -104,8 +105,10 @@ and stands on the pending list (``signoff/pending``).
        planned model fault would not trip.
      - medium
      - Each fault is run once on its patched copy before its entry names a
-       row. R_IF entered 50 % high was tried and tripped no model row
-       (IIP3 -12.8 dBm, intercept gap 0.38 dB at worst). The model fault is
+       row. R_IF entered 50 % high was tried on a patched clone with
+       ``signoff sim signoff/copmix.toml model`` at the four corners and
+       tripped no model row (IIP3 -12.8 dBm, intercept gap 0.38 dB at
+       worst). The model fault is
        the tail-bias segments entered a tenth as long, which lets the
        envelope back into the tails (gap 1.03 to 1.71 dB).
      - The ``[[fault]]`` entry ``tail_bias_short`` (row ``iip3_gap``), with
@@ -185,8 +188,8 @@ R3-1 to R3-3 from the second.
        0.4 GHz, in triode.
      - medium
      - Q1's drain no longer sits on the switches' common source, so its
-       drain-source voltage is set by its own load: 0.52 V at slow_cold and
-       2.45 GHz, 0.41 V at the least (slow_hot, 0.4 GHz). ``chain`` still
+       drain-source voltage is set by its own load: 0.51 V at slow_cold and
+       2.45 GHz, 0.40 V at the least (slow_hot, 0.4 GHz). ``chain`` still
        prints the least Vds of Q1, Q4, the switches and the tails.
      - ``chain`` at every corner and frequency, rows ``conversion_gain``,
        ``if_clean``, ``if_imbalance`` and ``iip3_transistors`` at
@@ -219,6 +222,7 @@ R3-1 to R3-3 from the second.
        With the first folded core the gap was 2.2 to 3.0 dB, because the
        transistors' lines carried memory at the 5 MHz beat. Smaller coupling
        capacitors and a slower tail bias removed it (design notes, Memory
-       at the beat), and the gap is now under 0.3 dB.
+       at the beat), and the gap is now under 0.3 dB (``signoff run
+       signoff/copmix.toml``, model against the extracted core).
      - The bench ``model`` and its row ``iip3_gap`` (max 1 dB) at every
        corner, the fault ``tail_bias_short``, and unit tests of the fit.

@@ -42,7 +42,7 @@ In the first cut, the least Vds over the window at -40 dBm, from `chain` at 2.45
 
 "Needed" is the level that gives five times the reference current with Q1 at 0.10 V, found with ideal sources in a scratch run of the mixer. "Made" is from `bias_startup` at each corner. At slow_cold VB_SW would have to sit 3 mV under VDD, so the replica's PMOS drops into triode and the stacks run at 77 and 86 % of their current. The plan's headroom table puts VB_CG and VB_SW at slow_cold near 1.40 and 1.47 V, which is about 0.15 V low for these devices (Vgs of Q2 is 0.75 V there, not 0.70 V). Every row still passes at slow_cold,in the first cut.
 
-The folded core takes Q1 off the switch stack (see Linearity). With its own drain load Q1 keeps 0.46 to 0.74 V over the corners at 2.45 GHz and 0.41 V at the least (slow_hot, 0.4 GHz), from the chain runs of `signoff run signoff/copmix.toml`. The tails keep 0.81 V or more and the switches 0.21 V or more at -40 dBm (switch Vds read at their drains, before the IF series resistors). At rest the slow_cold operating point (lna_ac run folder, extracted core) puts Q1's drain at 1.32 V, IN at 0.76 V, the switch sources at 0.80 V and the IF outputs at 1.39 V, and the branch current at tt is about 0.35 mA, 40 % over the bias copy's 0.25 mA, because the copy still holds Q1c at the 0.1 V it had on the switch stack. The rows that this headroom protects (conversion gain, IF cleanliness, IF balance and the two-tone IIP3) hold at slow_cold and at the crossings (doc/crossings.md).
+The folded core takes Q1 off the switch stack (see Linearity). With its own drain load Q1 keeps 0.46 to 0.73 V over the corners at 2.45 GHz and 0.40 V at the least (slow_hot, 0.4 GHz), from the chain runs of `signoff run signoff/copmix.toml` (extracted core). The tails keep 0.81 V or more and the switches 0.21 V or more at -40 dBm (switch Vds read at their drains, before the IF series resistors). At rest the slow_cold operating point (lna_ac run folder, extracted core) puts Q1's drain at 1.32 V, IN at 0.76 V, the switch sources at 0.80 V and the IF outputs at 1.39 V, and the branch current at tt is about 0.35 mA, 40 % over the bias copy's 0.25 mA, because the copy still holds Q1c at the 0.1 V it had on the switch stack. The rows that this headroom protects (conversion gain, IF cleanliness, IF balance and the two-tone IIP3) hold at slow_cold and at the crossings (doc/crossings.md).
 
 At fast_cold with the 1.2 Vpp LO, the quad gates peak at 2.07 V above VSS, which is across the gate-bias resistors' poly to substrate, and the LO buffer's outputs reach 2.00 V (schematic run of lo_drive). The switches themselves see at most 0.88 V gate to source and DA at most 1.95 V. Poly over field oxide stands far more than 2 V, but the plan's rule that no two terminals of a device see more than 1.98 V is not met across the resistors' body terminal at that LO level. It comes from the LO path, which the linearity repair did not change, and stands in the pending list.
 
@@ -176,7 +176,7 @@ A memoryless cubic fitted to a single tone predicts both third-order lines of a 
 - The coupling MIM against the 1.2 kohm drain load is a high-pass near 23 MHz, so about a fifth of Q1's envelope current reached the switch pair, 78 deg ahead.
 - IN's DC level follows the envelope, because Q2 is a diode on a class AB current, and the tail-bias low-pass passed about a fifth of it to the tail gates, 79 deg behind.
 
-Each path alone left the other in place, which is why holding the tail gate with the 5 pF MIMs fitted moved the lines little. Trials on copies of the tt run folder of `two_tone` (extracted core, -30 dBm a tone, device sizes edited in the extracted netlist):
+Each path alone left the other in place, which is why holding the tail gate with the 5 pF MIMs fitted moved the lines little. Trials on copies of the tt run folder of the two-tone bench of the last `signoff run signoff/copmix.toml` on the first folded core (the bench `two_tone`, since folded into `model`), so extracted core, -30 dBm a tone, run by hand with ngspice after the device sizes were edited in the extracted netlist (IIP3 from `python3 -m copmix.post two_tone` of that time):
 
 | Change | IM3 low, high (dBc) | IIP3 (dBm) | IF tone (mV) |
 |---|---|---|---|
@@ -194,7 +194,7 @@ Each path alone left the other in place, which is why holding the tail gate with
 | C_c 20x20, R_bt three times, C_bt 70x70 (RC nine times) | -41.2, -40.2 | -9.9 | 122.8 |
 | C_c 20x20, four R_bt segments, C_bt 56x56 (kept) | -41.2, -40.1 | -9.9 | |
 
-The single tone at -50 and -30 dBm on the same copies gives the prediction of a memoryless cubic, and the gap to the larger two-tone line is what the model's intercept row would see:
+The single tone at -50 and -30 dBm, on copies of the `chain` run folders at 2.45 GHz of the same signoff run with the same edits (and the two-tone copies of each corner), gives the prediction of a memoryless cubic, computed by hand from the IF line's gain and phase. The gap to the larger two-tone line is what the model's intercept row would see (extracted core, scratch runs):
 
 | Corner | Core | Single tone, -50 to -30 dBm | Memoryless prediction | Two-tone, larger line | Gap |
 |---|---|---|---|---|---|
@@ -234,7 +234,7 @@ The quadrature part is 10 to 70 times the in-phase part, as the single tone show
 
 ### Attempts at the first folded core
 
-With the 5 pF coupling MIMs and the 1 MHz tail bias the same bench read a gap of 2.72, 2.17, 2.27 and 2.99 dB at tt, slow_cold, slow_hot and fast_cold, the model 2.2 to 3.0 dB optimistic. The fit window and method were not moved. Three attempts were made on that core, at tt:
+With the 5 pF coupling MIMs and the 1 MHz tail bias, `signoff sim signoff/copmix.toml model --corner C --samples 0 -j 1` at each corner (extracted core) read a gap of 2.72, 2.17, 2.27 and 2.99 dB at tt, slow_cold, slow_hot and fast_cold, the model 2.2 to 3.0 dB optimistic. The fit window and method were not moved. Three attempts were made on that core, at tt, each a model variant run with ngspice in a scratch copy of the tt run folder of that bench (the scratch files were not kept):
 
 | Attempt | Model IIP3 (dBm) | Gap (dB) |
 |---|---|---|
