@@ -28,7 +28,9 @@ XRbt1 IN bt1 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt2 bt1 bt2 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt3 bt2 bt3 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt4 bt3 VBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
-XCbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+* two halves, one each side of the axis
+XCbta VBT VSS sky130_fd_pr__cap_mim_m3_1 w=39.6 l=39.6
+XCbtb VBT VSS sky130_fd_pr__cap_mim_m3_1 w=39.6 l=39.6
 
 * IF SERIES RESISTORS
 * 257 ohm into the 1 pF output load adds a pole near 620 MHz, which takes the LO line at the IF down by

@@ -18,11 +18,12 @@ XCsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * SWITCHES
 * each pair sits in an isolated p-well tied to its common source
-* 4 x 10 um: crossing Vgs near 0.63 V at 0.125 mA keeps VB_SW low
-XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM3 IFN GP SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM4 IFP GN SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 40 um: crossing Vgs near 0.63 V at 0.125 mA keeps VB_SW low. Ten 4 um fingers contacted at both ends
+* give R_g near 18 ohm, so gm R_g stays under 0.1 with the whole tail current in one switch.
+XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM3 IFN GP SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM4 IFP GN SB SB sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * IF LOADS
 * R_IF is 1.2 kohm, but the switch drains leave about 930 ohm a side for the differential IF. C_IF of 1.7 pF
