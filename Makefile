@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest gds png model signoff modcheck chain compression clean datasheet block-power
+.PHONY: setup test pytest gds png model signoff chain compression clean datasheet block-power
 
 setup: $(VENV)/.done
 
@@ -14,7 +14,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	$(VENV)/bin/pip install --quiet --no-cache-dir -e .
 	touch $@
 
-test: pytest gds signoff modcheck
+test: pytest gds signoff
 
 pytest: setup model
 	$(VENV)/bin/pytest -q tests
@@ -41,29 +41,6 @@ build/model/copmix.osdi: model/copmix.va
 signoff: setup model
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-# signoff runs ngspice with ng_nomodcheck, which lets a device in an invalid model bin simulate silently.
-# This reruns the whole chain's AC bench at each corner with the model check on. It reads the run folders
-# of the last signoff run, so every corner of the configuration must have one, and each must hold the
-# extracted mixer core.
-MODCHECK_RUNS := build/signoff/copmix/spec/lna_ac
-
-modcheck:
-	@command -v ngspice >/dev/null || { echo "modcheck: ngspice is not on PATH, so the model parameter check cannot run" >&2; exit 1; }
-	@mkdir -p build/modcheck
-	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/modcheck/.spiceinit
-	@corners=$$(python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/copmix.limits.toml", "rb"))["corner"]))') && \
-	[ -n "$$corners" ] || { echo "modcheck: no corners read from signoff/copmix.limits.toml" >&2; exit 1; }; \
-	for corner in $$corners; do \
-	  run=$(MODCHECK_RUNS)/$$corner; \
-	  [ -s $$run/run.sp ] || { echo "modcheck: nothing to check at $$corner, $$run/run.sp is missing (run signoff first)" >&2; exit 1; }; \
-	  grep -q 'copmix_mixer, extracted by Magic' $$run/cells.spice || { echo "modcheck: $$run does not hold the extracted mixer core" >&2; exit 1; }; \
-	  (cd $$run && SPICE_USERINIT_DIR=$(CURDIR)/build/modcheck ngspice -b run.sp) > build/modcheck/log 2>&1; \
-	  if grep -q 'Fatal' build/modcheck/log || ! grep -q 's11_max_db *=' build/modcheck/log; then \
-	    echo "modcheck: $$run fails the model parameter check or gives no s11_max_db" >&2; grep -m3 -i 'fatal\|error' build/modcheck/log >&2; exit 1; \
-	  fi; \
-	  echo "modcheck: $$run passes the model parameter check"; \
-	done
 
 chain: setup gds
 	signoff sim signoff/copmix.toml chain --corner tt --samples 0

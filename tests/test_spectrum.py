@@ -152,3 +152,23 @@ def test_tone_bin():
         spectrum.tone_bin(20e6, 112.5e-9)
     with pytest.raises(ValueError):
         spectrum.tone_bin(20e6, 10e-9)
+
+
+def test_tone_bin_tolerance_is_absolute():
+    # 601.2 periods: a fifth of a bin off, which a tolerance relative to the bin number would pass
+    with pytest.raises(ValueError, match="whole number"):
+        spectrum.tone_bin(6.012e9, 100e-9)
+    with pytest.raises(ValueError, match="whole number"):
+        spectrum.tone_bin(7.9985e9, 100e-9)
+    assert spectrum.tone_bin(6.0e9, 100.0001e-9) == 600
+
+
+def test_swapped_if_polarity_keeps_the_gain_and_turns_the_phase():
+    t, cols = chain(a_p=0.3, a_n=0.25, lines=[(FLO, dbc(-40))])
+    straight = spectrum.chain_figures(t, cols, PAR)
+    swapped = spectrum.chain_figures(t, dict(cols, ifp=cols["ifn"], ifn=cols["ifp"]), PAR)
+    assert swapped["cg_db"] == pytest.approx(straight["cg_db"], abs=1e-9)
+    assert swapped["if_imbalance_db"] == pytest.approx(straight["if_imbalance_db"], abs=1e-9)
+    assert swapped["lo_line_dbc"] == pytest.approx(straight["lo_line_dbc"], abs=1e-9)
+    turn = (swapped["if_phase_deg"] - straight["if_phase_deg"]) % 360
+    assert turn == pytest.approx(180.0, abs=0.01)

@@ -12,7 +12,8 @@ import numpy as np
 
 GRID_RTOL = 1e-6          # uniform time grid, relative to the step
 STAMP_RTOL = 1e-8         # rounding of time stamps written with 9 significant digits
-BIN_RTOL = 1e-3           # a tone must sit on an integer bin within this, relative
+BIN_RTOL = 1e-3           # slack of the SFDR range edges, relative
+BIN_TOL = 0.01            # a tone must sit this close to an integer bin, in bins
 SFDR_FMIN, SFDR_FMAX = 10e6, 8e9
 
 CHAIN_COLUMNS = ("time", "ifp", "ifn", "idd", "vds_q1", "vds_q4",
@@ -56,10 +57,10 @@ def window(t, tstart, tstop):
 
 def tone_bin(f, T, name="tone"):
     """FFT bin of frequency f (Hz) in a window of length T (s); ValueError unless
-    the window holds a whole number of periods (within 1e-3 relative)."""
+    the window holds a whole number of periods, within BIN_TOL of a bin."""
     k = f * T
     kr = round(k)
-    if kr < 1 or abs(k - kr) > BIN_RTOL * kr:
+    if kr < 1 or abs(k - kr) > BIN_TOL:
         raise ValueError(f"the {T * 1e9:.6g} ns window holds {k:.4f} periods of {name} "
                          f"({f:.6g} Hz), not a whole number: fix tstart/tstop")
     return kr
