@@ -31,6 +31,14 @@ LO level.  This assumes white channel noise and quasi-static switching at
 2.43 GHz.  The IF loads and series resistors, the gate resistors and the LO
 buffer keep their at-rest noise, unweighted.
 
+The weighted figure is a lower bound.  At 2.43 GHz each common source also
+carries its 165 fF MIM, the switches' sources and the coupling MIM into the
+drain load, a few hundred ohms, so the tail node is not the high impedance that
+the quasi-static weight assumes.  The on switch's noise then reaches the IF
+while the other is off, and the LO's harmonics fold more of it down (Noise in
+RF-CMOS Mixers: A Simple Physical Model, IEEE JSSC, January 2000).  The true
+figure lies between the weighted and the at-rest figure.
+
 Both parts are double-sideband: the source noise at the signal and at the
 image frequency reaches the IF.  For a wanted signal on one sideband with no
 image filter ahead of the mixer, the receiver's noise figure is 3.01 dB higher.
@@ -72,7 +80,8 @@ NOTE = ("mixer noise figure is a .noise estimate (no periodic noise analysis): t
         "referred to IN by the transient conversion gain; double-sideband. nf_db and nf_mixer_db weight the "
         "switches' noise by the time average of the pair's G(t) over the LO period against G at rest "
         "(white channel noise, quasi-static switching at 2.43 GHz; the IF loads', gate resistors' and LO "
-        "buffer's noise not weighted). nf_at_rest_db and nf_mixer_at_rest_db leave it at rest, an upper bound")
+        "buffer's noise not weighted), a lower bound because the capacitance on SA and SB at the LO frequency is "
+        "left out of the weight. nf_at_rest_db and nf_mixer_at_rest_db leave it at rest, an upper bound")
 
 # Nets of the mixer deck on the ports of copmix_mixer
 MIXER_PORTS = {"in": "in", "lop": "lo_bp", "lon": "lo_bn", "ifp": "if_p", "ifn": "if_n", "vbcg": "vb_cg",
