@@ -76,9 +76,19 @@ make chain    # the whole chain at tt: 0.4, 0.9, 2.45 and 3 GHz RF, printing its
 make test     # the unit tests, the core's GDS, then signoff run on every configuration in signoff/
 ```
 
-`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz) and `make block-power` (each block's supply current at tt). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
+`make chain` builds the Python environment in .venv and the core's GDS, then runs the chain bench on the extracted core at four RF frequencies. It takes about a minute on a few cores, prints each run's figures and leaves the run folders (deck, log, waveform table) under build/signoff/copmix.sim.chain/spec/chain/.
 
-`make test` is the test command that CI runs. After `signoff run` it reruns the chain's AC bench of each corner, extracted core included, with ngspice's model parameter check on (`make modcheck`), because signoff turns that check off. It prints signoff/pending first. Both configurations now end in SIGNOFF PASS, because every row that signoff judges is met. The pending list's remaining items are the project's own (keys without a colon), which `make signoff` prints and signoff does not judge: a missed stretch row, a tool gap with its stand-in, and figures seen outside the specification's rows.
+The post scripts of the benches import the project's Python package, which lives in .venv. The make targets put .venv/bin on PATH themselves. To run `signoff run` or `signoff sim` by hand, do the same first:
+
+```
+make setup gds model
+export PATH=$PWD/.venv/bin:$PATH
+signoff sim signoff/copmix.toml lna_ac --corner tt
+```
+
+`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz), `make block-power` (each block's supply current at tt) and `make well-standin` (the chain at every corner with the p-well junction capacitance that the extraction leaves out added back). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
+
+`make test` is the test command that CI runs. It prints signoff/pending first. Every configuration turns ngspice's model parameter check on in its `[spice]` init, so a device in a model bin that BSIM4 rejects stops its run. The pending list holds the project's own items (keys without a colon), which signoff prints but does not judge, and any row of a configuration that is not met yet.
 
 ## Layout of the repository
 
