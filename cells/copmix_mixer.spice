@@ -14,17 +14,36 @@ XCca DA SA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TAILS
-* Each pair commutates a class A current from a copy of Q2 with its gate at IN's DC level, so the input
-* stage's class AB envelope no longer moves the pair's current and with it the conversion phase.
-* Six fingers, three quarters of Q2, so the IF loads drop less. With eight, the switches go into triode at the
-* 1.2 Vpp LO at slow_hot (3.9 dB of gain lost). With four, IIP3 at fast_cold falls under -14 dBm.
-XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* Each pair commutates a class A current, so the input stage's class AB envelope no longer moves the
+* pair's current and with it the conversion phase. At L = 1 in strong inversion gm is a third of a
+* short tail's at the same current, which takes most of the tails' noise out of the mixer.
+XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* TAIL BIAS REPLICA
+* A one-finger copy of Q2 with its gate at IN, and of Q1 on VB_CG so the Q2 copy sits at Q2's drain
+* voltage. Its current goes up to the tails by 26/6 in the PMOS mirror and 5 from the replica unit, so
+* each tail carries 1.1 times the input branch current.
+* 20 kohm and 0.2 pF take the RF off the copy's gate, so it sees IN's mean voltage as the old tails did.
+* A copy driven by the RF would rectify it and raise the tails with the signal level.
+XRq IN copy_g VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XCq copy_g VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XQ2r copy_s copy_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1r copy_d VBCG copy_s copy_s sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd copy_d mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMpm VBR mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+* A diode PMOS would leave the copies no headroom at slow_cold, so the follower lifts copy_d one Vgs
+* above the mirror gate.
+XMf VDD copy_d mirror_g VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRf mirror_g VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* 1 pF on the loop's high-impedance node for 70 degrees of phase margin
+XCx copy_d VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XTr VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TAIL BIAS
 * Four 51 kohm segments and 6.3 pF put the corner near 120 kHz, far under the 5 MHz beat of two tones, so
-* IN's envelope no longer moves the tail gates.
-XRbt1 IN bt1 VSS sky130_fd_pr__res_high_po w=0.35 l=52
+* the replica chain's noise and IN's envelope stay off the tail gates.
+XRbt1 VBR bt1 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt2 bt1 bt2 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt3 bt2 bt3 VSS sky130_fd_pr__res_high_po w=0.35 l=52
 XRbt4 bt3 VBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
