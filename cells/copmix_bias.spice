@@ -27,15 +27,29 @@ XMn_lna VB_LNA VB_LNA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 XCd_lna VB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COMMON-GATE BIAS
-* Quarter-scale copy of switch, Q1 and Q2 at 62.5 uA. The switch copy takes its gate from VB_SW, so Q1c sits at
-* the 0.1 V drain voltage that Q1 had on the switches' common source. Q1 now has its own drain load and more
-* Vds, so the mixer branches run about 40 % above the copy's current at tt.
-XMp_cg VB_CG pgate VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
-XSwc VB_CG VB_SW cg_drain cg_drain sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XQ1c cg_drain VB_CG cg_source cg_source sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XQ2c cg_source cg_source VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-Cpw_swc cg_drain VDD 10f
+* Quarter-scale copy of Q1 and Q2 on four R_D segments in series, so Q1c sits at Q1's drain-source voltage and
+* DIBL lifts both alike. The servo drives VB_CG until Q2c matches a Q2 diode that carries XMp_cg's 64 uA, so
+* the mixer branches carry 0.26 mA at tt. Four segments and not one long resistor keep the ratio exact.
+XRc1 VDD cg_r1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+XRc2 cg_r1 cg_r2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+XRc3 cg_r2 cg_r3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+XRc4 cg_r3 cg_drain VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
+XQ1c cg_drain VB_CG cg_source cg_source sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XQ2c cg_source cg_source VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 Cpw_q1c cg_source VDD 10f
+XMp_cg cg_ref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=11 ad=34.8 as=34.8 pd=243.48 ps=243.48
+XQ2ref cg_ref cg_ref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* COMMON-GATE SERVO
+* The inputs sit near 0.7 V, where an NMOS pair keeps its drain headroom at slow_cold. VB_CG comes within 0.1 V
+* of VDD at slow_cold, so the PMOS units run in weak inversion and the loop gain falls to 5 there, which still
+* holds the ratio within 1 %. VB_CG's 1.9 pF MIM in the mixer is the dominant pole (phase margin 80 degrees or more).
+XMsa sv_d cg_ref sv_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMsb VB_CG cg_source sv_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMla sv_d sv_d VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMlb VB_CG sv_d VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* one finger of Mn1 for 25 uA
+XMst sv_tail ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SWITCH BIAS
 * Quarter-scale crossing state: Q2 copy, the drop across Rds in place of Q1's drain-source voltage, and a
