@@ -17,6 +17,7 @@ XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Each pair commutates a class A current, so the input stage's class AB envelope no longer moves the
 * pair's current and with it the conversion phase. At L = 1 in strong inversion gm is a third of a
 * short tail's at the same current, which takes most of the tails' noise out of the mixer.
+* R_g 18 ohm (five fingers of 92 ohm), gm R_g 0.03
 XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
@@ -28,6 +29,7 @@ XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7
 * A copy driven by the RF would rectify it and raise the tails with the signal level.
 XRq IN copy_g VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XCq copy_g VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* One finger of 183 ohm each for XQ2r, XQ1r and XMf (gm R_g 0.07 at most), 92 ohm for XTr (0.03)
 XQ2r copy_s copy_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ1r copy_d VBCG copy_s copy_s sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpd copy_d mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
