@@ -54,8 +54,10 @@ XCbta VBT VSS sky130_fd_pr__cap_mim_m3_1 w=39.6 l=39.6
 XCbtb VBT VSS sky130_fd_pr__cap_mim_m3_1 w=39.6 l=39.6
 
 * IF SERIES RESISTORS
-* 257 ohm into the 1 pF output load adds a pole near 620 MHz, which takes the LO line at the IF down by
-* about 8 dB and leaves the 20 MHz line alone.
-XRsp drain_p IFP VSS sky130_fd_pr__res_high_po w=2.85 l=1.0
-XRsn drain_n IFN VSS sky130_fd_pr__res_high_po w=2.85 l=1.0
+* 1.1 kohm into the 1 pF output load puts a second pole near 140 MHz, which holds the f_RF + f_LO line at
+* 0.78 GHz 30 dB under the IF line at 0.4 GHz RF at every corner (slow_cold, with low R, is the least).
+* It costs at most 0.21 dB of the 20 MHz line against 257 ohm, most of it the dissipation that the
+* resistor adds at the drain node. A longer resistor runs past that, a shorter one under the 30 dB.
+XRsp drain_p IFP VSS sky130_fd_pr__res_high_po w=2.85 l=8.5
+XRsn drain_n IFN VSS sky130_fd_pr__res_high_po w=2.85 l=8.5
 .ends copmix_mixer
