@@ -15,11 +15,12 @@ XCcb DB SB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TAILS
 * Each pair commutates a class A current, so the input stage's class AB envelope no longer moves the
-* pair's current and with it the conversion phase. At L = 1 in strong inversion gm is a third of a
-* short tail's at the same current, which takes most of the tails' noise out of the mixer.
-* R_g 18 ohm (five fingers of 92 ohm), gm R_g 0.03
-XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* pair's current and with it the conversion phase. At L = 2 in strong inversion gm is a quarter of a
+* short tail's at the same current and the channel noise under a third. In this kit's noise model a long
+* channel carries more noise per gm, so at L = 1 the noise fell by only a factor of 2.1.
+* R_g 17 ohm (five fingers of 84 ohm), gm R_g 0.02
+XTa SA VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * TAIL BIAS REPLICA
 * A one-finger copy of Q2 with its gate at IN, and of Q1 on VB_CG so the Q2 copy sits at Q2's drain
@@ -29,7 +30,7 @@ XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.7
 * A copy driven by the RF would rectify it and raise the tails with the signal level.
 XRq IN copy_g VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XCq copy_g VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* One finger of 183 ohm each for XQ2r, XQ1r and XMf (gm R_g 0.07 at most), 92 ohm for XTr (0.03)
+* One finger of 183 ohm each for XQ2r, XQ1r and XMf (gm R_g 0.07 at most), 84 ohm for XTr (0.02)
 XQ2r copy_s copy_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ1r copy_d VBCG copy_s copy_s sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpd copy_d mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -40,7 +41,7 @@ XMf VDD copy_d mirror_g VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 XRf mirror_g VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40
 * 1 pF on the loop's high-impedance node for 70 degrees of phase margin
 XCx copy_d VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XTr VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTr VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TAIL BIAS
 * Four 51 kohm segments and 6.3 pF put the corner near 120 kHz, far under the 5 MHz beat of two tones, so
