@@ -1,6 +1,5 @@
 """Draws the Copmix mixer core (copmix_mixer) as GDS with klayout.db."""
 
-import math
 import sys
 
 import klayout.db as db
@@ -9,10 +8,12 @@ import klayout.db as db
 # Every size of the core comes from here and the placement follows from it.
 # Keep it equal to cells/copmix_micromixer.spice, cells/copmix_quad.spice and cells/copmix_mixer.spice.
 SIZES = {
-    "q_nf": 8,            # Q1 to Q4, fingers of 10 um each
+    "q_nf": 20,           # Q1 to Q4
+    "q_w": 4.0,           # finger width of Q1 to Q4
     "tail_nf": 6,         # T_A and T_B
-    "sw_nf": 4,           # M1 to M4, fingers of 10 um each
-    "finger_w": 10.0,
+    "tail_w": 10.0,
+    "sw_nf": 10,          # M1 to M4
+    "sw_w": 4.0,
     "gate_l": 0.15,
     "rif_w": 1.41,        # R_IF, res_high_po
     "rif_l": 3.9,
@@ -30,7 +31,7 @@ SIZES = {
     "ccg_side": 30.0,     # C_CG
     "cs_side": 9.0,       # C_SA and C_SB, 0 when not fitted
     "cc_side": 20.0,      # RF coupling capacitors
-    "ct_side": 56.0,      # tail bias capacitor
+    "ct_side": 39.6,      # each half of the tail bias capacitor
 }
 
 # LAYERS (GDS layer, datatype)
@@ -61,6 +62,8 @@ GRID = 0.005
 SD = 0.31            # source and drain column width
 BAR = 0.37           # gate poly bar height
 BAR_GAP = 0.34       # diffusion edge to gate bar
+EXT_IN = 0.03        # bar segment past its last gate, towards the next segment
+EXT_OUT = 0.35       # bar segment past the row's end
 TAP_W = 0.41
 M3_W = 0.8           # trunk width on met3
 M2_W = 0.6           # bus height on met2
@@ -153,63 +156,67 @@ class Core:
 
 # DEVICES
 
-def fingers(core, x0, y0, width, gates, columns):
-    """Multi-finger nfet row. gates[i] is 'top' or 'bot', the side of the poly bar that
-    finger i joins. columns are the nets of the n + 1 source and drain columns."""
+def fingers(core, x0, y0, width, gates, columns, straps=False):
+    """Multi-finger nfet row with every gate contacted at both ends. gates[i] is the net of finger i,
+    and a run of fingers on one net shares a bar segment above and below the row. columns are the nets
+    of the n + 1 source and drain columns. straps joins the two bars on met1 at both row ends."""
     length = SIZES["gate_l"]
-    pitch = SD + length
     n = len(gates)
-    x1 = x0 + n * pitch + SD
+    x1 = x0 + n * PITCH + SD
     y1 = y0 + width
     core.box(DIFF, x0, y0, x1, y1)
     core.box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
     # columns
     column_x = []
+    count = int((width - 0.12 - 0.17) / 0.34) + 1
+    offset = (width - 0.12 - 0.17 - (count - 1) * 0.34) / 2
     for i in range(n + 1):
-        cx = x0 + i * pitch + SD / 2
+        cx = x0 + i * PITCH + SD / 2
         column_x.append(cx)
         licon_y0 = y0 + 0.06
-        count = int((width - 0.12 - 0.17) / 0.34) + 1
-        offset = (width - 0.12 - 0.17 - (count - 1) * 0.34) / 2
         for j in range(count):
             y = licon_y0 + offset + j * 0.34
             core.box(LICON, cx - 0.085, y, cx + 0.085, y + 0.17)
-        core.box(LI, cx - 0.085, licon_y0 + offset - 0.08, cx + 0.085,
-                 licon_y0 + offset + (count - 1) * 0.34 + 0.17 + 0.08)
-        core.cuts(MCON, 0.17, 0.19, cx - 0.085, y0 + 0.1, cx + 0.085, y1 - 0.1)
+        li_y0 = licon_y0 + offset - 0.08
+        li_y1 = licon_y0 + offset + (count - 1) * 0.34 + 0.17 + 0.08
+        core.box(LI, cx - 0.085, li_y0, cx + 0.085, li_y1)
+        core.cuts(MCON, 0.17, 0.19, cx - 0.085, li_y0, cx + 0.085, li_y1)
         core.box(MET1, cx - 0.13, y0 + 0.03, cx + 0.13, y1 - 0.03)
 
-    # gates and bars
-    bars = {}
-    for side in ("top", "bot"):
-        idx = [i for i, g in enumerate(gates) if g == side]
-        if not idx:
-            continue
-        gx0 = x0 + SD + idx[0] * pitch
-        gx1 = x0 + SD + idx[-1] * pitch + length
-        if side == "top":
-            by0, by1 = y1 + BAR_GAP, y1 + BAR_GAP + BAR
+    # gates
+    for i in range(n):
+        gx = x0 + SD + i * PITCH
+        core.box(POLY, gx, y0 - BAR_GAP, gx + length, y1 + BAR_GAP)
+
+    # bar segments
+    runs = []
+    for i, net in enumerate(gates):
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = i
         else:
-            by0, by1 = y0 - BAR_GAP - BAR, y0 - BAR_GAP
-        bx0, bx1 = gx0 - 0.1, gx1 + 0.1
-        if bx1 - bx0 < 0.6:
-            mid = (bx0 + bx1) / 2
-            bx0, bx1 = mid - 0.3, mid + 0.3
-        core.box(POLY, bx0, by0, bx1, by1)
-        core.box(NPC, bx0, by0, bx1, by1)
-        core.cuts(LICON, 0.17, 0.17, bx0 + 0.08, by0 + 0.1, bx1 - 0.08, by1 - 0.1)
-        core.box(LI, bx0, by0, bx1, by1)
-        core.cuts(MCON, 0.17, 0.19, bx0 + 0.06, by0 + 0.1, bx1 - 0.06, by1 - 0.1)
-        core.box(MET1, bx0, by0 + 0.04, bx1, by1 - 0.04)
-        bars[side] = (bx0, by0, bx1, by1)
-    for i, side in enumerate(gates):
-        gx = x0 + SD + i * pitch
-        if side == "top":
-            core.box(POLY, gx, y0 - 0.13, gx + length, y1 + BAR_GAP)
-        else:
-            core.box(POLY, gx, y0 - BAR_GAP, gx + length, y1 + 0.13)
-    return {"x": column_x, "nets": columns, "box": (x0, y0, x1, y1), "bars": bars}
+            runs.append([net, i, i])
+    segments = {"top": [], "bot": []}
+    for side, by0 in (("top", y1 + BAR_GAP), ("bot", y0 - BAR_GAP - BAR)):
+        by1 = by0 + BAR
+        for net, first, last in runs:
+            bx0 = x0 + SD + first * PITCH - (EXT_OUT if first == 0 else EXT_IN)
+            bx1 = x0 + SD + last * PITCH + length + (EXT_OUT if last == n - 1 else EXT_IN)
+            core.box(POLY, bx0, by0, bx1, by1)
+            core.cuts(LICON, 0.17, 0.17, bx0 + 0.08, by0 + 0.1, bx1 - 0.08, by1 - 0.1)
+            core.box(LI, bx0, by0, bx1, by1)
+            core.cuts(MCON, 0.17, 0.19, bx0 + 0.06, by0 + 0.1, bx1 - 0.06, by1 - 0.1)
+            core.box(MET1, bx0, by0 + 0.04, bx1, by1 - 0.04)
+            segments[side].append((net, (bx0, by0, bx1, by1)))
+        core.box(NPC, segments[side][0][1][0], by0, segments[side][-1][1][2], by1)
+    if straps:
+        bottom, top = segments["bot"], segments["top"]
+        for sx0, sx1, low, high in ((x0 - 0.55, x0 - 0.25, bottom[0][1], top[0][1]),
+                                    (x1 + 0.25, x1 + 0.55, bottom[-1][1], top[-1][1])):
+            core.box(MET1, sx0, low[1] + 0.04, sx1, high[3] - 0.04)
+            for bar in (low, high):
+                core.box(MET1, min(sx0, bar[0]), bar[1] + 0.04, max(sx1, bar[2]), bar[3] - 0.04)
+    return {"x": column_x, "nets": columns, "box": (x0, y0, x1, y1), "segments": segments}
 
 
 def bus(core, device, net, y, x0, x1, height=M2_W):
@@ -313,10 +320,12 @@ def mim(core, x0, y0, side, margin=1.0):
 # PLACEMENT
 
 PITCH = SD + SIZES["gate_l"]
-W = SIZES["finger_w"]
-RING_X = 0.65 + TAP_W          # diffusion to the outer edge of a tap ring
+RING_X = 0.9 + TAP_W           # diffusion to the outer edge of a tap ring
 RING_Y = BAR_GAP + BAR + 0.4 + TAP_W
 WELL = 0.5 + 1.6               # tap ring to the outer edge of the n-well ring
+NEAR = BAR_GAP + BAR / 2       # diffusion edge to the gate line over a bar
+FAR = NEAR + M2_W + 0.2        # diffusion edge to the second gate line
+RING_Y_SW = FAR + M2_W / 2 + 0.15 + TAP_W
 
 
 def row_width(count):
@@ -333,34 +342,50 @@ def centroid_order(units):
     return [pattern[i % 4] for i in range(2 * units)]
 
 
-def matched_pair(core, y0, units, net_a, net_b, x_a, x_b, span=0.0):
+def bus_levels(width, count):
+    """Heights of count met2 buses spread over a finger of the given width."""
+    step = (width - 0.6) / (count - 1)
+    return [0.3 + i * step for i in range(count)]
+
+
+def matched_pair(core, y0, width, units, net_a, net_b, x_a, x_b, gate, x_gate, span=0.0):
     """ABBA pair on a common VSS source with a dummy at each end, in its own p-tap ring at least
-    span wide. The A drains run on met2 to x_a, the B drains to x_b. Returns the device and the ring box."""
-    gates = ["bot"]
+    span wide. The A drains run on met2 to x_a, the B drains to x_b, and both gate bars to x_gate.
+    Returns the device and the ring box."""
+    gates = ["VSS"]
     columns = ["VSS", "VSS"]
     for unit in centroid_order(units):
-        gates += ["top", "top"]
+        gates += [gate, gate]
         columns += [net_a if unit == "A" else net_b, "VSS"]
-    gates.append("bot")
+    gates.append("VSS")
     columns.append("VSS")
-    width = row_width(len(gates))
-    dev = fingers(core, -width / 2, y0, W, gates, columns)
-    half = max(width / 2 + RING_X, span / 2)
-    gx0, gy0, gx1, gy1 = -half, y0 - RING_Y, half, y0 + W + RING_Y
+    row = row_width(len(gates))
+    dev = fingers(core, -row / 2, y0, width, gates, columns)
+    half = max(row / 2 + RING_X, span / 2)
+    gx0, gy0, gx1, gy1 = -half, y0 - RING_Y, half, y0 + width + RING_Y
     ring(core, gx0, gy0, gx1, gy1, "p")
-    for y in (0.8, 4.8, 8.8):
+    if width > 6:
+        levels = {"VSS": (0.8, 4.8, 8.8), net_a: (2.1, 6.1), net_b: (3.4, 7.4)}
+    else:
+        low, middle, high = bus_levels(width, 3)
+        levels = {"VSS": (low,), net_a: (middle,), net_b: (high,)}
+    for y in levels["VSS"]:
         bus(core, dev, "VSS", y0 + y, gx0, gx1)
         core.via1(gx0, y0 + y - 0.3, gx0 + TAP_W, y0 + y + 0.3)
         core.via1(gx1 - TAP_W, y0 + y - 0.3, gx1, y0 + y + 0.3)
-    for net, x, heights in ((net_a, x_a, (2.1, 6.1)), (net_b, x_b, (3.4, 7.4))):
-        for y in heights:
-            bus(core, dev, net, y0 + y, min(x - M3_W / 2, -width / 2), max(x + M3_W / 2, width / 2))
+    for net, x in ((net_a, x_a), (net_b, x_b)):
+        for y in levels[net]:
+            bus(core, dev, net, y0 + y, min(x - M3_W / 2, -row / 2), max(x + M3_W / 2, row / 2))
             core.via2(x - M3_W / 2, y0 + y - 0.3, x + M3_W / 2, y0 + y + 0.3)
-    bar = dev["bars"]["bot"]
-    for end in (bar[0], bar[2] - 0.6):
-        core.via1(end, bar[1] + 0.04, end + 0.6, bar[3] - 0.04)
-        core.box(MET2, end, gy0, end + 0.6, bar[3])
-        core.via1(end, gy0, end + 0.6, gy0 + TAP_W)
+    for side in ("top", "bot"):
+        for net, (bx0, by0, bx1, by1) in dev["segments"][side]:
+            if net == "VSS":
+                edge = gx0 if bx0 < 0 else gx1
+                core.box(MET1, min(edge, bx0), by0 + 0.04, max(edge, bx1), by1 - 0.04)
+            else:
+                core.via1(bx0, by0 + 0.04, bx1, by1 - 0.04)
+                core.box(MET2, min(x_gate - M3_W / 2, bx0), by0 + 0.04, max(x_gate + M3_W / 2, bx1), by1 - 0.04)
+                core.via2(x_gate - M3_W / 2, by0, x_gate + M3_W / 2, by1)
     return dev, (gx0, gy0, gx1, gy1)
 
 
@@ -376,21 +401,17 @@ def gate_stub(core, bar, y_to):
 def draw(sizes=SIZES):
     core = Core("copmix_mixer")
     q_units = sizes["q_nf"] // 2
-    sw_units = sizes["sw_nf"] // 2
+    q_w, sw_w, tail_w = sizes["q_w"], sizes["sw_w"], sizes["tail_w"]
 
     # Q2 AND Q3 COMMON CENTROID
     x_in = -row_width(2 * q_units * 2 + 2) / 2 - RING_X - 1.2 - M3_W / 2
-    mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_units, "IN", "MB", x_in, -x_in)
-    bar = mirror_dev["bars"]["top"]
-    core.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
-    core.box(MET2, x_in - M3_W / 2, bar[1], bar[2], bar[3])
-    core.via2(x_in - M3_W / 2, bar[1], x_in + M3_W / 2, bar[3])
+    mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_w, q_units, "IN", "MB", x_in, -x_in, "IN", x_in)
     core.label(MET1, 0, gy0 + TAP_W / 2, "VSS")
-    y_rt = gy1 + 1.6
-    core.vwire(MET3, x_in, -0.5, y_rt + 0.3, M3_W)
-    core.vwire(MET3, -x_in, -0.5, W + 0.5, M3_W)
-    core.label(MET3, x_in, 0, "IN")
-    core.label(MET3, -x_in, 0, "MB")
+    y_rt = max(gy1 + 1.6, 2 * 2.2 + sizes["rd_l"] + 1.5)
+    core.vwire(MET3, x_in, -BAR_GAP - BAR, y_rt + 0.3, M3_W)
+    core.vwire(MET3, -x_in, 0, q_w, M3_W)
+    core.label(MET3, x_in, q_w / 2, "IN")
+    core.label(MET3, -x_in, q_w / 2, "MB")
 
     # VB_CG LINE
     y_vbcg = -RING_Y - WELL - 1.2
@@ -403,24 +424,24 @@ def draw(sizes=SIZES):
     # Drawn once and mirrored, so the two branches see the same layout.
     branch = {1: ("IN", "DA"), -1: ("MB", "DB")}
     cs_bottoms = {}
+    source_low, drain_level, source_high = bus_levels(q_w, 3)
     for sign, view in ((1, core), (-1, core.mirrored())):
         source, drain = branch[sign]
         x0 = xq1 - q_width
         columns = [source if i % 2 == 0 else drain for i in range(sizes["q_nf"] + 1)]
-        dev = fingers(view, x0, 0, W, ["bot"] * sizes["q_nf"], columns)
-        inner, taps, nwell = isolated_well(view, x0 - RING_X, -RING_Y, xq1 + RING_X, W + RING_Y)
+        dev = fingers(view, x0, 0, q_w, ["VBCG"] * sizes["q_nf"], columns, straps=True)
+        inner, taps, nwell = isolated_well(view, x0 - RING_X, -RING_Y, xq1 + RING_X, q_w + RING_Y)
         x_sa = nwell[0] - 1.4
         x_da = x_sa - 2.0
         x_vdd = x_sa - 4.0
-        for y in (2.1, 6.1):
+        for y in (source_low, source_high):
             bus(view, dev, source, y, x0, x_in + M3_W / 2)
             view.via1(inner[2] - TAP_W, y - 0.3, inner[2], y + 0.3)
             view.via2(x_in - M3_W / 2, y - 0.3, x_in + M3_W / 2, y + 0.3)
-        for y in (4.1, 8.6):
-            bus(view, dev, drain, y, x_da - M3_W / 2, xq1)
-            view.via2(x_da - M3_W / 2, y - 0.3, x_da + M3_W / 2, y + 0.3)
-        view.label(MET3, x_da, 6.6, drain)
-        mid = gate_stub(view, dev["bars"]["bot"], y_vbcg)
+        bus(view, dev, drain, drain_level, x_da - M3_W / 2, xq1)
+        view.via2(x_da - M3_W / 2, drain_level - 0.3, x_da + M3_W / 2, drain_level + 0.3)
+        view.label(MET3, x_da, drain_level, drain)
+        gate_stub(view, dev["segments"]["bot"][0][1], y_vbcg)
         view.hwire(MET2, -2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
         view.via1(taps[0], -2.3, taps[0] + TAP_W, -1.7)
         view.via2(x_vdd - M3_W / 2, -2.3, x_vdd + M3_W / 2, -1.7)
@@ -430,9 +451,9 @@ def draw(sizes=SIZES):
         low, high = resistor(view, x_rd, 0, sizes["rd_w"], sizes["rd_l"])
         y = (low[1] + low[3]) / 2
         strap(view, low, y, x_da)
-        y = (high[1] + high[3]) / 2
-        strap(view, high, y, x_vdd)
-        view.vwire(MET3, x_da, y_vbcg - 1.4, 8.9, M3_W)
+        y_rd = (high[1] + high[3]) / 2
+        strap(view, high, y_rd, x_vdd)
+        view.vwire(MET3, x_da, y_vbcg - 1.4, drain_level + 0.3, M3_W)
 
         # C_SA AND C_SB
         cs_side = sizes["cs_side"]
@@ -448,19 +469,21 @@ def draw(sizes=SIZES):
     # TAILS
     # T_A and T_B share the centroid's top tap strip, in the substrate like Q2 and Q3.
     tail_y = gy1 - TAP_W + RING_Y
-    # A narrower pair keeps the centroid's ring width, so the shared strip's contacts line up.
-    tail_dev, tail_ring = matched_pair(core, tail_y, sizes["tail_nf"] // 2, "SA", "SB", x_sa, -x_sa, gx1 - gx0)
-    bar = tail_dev["bars"]["top"]
-    y_vbt = (bar[1] + bar[3]) / 2
     x_vbt = x_rd
-    core.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
-    core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, M2_W)
+    # A narrower pair keeps the centroid's ring width, so the shared strip's contacts line up.
+    tail_dev, tail_ring = matched_pair(core, tail_y, tail_w, sizes["tail_nf"] // 2, "SA", "SB", x_sa, -x_sa,
+                                       "VBT", x_vbt, gx1 - gx0)
+    bar = tail_dev["segments"]["top"][1][1]
+    y_vbt = (bar[1] + bar[3]) / 2
+    core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, bar[3] - bar[1] - 0.08)
+    core.via2(-x_vbt - M3_W / 2, bar[1], -x_vbt + M3_W / 2, bar[3])
     core.label(MET2, 0, y_vbt, "VBT")
+    y_vbt_low = tail_dev["segments"]["bot"][1][1][1]
 
-    # TAIL BIAS
-    # The R_bt segments step left from IN's end, joined on met1 at alternate ends, and C_bt sits on the right.
+    # TAIL BIAS RESISTOR
+    # The R_bt segments step left from IN's end, joined on met1 at alternate ends.
     # With an even count VBT leaves from the bottom head, on met2 under IN's strap.
-    x_rt = x_vbt - 2.0
+    x_rt = x_vbt - 2.5
     segments = [resistor(core, x_rt - 2.2 * k, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
                 for k in range(sizes["rt_segments"])]
     strap(core, segments[0][0], y_rt, x_in)
@@ -470,125 +493,153 @@ def draw(sizes=SIZES):
     head = segments[-1][len(segments) % 2]
     y = head[1] + 0.3 if len(segments) % 2 == 0 else (head[1] + head[3]) / 2
     strap(core, head, y, x_vbt)
-    core.vwire(MET3, x_vbt, min(y, y_vbt) - 0.3, max(y, y_vbt) + 0.3, M3_W)
-    core.via2(x_vbt - M3_W / 2, y_vbt - 0.3, x_vbt + M3_W / 2, y_vbt + 0.3)
-    x_ct = -x_vbt + M3_W / 2 + 2.5
-    ct_bottom, top = mim(core, x_ct, tail_y, sizes["ct_side"])
-    core.stack(2, 4, -x_vbt - M3_W / 2, y_vbt - M3_W / 2, -x_vbt + M3_W / 2, y_vbt + M3_W / 2)
-    core.hwire(MET4, y_vbt, -x_vbt - M3_W / 2, top[0] + 1.0, M3_W)
 
     # SWITCH PAIRS, ISOLATED WELLS
-    # Pair A holds M1 (GP, drain IFP) and M2 (GN, drain IFN), pair B mirrors it with M3
-    # (GP, drain IFN) and M4 (GN, drain IFP). The IF buses are at the same heights on both
-    # sides, so they meet on the axis.
-    x_gate, x_if = 3.0, 4.5
-    sw_width = row_width(2 * sw_units * 2)
-    xs1 = -(x_if + M3_W / 2 + 1.0 + WELL + RING_X)
-    ys0 = tail_ring[3] + 3.0 + WELL + RING_Y
+    # Pair A holds M1 (GP, drain_p) and M2 (GN, drain_n) in alternate two-finger units, pair B
+    # mirrors it with M3 (GP, drain_n) and M4 (GN, drain_p). Every gate line and IF bus is at the same
+    # height on both sides, so each meets its mirror on the axis. Above the row GP takes the near
+    # line and GN the far one, below it the other way round, and the source buses lie between the
+    # gate lines and the IF buses.
+    x_lo = 3.0                      # GP and GN trunks, one each side of the axis
+    sw_width = row_width(2 * sizes["sw_nf"])
+    xs1 = -(x_lo + M3_W / 2 + 1.0 + WELL + RING_X)
+    ys0 = tail_ring[3] + 3.0 + WELL + RING_Y_SW
+    source_low, level_low, level_high, source_high = bus_levels(sw_w, 4)
     pair = {1: ("SA", "IFP", "IFN"), -1: ("SB", "IFN", "IFP")}
+    lines = {"top": {"GP": ys0 + sw_w + NEAR, "GN": ys0 + sw_w + FAR},
+             "bot": {"GN": ys0 - NEAR, "GP": ys0 - FAR}}
     for sign, view in ((1, core), (-1, core.mirrored())):
-        source, top_drain, bot_drain = pair[sign]
+        source, gp_drain, gn_drain = pair[sign]
         x0 = xs1 - sw_width
         gates, columns = [], [source]
-        for k in range(2 * sw_units):
-            side, drain = ("top", top_drain) if k % 2 == 0 else ("bot", bot_drain)
-            gates += [side, side]
+        for k in range(sizes["sw_nf"]):
+            gate, drain = ("GP", gp_drain) if k % 2 == 0 else ("GN", gn_drain)
+            gates += [gate, gate]
             columns += [drain, source]
-        dev = fingers(view, x0, ys0, W, gates, columns)
-        inner, taps, nwell = isolated_well(view, x0 - RING_X, ys0 - RING_Y, xs1 + RING_X, ys0 + W + RING_Y)
-        for y in (1.0, 5.5):
+        dev = fingers(view, x0, ys0, sw_w, gates, columns)
+        inner, taps, nwell = isolated_well(view, x0 - RING_X, ys0 - RING_Y_SW, xs1 + RING_X,
+                                           ys0 + sw_w + RING_Y_SW)
+        for y in (source_low, source_high):
             bus(view, dev, source, ys0 + y, x_sa - M3_W / 2, xs1)
             view.via1(inner[0], ys0 + y - 0.3, inner[0] + TAP_W, ys0 + y + 0.3)
             view.via2(x_sa - M3_W / 2, ys0 + y - 0.3, x_sa + M3_W / 2, ys0 + y + 0.3)
-        for net, heights in (("IFP", (2.5, 7.0)), ("IFN", (4.0, 8.5))):
-            for y in heights:
-                bus(view, dev, net, ys0 + y, x0, 0)
-        for side in ("top", "bot"):
-            bar = dev["bars"][side]
-            view.via1(bar[0], bar[1] + 0.04, bar[2], bar[3] - 0.04)
-            view.box(MET2, bar[0], bar[1], 0, bar[3])
-        view.vwire(MET3, x_sa, y_vbcg - 3.0, ys0 + 5.8, M3_W)
-        view.label(MET3, x_sa, ys0 + 5.5, source)
-        view.hwire(MET2, ys0 - 2.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
-        view.via1(taps[0], ys0 - 2.3, taps[0] + TAP_W, ys0 - 1.7)
-        view.via2(x_vdd - M3_W / 2, ys0 - 2.3, x_vdd + M3_W / 2, ys0 - 1.7)
-        gate_bars = dev["bars"]
-    y_gp = sum(gate_bars["top"][1::2]) / 2
-    y_gn = sum(gate_bars["bot"][1::2]) / 2
-    for y in (ys0 + 2.5, ys0 + 7.0):
-        core.via2(-x_if - M3_W / 2, y - 0.3, -x_if + M3_W / 2, y + 0.3)
-    for y in (ys0 + 4.0, ys0 + 8.5):
-        core.via2(x_if - M3_W / 2, y - 0.3, x_if + M3_W / 2, y + 0.3)
-    core.via2(-x_gate - M3_W / 2, gate_bars["top"][1], -x_gate + M3_W / 2, gate_bars["top"][3])
-    core.via2(x_gate - M3_W / 2, gate_bars["bot"][1], x_gate + M3_W / 2, gate_bars["bot"][3])
+        # IF buses, drain_n under drain_p in pair A and the other way round in pair B
+        for net, level in ((gn_drain, level_low), (gp_drain, level_high)):
+            end = M3_W / 2 if net == "IFP" else -M3_W / 2 - 0.4
+            bus(view, dev, net, ys0 + level, x0, end)
+        for side, sign_y in (("top", 1), ("bot", -1)):
+            near_net = "GP" if side == "top" else "GN"
+            for net, (bx0, by0, bx1, by1) in dev["segments"][side]:
+                y_line = lines[side][net]
+                if net == near_net:
+                    view.via1(bx0, by0 + 0.04, bx1, by1 - 0.04)
+                else:
+                    view.box(MET1, bx0, by0 + 0.04, bx1, y_line + sign_y * M2_W / 2)
+                    view.via1(bx0, y_line - M2_W / 2, bx1, y_line + M2_W / 2)
+            first = dev["segments"][side][0][1][0]
+            for y_line in lines[side].values():
+                view.hwire(MET2, y_line, first, 0, M2_W)
+        view.vwire(MET3, x_sa, y_vbcg - 3.0, ys0 + source_high + 0.3, M3_W)
+        view.label(MET3, x_sa, ys0 + source_high, source)
+        view.hwire(MET2, ys0 - 3.0, x_vdd - M3_W / 2, taps[0] + TAP_W, M2_W)
+        view.via1(taps[0], ys0 - 3.3, taps[0] + TAP_W, ys0 - 2.7)
+        view.via2(x_vdd - M3_W / 2, ys0 - 3.3, x_vdd + M3_W / 2, ys0 - 2.7)
     pair_top = nwell[3]
 
-    # GATE BIAS AND IF LOADS
-    y_res = pair_top + 1.5
-    rg = resistor(core, -1.5, y_res, sizes["rg_w"], sizes["rg_l"])
-    resistor(core.mirrored(), -1.5, y_res, sizes["rg_w"], sizes["rg_l"])
-    rif = resistor(core, -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
-    resistor(core.mirrored(), -x_if - 1.8, y_res, sizes["rif_w"], sizes["rif_l"])
-    x_rs = -x_if - 1.8 - max(sizes["rif_w"] / 2 + 0.2, 0.64) - max(sizes["rs_w"] / 2 + 0.2, 0.64) - 1.0
-    rs = resistor(core, x_rs, y_res, sizes["rs_w"], sizes["rs_l"])
-    resistor(core.mirrored(), x_rs, y_res, sizes["rs_w"], sizes["rs_l"])
-    for sign, view in ((1, core), (-1, core.mirrored())):
-        head = rg[0]
-        y = (head[1] + head[3]) / 2
-        view.via1(head[0], y - 0.3, head[2], y + 0.3)
-        view.hwire(MET2, y, -x_gate, head[2], M2_W)
-        view.via2(-x_gate - M3_W / 2, y - 0.3, -x_gate + M3_W / 2, y + 0.3)
-        head = rif[0]
-        y = (head[1] + head[3]) / 2
-        view.via1(head[0], y - 0.3, head[2], y + 0.3)
-        view.hwire(MET2, y, head[0], -x_if, M2_W)
-        view.via2(-x_if - M3_W / 2, y - 0.3, -x_if + M3_W / 2, y + 0.3)
+    # LO SECTION
+    # The GP and GN trunks run up from the gate lines to the LO capacitors as mirror images, and
+    # the IF trunks go up the axis between them (drain_p on met3, drain_n on met4 above it), so
+    # each IF node sees both LO phases alike.
+    lo_side = sizes["clo_side"]
+    pad = pair_top + 1.5
+    y_lo = pad + 2.2
+    x_rg = -(x_lo - 0.5 + lo_side + 1.0 + 1.5)
+    rg_y0 = pad + 0.3 - 1.1
+    for sign, view, lo_net, gate_net in ((1, core, "LOP", "GP"), (-1, core.mirrored(), "LON", "GN")):
+        view.vwire(MET3, -x_lo, lines["bot"]["GP"] - M2_W / 2, pad + M3_W, M3_W)
+        for y_line in (lines["bot"][gate_net], lines["top"][gate_net]):
+            view.via2(-x_lo - M3_W / 2, y_line - M2_W / 2, -x_lo + M3_W / 2, y_line + M2_W / 2)
+        view.via3(-x_lo - M3_W / 2, pad, -x_lo + M3_W / 2, pad + M3_W)
+        view.vwire(MET4, -x_lo, pad, y_lo + 1.0, M3_W)
+        view.label(MET3, -x_lo, pad + 0.4, gate_net)
+        bottom, top = mim(view, -(x_lo - 0.5) - lo_side, y_lo, lo_side)
+        view.label(MET3, -(x_lo - 0.5) - lo_side / 2, y_lo - 0.5, lo_net)
+        low, high = resistor(view, x_rg, rg_y0, sizes["rg_w"], sizes["rg_l"])
+        view.via2(-x_lo - M3_W / 2, pad, -x_lo + M3_W / 2, pad + M2_W)
+        view.hwire(MET2, pad + 0.3, low[0], -x_lo, M2_W)
+        view.via1(low[0], pad, low[2], pad + M2_W)
+        y_vbsw = (high[1] + high[3]) / 2
+        view.via1(high[0], y_vbsw - 0.3, high[2], y_vbsw + 0.3)
+    core.hwire(MET2, y_vbsw, x_rg, -x_rg, M2_W)
+    core.label(MET2, x_rg + 2.0, y_vbsw, "VBSW")
+    lo_top = bottom[3]
 
-        # IF series resistor, from the drain net to the port
-        # The port end is taken up from the bottom of its head, clear of the VDD line.
-        low, high = rs
-        view.via1(low[0], y - 0.3, low[2], y + 0.3)
-        view.hwire(MET2, y, low[0], rif[0][0], M2_W)
+    # IF TRUNKS
+    # The IF buses cross over on the axis. drain_p takes both of its buses into the met3 trunk,
+    # and drain_n steps up to a met4 plate over the crossing from one side of it each.
+    y_low, y_high = ys0 + level_low, ys0 + level_high
+    y_res = lo_top + 8.5
+    y_if = y_res + 1.1
+    for y in (y_low, y_high):
+        core.via2(-M3_W / 2, y - 0.3, M3_W / 2, y + 0.3)
+    core.vwire(MET3, 0, y_low - 0.3, y_if + 0.4, M3_W)
+    core.hwire(MET3, y_if, -2.0, 0, M3_W)
+    core.label(MET3, 0, y_high + 1.0, "drain_p")
+    for x, y in ((-1.2, y_low), (1.2, y_high)):
+        core.via2(x - M3_W / 2, y - 0.3, x + M3_W / 2, y + 0.3)
+        core.via3(x - M3_W / 2, y - 0.3, x + M3_W / 2, y + 0.3)
+    core.box(MET4, -1.6, y_low - 0.3, 1.6, y_high + 0.3)
+    core.vwire(MET4, 0, y_high, y_if + 0.4, M3_W)
+    core.hwire(MET4, y_if, 0, 2.0, M3_W)
+    core.label(MET4, 0, y_high + 2.0, "drain_n")
+
+    # IF LOADS
+    # Everything here that leaves the axis is more than 8 um (Magic's coupling halo) above the LO lines.
+    if_side = sizes["cif_side"]
+    x_rif = -4.2
+    half_rif = max(sizes["rif_w"] / 2 + 0.2, 0.64)
+    x_rs = x_rif - half_rif - 1.0 - max(sizes["rs_w"] / 2 + 0.2, 0.64)
+    bottoms = {}
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        view.stack(2, 4, -2.0 - M3_W / 2, y_if - M3_W / 2, -2.0 + M3_W / 2, y_if + M3_W / 2)
+        rif = resistor(view, x_rif, y_res, sizes["rif_w"], sizes["rif_l"])
+        rs = resistor(view, x_rs, y_res, sizes["rs_w"], sizes["rs_l"])
+        view.hwire(MET2, y_if, rs[0][0], -2.0, M2_W)
+        for head in (rif[0], rs[0]):
+            view.via1(head[0], y_if - 0.3, head[2], y_if + 0.3)
+        head = rif[1]
+        y_vdd = (head[1] + head[3]) / 2
+        view.via1(head[0], y_vdd - 0.3, head[2], y_vdd + 0.3)
+        high = rs[1]
         view.via1(high[0], high[1], high[2], high[1] + 0.6)
         view.via2(x_rs - M3_W / 2, high[1], x_rs + M3_W / 2, high[1] + 0.6)
         view.vwire(MET3, x_rs, high[1], high[1] + 2.0, M3_W)
         view.label(MET3, x_rs, high[1] + 1.4, "IFP" if sign == 1 else "IFN")
-        for head in (rg[1], rif[1]):
-            y = (head[1] + head[3]) / 2
-            view.via1(head[0], y - 0.3, head[2], y + 0.3)
-    head = rg[1]
-    y_vbsw = (head[1] + head[3]) / 2
-    core.hwire(MET2, y_vbsw, head[0], -head[0], M2_W)
-    core.label(MET2, 0, y_vbsw, "VBSW")
-    head = rif[1]
-    y_vdd = (head[1] + head[3]) / 2
+        y_cif = max(rif[1][3], rs[1][3] + 2.0) + 1.5 + 1.0
+        bottom, top = mim(view, -1.5 - if_side, y_cif, if_side)
+        bottoms[sign] = bottom
+        view.vwire(MET4, -2.0, y_if, y_cif + 1.0, M3_W)
     core.hwire(MET2, y_vdd, x_vdd - M3_W / 2, -x_vdd + M3_W / 2, M2_W)
     core.label(MET2, 0, y_vdd, "VDD")
     for x in (x_vdd, -x_vdd):
         core.vwire(MET3, x, -2.3, y_vdd + 0.3, M3_W)
         core.via2(x - M3_W / 2, y_vdd - 0.3, x + M3_W / 2, y_vdd + 0.3)
 
-    # LO COUPLING AND IF CAPACITORS
-    y_mim = max(rg[1][3], rif[1][3]) + 3.2
-    x_lo = x_gate - 0.5
-    pad = y_mim - 3.0
-    lo_side, if_side = sizes["clo_side"], sizes["cif_side"]
-    x_cif = x_lo + lo_side + 4.0
-    bottoms = {}
-    for sign, view, lo_net, gate_net in ((1, core, "LOP", "GP"), (-1, core.mirrored(), "LON", "GN")):
-        bottom, top = mim(view, -x_lo - lo_side, y_mim, lo_side)
-        view.label(MET3, -x_lo - lo_side / 2, y_mim - 0.5, lo_net)
-        view.vwire(MET4, -x_gate, pad, y_mim + 1.0, M3_W)
-        view.via3(-x_gate - M3_W / 2, pad, -x_gate + M3_W / 2, pad + M3_W)
-        start = y_gp if sign == 1 else y_gn
-        view.vwire(MET3, -x_gate, start - 0.2, pad + M3_W, M3_W)
-        view.label(MET3, -x_gate, pad + 0.4, gate_net)
-        bottom, top = mim(view, -x_cif - if_side, y_mim, if_side)
-        bottoms[sign] = bottom
-        view.vwire(MET3, -x_if, ys0 + 2.2, pad + M3_W, M3_W)
-        view.via3(-x_if - M3_W / 2, pad, -x_if + M3_W / 2, pad + M3_W)
-        view.hwire(MET4, pad + M3_W / 2, -x_cif - 2.0, -x_if + M3_W / 2, M3_W)
-        view.vwire(MET4, -x_cif - 1.6, pad, y_mim + 1.0, M3_W)
+    # TAIL BIAS CAPACITORS
+    # One half each side of the axis beside C_IF, fed from VBT trunks outside the VDD trunks.
+    ct_side = sizes["ct_side"]
+    y_ct = y_cif
+    ct_bottoms = {}
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        view.vwire(MET3, x_vbt, y_vbt_low, y_ct - 2.3 + M3_W, M3_W)
+        view.via2(x_vbt - M3_W / 2, bar[1], x_vbt + M3_W / 2, bar[3])
+        view.via3(x_vbt - M3_W / 2, y_ct - 2.3, x_vbt + M3_W / 2, y_ct - 2.3 + M3_W)
+        view.vwire(MET4, x_vbt, y_ct - 2.3, y_ct + 1.0, M3_W)
+        bottom, top = mim(view, x_vbt + 1.0 - ct_side, y_ct, ct_side)
+        ct_bottoms[sign] = bottom
+        if_bottom = bottoms[sign]
+        y = (if_bottom[1] + if_bottom[3]) / 2
+        view.hwire(MET3, y, bottom[2], if_bottom[0], 2.0)
 
     # VB_CG DECOUPLING
     cg_side = sizes["ccg_side"]
@@ -617,18 +668,12 @@ def draw(sizes=SIZES):
     oy0, oy1 = box.bottom - 1.5, box.top + 1.5
     ring(core, -ox1, oy0, ox1, oy1, "p")
     for sign, view in ((1, core), (-1, core.mirrored())):
-        bottom = bottoms[sign]
-        y = (bottom[1] + bottom[3]) / 2
-        view.hwire(MET3, y, -ox1, bottom[0], 2.0)
-        view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
-    for sign, bottom in cs_bottoms.items():
-        view = core if sign == 1 else core.mirrored()
-        y = (bottom[1] + bottom[3]) / 2
-        view.hwire(MET3, y, -ox1, bottom[0], 2.0)
-        view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
-    y = (ct_bottom[1] + ct_bottom[3]) / 2
-    core.hwire(MET3, y, ct_bottom[2], ox1, 2.0)
-    core.stack(1, 3, ox1 - TAP_W, y - 1.0, ox1, y + 1.0)
+        for bottom in (ct_bottoms[sign], cs_bottoms.get(sign)):
+            if bottom is None:
+                continue
+            y = (bottom[1] + bottom[3]) / 2
+            view.hwire(MET3, y, -ox1, bottom[0], 2.0)
+            view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
     core.vwire(MET3, 0, oy0, y_cg, 2.0)
     core.stack(1, 3, -1.0, oy0, 1.0, oy0 + TAP_W)
     return core
