@@ -407,8 +407,7 @@ def draw(sizes=SIZES):
     x_in = -row_width(2 * q_units * 2 + 2) / 2 - RING_X - 1.2 - M3_W / 2
     mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_w, q_units, "IN", "MB", x_in, -x_in, "IN", x_in)
     core.label(MET1, 0, gy0 + TAP_W / 2, "VSS")
-    y_rt = max(gy1 + 1.6, 2 * 2.2 + sizes["rd_l"] + 1.5)
-    core.vwire(MET3, x_in, -BAR_GAP - BAR, y_rt + 0.3, M3_W)
+    core.vwire(MET3, x_in, -BAR_GAP - BAR, q_w, M3_W)
     core.vwire(MET3, -x_in, 0, q_w, M3_W)
     core.label(MET3, x_in, q_w / 2, "IN")
     core.label(MET3, -x_in, q_w / 2, "MB")
@@ -469,7 +468,8 @@ def draw(sizes=SIZES):
     # TAILS
     # T_A and T_B share the centroid's top tap strip, in the substrate like Q2 and Q3.
     tail_y = gy1 - TAP_W + RING_Y
-    x_vbt = x_rd
+    x_rt = x_rd - 2.5
+    x_vbt = x_rt + 0.9
     # A narrower pair keeps the centroid's ring width, so the shared strip's contacts line up.
     tail_dev, tail_ring = matched_pair(core, tail_y, tail_w, sizes["tail_nf"] // 2, "SA", "SB", x_sa, -x_sa,
                                        "VBT", x_vbt, gx1 - gx0)
@@ -478,21 +478,24 @@ def draw(sizes=SIZES):
     core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, bar[3] - bar[1] - 0.08)
     core.via2(-x_vbt - M3_W / 2, bar[1], -x_vbt + M3_W / 2, bar[3])
     core.label(MET2, 0, y_vbt, "VBT")
-    y_vbt_low = tail_dev["segments"]["bot"][1][1][1]
 
     # TAIL BIAS RESISTOR
-    # The R_bt segments step left from IN's end, joined on met1 at alternate ends.
-    # With an even count VBT leaves from the bottom head, on met2 under IN's strap.
-    x_rt = x_vbt - 2.5
-    segments = [resistor(core, x_rt - 2.2 * k, y_rt - 1.1, sizes["rt_w"], sizes["rt_l"])
-                for k in range(sizes["rt_segments"])]
-    strap(core, segments[0][0], y_rt, x_in)
-    for k in range(len(segments) - 1):
+    # The R_bt segments step right from IN's end, joined on met1 at alternate ends, over C_SA. With an
+    # even count VBT leaves from the last bottom head too, above IN's strap.
+    count = sizes["rt_segments"]
+    y_rt = (cs_bottoms[1][3] if cs_bottoms else 2 * 2.2 + sizes["rd_l"]) + 0.5
+    segments = [resistor(core, x_rt - 2.2 * (count - 1 - k), y_rt, sizes["rt_w"], sizes["rt_l"])
+                for k in range(count)]
+    strap(core, segments[0][0], y_rt + 0.3, x_in)
+    core.vwire(MET3, x_in, q_w, y_rt + 0.6, M3_W)
+    for k in range(count - 1):
         near, far = segments[k][1 - k % 2], segments[k + 1][1 - k % 2]
-        core.box(MET1, far[0], near[1], near[2], near[3])
-    head = segments[-1][len(segments) % 2]
-    y = head[1] + 0.3 if len(segments) % 2 == 0 else (head[1] + head[3]) / 2
-    strap(core, head, y, x_vbt)
+        core.box(MET1, near[0], near[1], far[2], near[3])
+    head = segments[-1][count % 2]
+    y = head[1] + 1.2 if count % 2 == 0 else (head[1] + head[3]) / 2
+    core.via1(head[0], y - 0.3, head[2], y + 0.3)
+    core.hwire(MET2, y, head[0], x_vbt, M2_W)
+    core.via2(x_vbt - M3_W / 2, y - 0.3, x_vbt + M3_W / 2, y + 0.3)
 
     # SWITCH PAIRS, ISOLATED WELLS
     # Pair A holds M1 (GP, drain_p) and M2 (GN, drain_n) in alternate two-finger units, pair B
@@ -615,31 +618,15 @@ def draw(sizes=SIZES):
         view.via2(x_rs - M3_W / 2, high[1], x_rs + M3_W / 2, high[1] + 0.6)
         view.vwire(MET3, x_rs, high[1], high[1] + 2.0, M3_W)
         view.label(MET3, x_rs, high[1] + 1.4, "IFP" if sign == 1 else "IFN")
-        y_cif = max(rif[1][3], rs[1][3] + 2.0) + 1.5 + 1.0
-        bottom, top = mim(view, -1.5 - if_side, y_cif, if_side)
+        x_cif = x_vbt - max(sizes["rt_w"] / 2 + 0.2, 0.64) - 3.0 - if_side
+        bottom, top = mim(view, x_cif, y_if + 2.0 - if_side, if_side)
         bottoms[sign] = bottom
-        view.vwire(MET4, -2.0, y_if, y_cif + 1.0, M3_W)
+        view.hwire(MET4, y_if, top[2] - 1.0, -2.0, M3_W)
     core.hwire(MET2, y_vdd, x_vdd - M3_W / 2, -x_vdd + M3_W / 2, M2_W)
     core.label(MET2, 0, y_vdd, "VDD")
     for x in (x_vdd, -x_vdd):
         core.vwire(MET3, x, -2.3, y_vdd + 0.3, M3_W)
         core.via2(x - M3_W / 2, y_vdd - 0.3, x + M3_W / 2, y_vdd + 0.3)
-
-    # TAIL BIAS CAPACITORS
-    # One half each side of the axis beside C_IF, fed from VBT trunks outside the VDD trunks.
-    ct_side = sizes["ct_side"]
-    y_ct = y_cif
-    ct_bottoms = {}
-    for sign, view in ((1, core), (-1, core.mirrored())):
-        view.vwire(MET3, x_vbt, y_vbt_low, y_ct - 2.3 + M3_W, M3_W)
-        view.via2(x_vbt - M3_W / 2, bar[1], x_vbt + M3_W / 2, bar[3])
-        view.via3(x_vbt - M3_W / 2, y_ct - 2.3, x_vbt + M3_W / 2, y_ct - 2.3 + M3_W)
-        view.vwire(MET4, x_vbt, y_ct - 2.3, y_ct + 1.0, M3_W)
-        bottom, top = mim(view, x_vbt + 1.0 - ct_side, y_ct, ct_side)
-        ct_bottoms[sign] = bottom
-        if_bottom = bottoms[sign]
-        y = (if_bottom[1] + if_bottom[3]) / 2
-        view.hwire(MET3, y, bottom[2], if_bottom[0], 2.0)
 
     # VB_CG DECOUPLING
     cg_side = sizes["ccg_side"]
@@ -661,6 +648,19 @@ def draw(sizes=SIZES):
         view.via3(x_da - M3_W / 2, y_vbcg - 1.4, x_da + M3_W / 2, y_vbcg - 0.6)
         view.vwire(MET4, x_da, y_cg + cg_side - 1.0, y_vbcg - 0.6, M3_W)
 
+    # TAIL BIAS CAPACITORS
+    # One half in each lower corner. The VBT trunk comes down beside C_SA and enters the top plate from the side.
+    ct_side = sizes["ct_side"]
+    y_top = (cs_bottoms[1][1] if cs_bottoms else 0.0) - 1.4
+    x_right = x_cc - 1.0 - 0.5 - 1.0
+    ct_bottoms = {}
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        view.vwire(MET3, x_vbt, y_top + 1.4, y_vbt + 0.3, M3_W)
+        view.via3(x_vbt - M3_W / 2, y_top + 1.4, x_vbt + M3_W / 2, y_top + 1.4 + M3_W)
+        view.vwire(MET4, x_vbt, y_top - 0.9, y_top + 1.4 + M3_W, M3_W)
+        view.hwire(MET4, y_top - 0.5, x_right - 1.0, x_vbt, M3_W)
+        ct_bottoms[sign], top = mim(view, x_right - ct_side, y_top - ct_side, ct_side)
+
     # SUBSTRATE RING
     # Kept symmetric about the axis, so every mirrored strap meets it at -ox1.
     box = core.cell.dbbox()
@@ -668,7 +668,7 @@ def draw(sizes=SIZES):
     oy0, oy1 = box.bottom - 1.5, box.top + 1.5
     ring(core, -ox1, oy0, ox1, oy1, "p")
     for sign, view in ((1, core), (-1, core.mirrored())):
-        for bottom in (ct_bottoms[sign], cs_bottoms.get(sign)):
+        for bottom in (ct_bottoms[sign], cs_bottoms.get(sign), bottoms[sign]):
             if bottom is None:
                 continue
             y = (bottom[1] + bottom[3]) / 2
