@@ -332,14 +332,14 @@ def row_width(count):
     return count * PITCH + SD
 
 
-def centroid_order(units):
-    """ABBA order of 2 x units two-finger units. An odd count cannot mirror exactly, so
-    the ABBA run is cut short there and the centroids differ by a fraction of a unit."""
-    pattern = "ABBA"
+def centroid_rows(units):
+    """Rows of a common-centroid pair of two-finger units, units of each device. An even count
+    fits one ABBA row. An odd count cannot mirror in one row, so it takes two, ABA.. over BAB..,
+    each symmetric about the axis."""
     if units % 2 == 0:
-        half = [pattern[i % 4] for i in range(units)]
-        return half + half[::-1]
-    return [pattern[i % 4] for i in range(2 * units)]
+        half = ["ABBA"[i % 4] for i in range(units)]
+        return [half + half[::-1]]
+    return [["AB"[i % 2] for i in range(units)], ["BA"[i % 2] for i in range(units)]]
 
 
 def bus_levels(width, count):
@@ -348,13 +348,13 @@ def bus_levels(width, count):
     return [0.3 + i * step for i in range(count)]
 
 
-def matched_pair(core, y0, width, units, net_a, net_b, x_a, x_b, gate, x_gate, span=0.0):
-    """ABBA pair on a common VSS source with a dummy at each end, in its own p-tap ring at least
-    span wide. The A drains run on met2 to x_a, the B drains to x_b, and both gate bars to x_gate.
+def matched_pair(core, y0, width, order, net_a, net_b, x_a, x_b, gate, x_gate, span=0.0):
+    """Row of two-finger units in the given order of A and B on a common VSS source, with a dummy
+    at each end, in its own p-tap ring at least span wide. The A drains run on met2 to x_a, the B drains to x_b, and both gate bars to x_gate.
     Returns the device and the ring box."""
     gates = ["VSS"]
     columns = ["VSS", "VSS"]
-    for unit in centroid_order(units):
+    for unit in order:
         gates += [gate, gate]
         columns += [net_a if unit == "A" else net_b, "VSS"]
     gates.append("VSS")
@@ -405,7 +405,8 @@ def draw(sizes=SIZES):
 
     # Q2 AND Q3 COMMON CENTROID
     x_in = -row_width(2 * q_units * 2 + 2) / 2 - RING_X - 1.2 - M3_W / 2
-    mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_w, q_units, "IN", "MB", x_in, -x_in, "IN", x_in)
+    (order,) = centroid_rows(q_units)
+    mirror_dev, (gx0, gy0, gx1, gy1) = matched_pair(core, 0, q_w, order, "IN", "MB", x_in, -x_in, "IN", x_in)
     core.label(MET1, 0, gy0 + TAP_W / 2, "VSS")
     core.vwire(MET3, x_in, -BAR_GAP - BAR, q_w, M3_W)
     core.vwire(MET3, -x_in, 0, q_w, M3_W)
@@ -471,8 +472,10 @@ def draw(sizes=SIZES):
     x_rt = x_rd - 2.5
     x_vbt = x_rt + 0.9
     # A narrower pair keeps the centroid's ring width, so the shared strip's contacts line up.
-    tail_dev, tail_ring = matched_pair(core, tail_y, tail_w, sizes["tail_nf"] // 2, "SA", "SB", x_sa, -x_sa,
-                                       "VBT", x_vbt, gx1 - gx0)
+    y = tail_y
+    for order in centroid_rows(sizes["tail_nf"] // 2):
+        tail_dev, tail_ring = matched_pair(core, y, tail_w, order, "SA", "SB", x_sa, -x_sa, "VBT", x_vbt, gx1 - gx0)
+        y = tail_ring[3] - TAP_W + RING_Y
     bar = tail_dev["segments"]["top"][1][1]
     y_vbt = (bar[1] + bar[3]) / 2
     core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, bar[3] - bar[1] - 0.08)
