@@ -502,10 +502,10 @@ def draw(sizes=SIZES):
 
     # SWITCH PAIRS, ISOLATED WELLS
     # Pair A holds M1 (GP, drain_p) and M2 (GN, drain_n) in alternate two-finger units, pair B
-    # mirrors it with M3 (GP, drain_n) and M4 (GN, drain_p). Every gate line and IF bus is at the same
-    # height on both sides, so each meets its mirror on the axis. Above the row GP takes the near
-    # line and GN the far one, below it the other way round, and the source buses lie between the
-    # gate lines and the IF buses.
+    # mirrors it with M3 (GP, drain_n) and M4 (GN, drain_p). Each gate line meets its mirror on the axis.
+    # Above the row GP takes the near line and GN the far one, below it the other way round, and the
+    # source buses lie between the gate lines and the IF buses. The IF buses swap heights from pair A to
+    # pair B, so each IF node runs once on the GP side of the row and once on the GN side.
     x_lo = 3.0                      # GP and GN trunks, one each side of the axis
     sw_width = row_width(2 * sizes["sw_nf"])
     xs1 = -(x_lo + M3_W / 2 + 1.0 + WELL + RING_X)
@@ -600,7 +600,7 @@ def draw(sizes=SIZES):
     core.label(MET4, 0, y_high + 2.0, "drain_n")
 
     # IF LOADS
-    # Everything here that leaves the axis is more than 8 um (Magic's coupling halo) above the LO lines.
+    # Everything here that leaves the axis stays more than 8 um (Magic's coupling halo) from the LO lines.
     if_side = sizes["cif_side"]
     x_rif = -4.2
     half_rif = max(sizes["rif_w"] / 2 + 0.2, 0.64)
