@@ -10,8 +10,9 @@ import klayout.db as db
 SIZES = {
     "q_nf": 20,           # Q1 to Q4
     "q_w": 4.0,           # finger width of Q1 to Q4
-    "tail_nf": 6,         # T_A and T_B
-    "tail_w": 10.0,
+    "tail_nf": 5,         # T_A and T_B, and the replica unit T_r of one finger
+    "tail_w": 4.0,
+    "tail_l": 1.0,
     "sw_nf": 10,          # M1 to M4
     "sw_w": 4.0,
     "gate_l": 0.15,
@@ -32,6 +33,16 @@ SIZES = {
     "cs_side": 9.0,       # C_SA and C_SB, 0 when not fitted
     "cc_side": 20.0,      # RF coupling capacitors
     "ct_side": 39.6,      # each half of the tail bias capacitor
+    "rq_w": 0.35,         # replica gate filter, res_high_po
+    "rq_l": 21.0,
+    "cq_side": 10.0,
+    "rf_w": 0.35,         # mirror gate load, res_high_po in two halves
+    "rf_l": 40.0,
+    "cx_side": 22.0,      # replica loop capacitor
+    "copy_w": 4.0,        # Q2 and Q1 copies and the follower, one finger each
+    "mirror_units": (3, 13),  # two-finger units of the diode and output sides of the PMOS mirror
+    "mirror_w": 4.0,
+    "mirror_l": 1.0,
 }
 
 # LAYERS (GDS layer, datatype)
@@ -80,6 +91,7 @@ class Core:
         self.cell = self.layout.create_cell(name)
         self.layers = {}
         self.sign = 1
+        self.swap = False
 
     def mirrored(self):
         """The same cell seen through a mirror about x = 0."""
@@ -88,9 +100,18 @@ class Core:
         view.sign = -self.sign
         return view
 
+    def transposed(self):
+        """The same cell with x and y exchanged, so a row drawn along x stands along y."""
+        view = Core.__new__(Core)
+        view.__dict__.update(self.__dict__)
+        view.swap = not self.swap
+        return view
+
     def box(self, layer, x0, y0, x1, y1):
         if layer not in self.layers:
             self.layers[layer] = self.layout.layer(*layer)
+        if self.swap:
+            x0, y0, x1, y1 = y0, x0, y1, x1
         x0, x1 = self.sign * x0, self.sign * x1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
@@ -101,6 +122,8 @@ class Core:
         if pin not in self.layers:
             self.layers[pin] = self.layout.layer(*pin)
         self.box(pin, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        if self.swap:
+            x, y = y, x
         position = db.DVector(snap(self.sign * x), snap(y))
         self.cell.shapes(self.layers[pin]).insert(db.DText(text, db.DTrans(position)))
 
@@ -114,8 +137,8 @@ class Core:
         pitch = size + space
         nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        ox = (x0 + x1 - (nx - 1) * pitch - size) / 2
-        oy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+        ox = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        oy = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
         for i in range(nx):
             for j in range(ny):
                 x = ox + i * pitch
@@ -156,23 +179,24 @@ class Core:
 
 # DEVICES
 
-def fingers(core, x0, y0, width, gates, columns, straps=False):
-    """Multi-finger nfet row with every gate contacted at both ends. gates[i] is the net of finger i,
-    and a run of fingers on one net shares a bar segment above and below the row. columns are the nets
-    of the n + 1 source and drain columns. straps joins the two bars on met1 at both row ends."""
-    length = SIZES["gate_l"]
+def fingers(core, x0, y0, width, gates, columns, straps=False, length=None, kind="n"):
+    """Multi-finger row of kind 'n' or 'p' with every gate contacted at both ends. gates[i] is the net
+    of finger i, and a run of fingers on one net shares a bar segment above and below the row. columns
+    are the nets of the n + 1 source and drain columns. straps joins the two bars on met1 at both row ends."""
+    length = length or SIZES["gate_l"]
+    pitch = SD + length
     n = len(gates)
-    x1 = x0 + n * PITCH + SD
+    x1 = x0 + n * pitch + SD
     y1 = y0 + width
     core.box(DIFF, x0, y0, x1, y1)
-    core.box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    core.box(NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
     # columns
     column_x = []
     count = int((width - 0.12 - 0.17) / 0.34) + 1
     offset = (width - 0.12 - 0.17 - (count - 1) * 0.34) / 2
     for i in range(n + 1):
-        cx = x0 + i * PITCH + SD / 2
+        cx = x0 + i * pitch + SD / 2
         column_x.append(cx)
         licon_y0 = y0 + 0.06
         for j in range(count):
@@ -186,7 +210,7 @@ def fingers(core, x0, y0, width, gates, columns, straps=False):
 
     # gates
     for i in range(n):
-        gx = x0 + SD + i * PITCH
+        gx = x0 + SD + i * pitch
         core.box(POLY, gx, y0 - BAR_GAP, gx + length, y1 + BAR_GAP)
 
     # bar segments
@@ -200,8 +224,8 @@ def fingers(core, x0, y0, width, gates, columns, straps=False):
     for side, by0 in (("top", y1 + BAR_GAP), ("bot", y0 - BAR_GAP - BAR)):
         by1 = by0 + BAR
         for net, first, last in runs:
-            bx0 = x0 + SD + first * PITCH - (EXT_OUT if first == 0 else EXT_IN)
-            bx1 = x0 + SD + last * PITCH + length + (EXT_OUT if last == n - 1 else EXT_IN)
+            bx0 = x0 + SD + first * pitch - (EXT_OUT if first == 0 else EXT_IN)
+            bx1 = x0 + SD + last * pitch + length + (EXT_OUT if last == n - 1 else EXT_IN)
             core.box(POLY, bx0, by0, bx1, by1)
             core.cuts(LICON, 0.17, 0.17, bx0 + 0.08, by0 + 0.1, bx1 - 0.08, by1 - 0.1)
             core.box(LI, bx0, by0, bx1, by1)
@@ -398,10 +422,260 @@ def gate_stub(core, bar, y_to):
     return mid
 
 
+TAIL_RING = BAR_GAP + BAR + 1.2 + TAP_W   # finger end to the outer edge of the tail column's ring
+TAIL_VIA = BAR_GAP + BAR + 0.6             # finger end to VBR's vias, beside the VBT bar lines
+
+
+def tail_column(core, y_vbr, sizes):
+    """Draws T_r, T_a and T_b as one column centred on the axis, T_r's VBR column at y_vbr.
+    Returns the VBT line's height, the height of the SA and SB lines out of the column, and its ring."""
+    view = core.transposed()
+    width, length, count = sizes["tail_w"], sizes["tail_l"], sizes["tail_nf"]
+    v0 = -width / 2
+
+    # replica unit, drain and gate on VBR
+    u_r = y_vbr - SD / 2
+    replica = fingers(view, u_r, v0, width, ["VBR"], ["VBR", "VSS"], length=length)
+    cx = replica["x"][0]
+    view.box(MET1, cx - 0.13, -width / 2 - TAIL_VIA - 0.25, cx + 0.13, width / 2 + TAIL_VIA + 0.25)
+    for v in (-width / 2 - TAIL_VIA, width / 2 + TAIL_VIA):
+        view.via1(cx - 0.25, v - 0.25, cx + 0.25, v + 0.25)
+
+    # tails, drain columns alternating SA and SB with a single finger at each end
+    columns = ["VSS" if i % 2 else ("SA", "SB")[(i // 2) % 2] for i in range(2 * count + 1)]
+    assert sum(1 for i in range(2 * count) if "SA" in (columns[i], columns[i + 1])) == count
+    u_t = u_r + 2 * SD + length + 1.0
+    tails = fingers(view, u_t, v0, width, ["VBT"] * (2 * count), columns, length=length)
+    u_end = tails["box"][2]
+
+    # ring, VSS bus and the drain buses
+    ring_box = (u_r - RING_X, -width / 2 - TAIL_RING, u_end + RING_X, width / 2 + TAIL_RING)
+    ring(view, *ring_box, "p")
+    u_exit = ring_box[2] + 0.8
+    v_sa, v_vss, v_sb = (v0 + level for level in bus_levels(width, 3))
+    for device in (replica, tails):
+        bus(view, device, "VSS", v_vss, ring_box[0], ring_box[2])
+    for u in (ring_box[0], ring_box[2] - TAP_W):
+        view.via1(u, v_vss - 0.3, u + TAP_W, v_vss + 0.3)
+    for net, v in (("SA", v_sa), ("SB", v_sb)):
+        bus(view, tails, net, v, u_t, u_exit + M2_W / 2)
+
+    # gate bars down to the VBT line
+    u_vbt = ring_box[0] - 0.7
+    for side in ("top", "bot"):
+        for net, (bx0, by0, bx1, by1) in tails["segments"][side]:
+            view.via1(bx0, by0 + 0.04, bx1, by1 - 0.04)
+            view.box(MET2, u_vbt - M2_W / 2, by0 + 0.04, bx1, by1 - 0.04)
+    swapped = (ring_box[1], ring_box[0], ring_box[3], ring_box[2])
+    return u_vbt, u_exit, swapped
+
+
+def replica(core, sizes, x_in, y_in, y_vbr, x_vbr, x_vdd, y_vbcg, xq1):
+    """The tail-bias replica on the right of the core, beside C_SB: the gate filter of the Q2 copy, the
+    Q2 and Q1 copies, the follower, the PMOS mirror and the loop capacitor. IN comes up at x_in from
+    y_in, VBR leaves the tail column at y_vbr and climbs at x_vbr, and VDD is the trunk at -x_vdd."""
+    x_vdd = -x_vdd
+    w = sizes["copy_w"]
+
+    # RESISTORS
+    # R_q, then R_f in two halves joined at the top
+    y0 = y_vbr - 0.3
+    x_rq = x_vbr + 7.05
+    rq = resistor(core, x_rq, y0, sizes["rq_w"], sizes["rq_l"])
+    rf = [resistor(core, x_rq + 2.2 * k, y0, sizes["rf_w"], sizes["rf_l"] / 2) for k in (1, 2)]
+    core.box(MET1, rf[0][1][0], rf[0][1][1], rf[1][1][2], rf[0][1][3])
+    y_line = y_vbr + 1.3
+    core.via2(x_in - M3_W / 2, y_in - 0.2, x_in + M3_W / 2, y_in + 0.2)
+    core.vwire(MET3, x_in, y_in - 0.2, y_line + 0.3, M3_W)
+    core.via2(x_in - M3_W / 2, y_line - 0.3, x_in + M3_W / 2, y_line + 0.3)
+    core.hwire(MET2, y_line, x_in, x_rq + 0.2, M2_W)
+    core.via1(rq[0][0], y_line - 0.3, rq[0][2], y_line + 0.3)
+
+    # CAPACITORS
+    x_cq = x_rq + 6.5 + 1.0
+    cq_bottom, cq_top = mim(core, x_cq, y0 + 1.0, sizes["cq_side"])
+    x_cx = cq_bottom[2] + 0.4 + 1.0
+    cx_bottom, cx_top = mim(core, x_cx, y0 + 1.0, sizes["cx_side"])
+
+    # R_f's ends: mirror gate up the channel between the halves' neighbours, VSS onto C_q's bottom plate
+    x_mg = x_rq + 3.3
+    y_low = y_vbr + 1.3
+    core.via1(rf[0][0][0], y_low - 0.3, rf[0][0][2], y_low + 0.3)
+    core.hwire(MET2, y_low, rf[0][0][0], x_mg, M2_W)
+    core.via2(x_mg - M3_W / 2, y_low - 0.3, x_mg + M3_W / 2, y_low + 0.3)
+    core.via1(rf[1][0][0], y_vbr - 0.3, rf[1][0][2], y_vbr + 0.3)
+    core.hwire(MET2, y_vbr, rf[1][0][0], cq_bottom[0] + 0.8, M2_W)
+    core.via2(cq_bottom[0], y_vbr - 0.3, cq_bottom[0] + 0.8, y_vbr + 0.3)
+
+    # Q1 COPY, ISOLATED WELL
+    wx0 = cq_bottom[0] + 0.2
+    wy0 = cq_bottom[3] + 1.5
+    inner_x0 = wx0 + WELL
+    d1x = inner_x0 + RING_X
+    d1y = wy0 + WELL + RING_Y
+    q1 = fingers(core, d1x, d1y, w, ["VBCG"], ["copy_s", "copy_d"])
+    inner, taps, nwell = isolated_well(core, inner_x0, wy0 + WELL, d1x + row_width(1) + RING_X, d1y + w + RING_Y)
+
+    # Q2 COPY AND FOLLOWER, ONE P-TAP RING
+    ny0 = nwell[3] + 9.0
+    x_q2 = inner_x0 + 0.6
+    x_f = x_q2 + 3.5
+    q2 = fingers(core, x_q2, ny0, w, ["copy_g"], ["VSS", "copy_s"])
+    follower = fingers(core, x_f, ny0, w, ["copy_d"], ["mirror_g", "VDD"])
+    ring_n = (x_q2 - RING_X, ny0 - RING_Y, x_f + row_width(1) + RING_X, ny0 + w + RING_Y)
+    ring(core, *ring_n, "p")
+    y = ny0 + bus_levels(w, 3)[0]
+    bus(core, q2, "VSS", y, ring_n[0], x_q2 + SD)
+    core.via1(ring_n[0], y - 0.3, ring_n[0] + TAP_W, y + 0.3)
+
+    # PMOS MIRROR
+    # Two rows of two-finger units in one n-well, the diode's units spread between the output's.
+    diode, output = sizes["mirror_units"]
+    units = diode + output
+    per_row = (units + 1) // 2
+    rows = [["M"] * per_row, ["M"] * (units - per_row)]
+    spots = [(0, 2), (0, per_row - 3), (1, (units - per_row) // 2)]
+    for row, spot in spots[:diode]:
+        rows[row][spot] = "D"
+    ml, mw = sizes["mirror_l"], sizes["mirror_w"]
+    px0 = cx_bottom[0] + 1.1
+    py0 = cx_bottom[3] + 1.0 + RING_Y
+    levels = bus_levels(mw, 3)
+    mirror_rows = []
+    y = py0
+    for order in rows:
+        columns = ["VDD"]
+        for unit in order:
+            columns += ["copy_d" if unit == "D" else "VBR", "VDD"]
+        dev = fingers(core, px0, y, mw, ["mirror_g"] * (2 * len(order)), columns, straps=True,
+                      length=ml, kind="p")
+        x1 = dev["box"][2]
+        box = (px0 - RING_X, y - RING_Y, x1 + RING_X, y + mw + RING_Y)
+        ring(core, *box, "n")
+        for net, level in zip(("VDD", "copy_d", "VBR"), levels):
+            bus(core, dev, net, y + level, box[0] if net == "VDD" else px0, box[2] if net == "VDD" else x1)
+        core.via1(box[0], y + levels[0] - 0.3, box[0] + TAP_W, y + levels[0] + 0.3)
+        core.via1(box[2] - TAP_W, y + levels[0] - 0.3, box[2], y + levels[0] + 0.3)
+        mirror_rows.append((dev, box))
+        y = box[3] - TAP_W + RING_Y
+    core.box(NWELL, px0 - RING_X - 0.2, py0 - RING_Y - 0.2, x1 + RING_X + 0.2, box[3] + 0.2)
+    for (low, _), (high, _) in zip(mirror_rows, mirror_rows[1:]):
+        y_a, y_b = low["box"][3] + NEAR, high["box"][1] - NEAR
+        half = (BAR - 0.08) / 2
+        core.via1(px0 - 0.55, y_a - half, px0, y_a + half)
+        core.via1(px0 - 0.55, y_b - half, px0, y_b + half)
+        core.box(MET2, px0 - 0.55, y_a - half, px0, y_b + half)
+    x_vbr_riser = px0 + 1.0
+    x_cd_riser = px0 + 2.6
+    for dev, box in mirror_rows:
+        yb = dev["box"][1]
+        core.via2(x_vbr_riser - M3_W / 2, yb + levels[2] - 0.3, x_vbr_riser + M3_W / 2, yb + levels[2] + 0.3)
+        core.via2(x_cd_riser - M3_W / 2, yb + levels[1] - 0.3, x_cd_riser + M3_W / 2, yb + levels[1] + 0.3)
+    first_box = mirror_rows[0][0]["box"]
+    y_cd = first_box[1] - RING_Y - 0.2 + 0.4
+    y_top = mirror_rows[-1][1][3] + 2.5
+
+    # VBR
+    core.hwire(MET2, y_vbr, sizes["tail_w"] / 2 + TAIL_VIA, x_vbr + M3_W / 2, M2_W)
+    core.via2(x_vbr - M3_W / 2, y_vbr - 0.3, x_vbr + M3_W / 2, y_vbr + 0.3)
+    core.vwire(MET3, x_vbr, y_vbr - 0.3, y_top + 0.3, M3_W)
+    core.via2(x_vbr - M3_W / 2, y_top - 0.3, x_vbr + M3_W / 2, y_top + 0.3)
+    core.hwire(MET2, y_top, x_vbr, x_vbr_riser + M3_W / 2, M2_W)
+    core.via2(x_vbr_riser - M3_W / 2, y_top - 0.3, x_vbr_riser + M3_W / 2, y_top + 0.3)
+    core.vwire(MET3, x_vbr_riser, first_box[1] + levels[2] - 0.3, y_top + 0.3, M3_W)
+
+    # COPY_D: Q1 copy's drain, follower gate, diode side of the mirror, C_x
+    x_cd = d1x + row_width(1) + RING_X + 0.9
+    yq = d1y + levels[2]
+    bus(core, q1, "copy_d", yq, d1x, x_cd + M3_W / 2)
+    core.via2(x_cd - M3_W / 2, yq - 0.3, x_cd + M3_W / 2, yq + 0.3)
+    fbar = follower["segments"]["bot"][0][1]
+    y_fg = (fbar[1] + fbar[3]) / 2
+    core.vwire(MET3, x_cd, yq - 0.3, y_fg + 0.2, M3_W)
+    core.via1(fbar[0], fbar[1] + 0.04, fbar[2], fbar[3] - 0.04)
+    core.box(MET2, fbar[0], fbar[1] + 0.04, x_cd + M3_W / 2, fbar[3] - 0.04)
+    core.via2(x_cd - M3_W / 2, fbar[1], x_cd + M3_W / 2, fbar[3])
+    core.via3(x_cd - M3_W / 2, y_cd - 0.4, x_cd + M3_W / 2, y_cd + 0.4)
+    core.hwire(MET4, y_cd, x_cd - M3_W / 2, x_cd_riser + M3_W / 2, M3_W)
+    core.via3(x_cd_riser - M3_W / 2, y_cd - 0.4, x_cd_riser + M3_W / 2, y_cd + 0.4)
+    core.vwire(MET3, x_cd_riser, y_cd - 0.4, mirror_rows[-1][0]["box"][1] + levels[1] + 0.3, M3_W)
+    core.vwire(MET4, x_cd_riser, cx_top[3] - 1.0, y_cd + 0.4, M3_W)
+
+    # COPY_S: Q2 copy's drain to the Q1 copy's source and body
+    x_cs = d1x - 0.41
+    yq = d1y + levels[0]
+    core.via1(inner[0], yq - 0.3, inner[0] + TAP_W, yq + 0.3)
+    bus(core, q1, "copy_s", yq, inner[0], max(x_cs + M3_W / 2, d1x + SD))
+    core.via2(x_cs - M3_W / 2, yq - 0.3, x_cs + M3_W / 2, yq + 0.3)
+    yq2 = ny0 + levels[1]
+    bus(core, q2, "copy_s", yq2, x_q2, x_cs + M3_W / 2)
+    core.via2(x_cs - M3_W / 2, yq2 - 0.3, x_cs + M3_W / 2, yq2 + 0.3)
+    core.vwire(MET3, x_cs, d1y + levels[0] - 0.3, yq2 + 0.3, M3_W)
+
+    # COPY_G: R_q's top, C_q's top plate, Q2 copy's gate
+    x_cg = x_rq + 5.7
+    y_cg = rq[1][1] + 0.4
+    core.via1(rq[1][0], y_cg - 0.3, rq[1][2], y_cg + 0.3)
+    core.hwire(MET2, y_cg, rq[1][0], x_cg, M2_W)
+    core.via2(x_cg - M3_W / 2, y_cg - 0.3, x_cg + M3_W / 2, y_cg + 0.3)
+    gbar = q2["segments"]["bot"][0][1]
+    y_g2 = (gbar[1] + gbar[3]) / 2
+    y_plate = cq_top[1] + sizes["cq_side"] / 2
+    core.vwire(MET3, x_cg, y_plate - 0.4, y_g2 + 0.2, M3_W)
+    core.via3(x_cg - M3_W / 2, y_plate - 0.4, x_cg + M3_W / 2, y_plate + 0.4)
+    core.hwire(MET4, y_plate, x_cg, cq_top[0] + 1.0, M3_W)
+    core.via1(gbar[0], gbar[1] + 0.04, gbar[2], gbar[3] - 0.04)
+    core.box(MET2, x_cg - M3_W / 2, gbar[1] + 0.04, gbar[2], gbar[3] - 0.04)
+    core.via2(x_cg - M3_W / 2, gbar[1], x_cg + M3_W / 2, gbar[3])
+
+    # MIRROR GATE: R_f's end, follower source, the mirror's bars
+    y_mg = first_box[1] - NEAR
+    core.vwire(MET3, x_mg, y_low - 0.3, y_mg + 0.3, M3_W)
+    core.via2(x_mg - M3_W / 2, y_mg - 0.3, x_mg + M3_W / 2, y_mg + 0.3)
+    core.hwire(MET2, y_mg, x_mg, px0, bar_height := BAR - 0.08)
+    core.via1(px0 - 0.55, y_mg - bar_height / 2, px0, y_mg + bar_height / 2)
+    x_fs = x_f + SD / 2
+    x_mgf = d1x + 1.19
+    yf = ny0 + levels[0]
+    bus(core, follower, "mirror_g", yf, x_mgf - M3_W / 2, x_fs + 0.13)
+    core.via2(x_mgf - M3_W / 2, yf - 0.3, x_mgf + M3_W / 2, yf + 0.3)
+    core.vwire(MET3, x_mgf, y_mg - 0.3, yf + 0.3, M3_W)
+    core.via2(x_mgf - M3_W / 2, y_mg - 0.3, x_mgf + M3_W / 2, y_mg + 0.3)
+
+    # VDD: the mirror's ring, the follower's drain, the Q1 copy's n-well
+    y_vdd = mirror_rows[0][1][3] - TAP_W / 2
+    core.hwire(MET2, y_vdd, x_vdd - M3_W / 2, mirror_rows[0][1][0] + TAP_W, M2_W)
+    core.via2(x_vdd - M3_W / 2, y_vdd - 0.3, x_vdd + M3_W / 2, y_vdd + 0.3)
+    core.via1(mirror_rows[0][1][0], y_vdd - 0.3, mirror_rows[0][1][0] + TAP_W, y_vdd + 0.3)
+    x_v = x_cd + 2.4
+    yf = ny0 + levels[2]
+    bus(core, follower, "VDD", yf, x_f, x_v + M3_W / 2)
+    core.via2(x_v - M3_W / 2, yf - 0.3, x_v + M3_W / 2, yf + 0.3)
+    y_well = taps[3] - TAP_W / 2
+    core.hwire(MET2, y_well, taps[2] - TAP_W, x_v + M3_W / 2, M2_W)
+    core.via1(taps[2] - TAP_W, y_well - 0.3, taps[2], y_well + 0.3)
+    core.via2(x_v - M3_W / 2, y_well - 0.3, x_v + M3_W / 2, y_well + 0.3)
+    core.vwire(MET3, x_v, y_well - 0.3, yf + 0.3, M3_W)
+    core.via2(x_v - M3_W / 2, y_vdd - 0.3, x_v + M3_W / 2, y_vdd + 0.3)
+
+    # VB_CG to the Q1 copy's gate, up a trunk right of Q4
+    x_cg_trunk = -xq1 + 6.0
+    gbar = q1["segments"]["bot"][0][1]
+    y_g1 = (gbar[1] + gbar[3]) / 2
+    core.hwire(MET2, y_vbcg, -xq1, x_cg_trunk + M3_W / 2, M2_W)
+    core.via2(x_cg_trunk - M3_W / 2, y_vbcg - 0.3, x_cg_trunk + M3_W / 2, y_vbcg + 0.3)
+    core.vwire(MET3, x_cg_trunk, y_vbcg - 0.3, y_g1 + 0.2, M3_W)
+    core.via2(x_cg_trunk - M3_W / 2, gbar[1], x_cg_trunk + M3_W / 2, gbar[3])
+    core.via1(gbar[0], gbar[1] + 0.04, gbar[2], gbar[3] - 0.04)
+    core.box(MET2, x_cg_trunk - M3_W / 2, gbar[1] + 0.04, gbar[2], gbar[3] - 0.04)
+    core.box(MET3, cq_bottom[2], cq_bottom[1], cx_bottom[0], cq_bottom[1] + 1.0)
+    return max(box[3], y_top + 0.3), cx_bottom, ring_n
+
+
 def draw(sizes=SIZES):
     core = Core("copmix_mixer")
     q_units = sizes["q_nf"] // 2
-    q_w, sw_w, tail_w = sizes["q_w"], sizes["sw_w"], sizes["tail_w"]
+    q_w, sw_w = sizes["q_w"], sizes["sw_w"]
 
     # Q2 AND Q3 COMMON CENTROID
     x_in = -row_width(2 * q_units * 2 + 2) / 2 - RING_X - 1.2 - M3_W / 2
@@ -412,6 +686,10 @@ def draw(sizes=SIZES):
     core.vwire(MET3, -x_in, 0, q_w, M3_W)
     core.label(MET3, x_in, q_w / 2, "IN")
     core.label(MET3, -x_in, q_w / 2, "MB")
+    bar = mirror_dev["segments"]["top"][1][1]
+    x_riser = -x_in + M3_W + 0.375
+    core.box(MET2, bar[2] - 0.5, bar[1] + 0.04, x_riser + M3_W / 2, bar[3] - 0.04)
+    core.via2(x_riser - M3_W / 2, bar[1], x_riser + M3_W / 2, bar[3])
 
     # VB_CG LINE
     y_vbcg = -RING_Y - WELL - 1.2
@@ -466,39 +744,46 @@ def draw(sizes=SIZES):
             view.via3(x_sa - M3_W / 2, y - M3_W / 2, x_sa + M3_W / 2, y + M3_W / 2)
             cs_bottoms[sign] = bottom
 
-    # TAILS
-    # T_A and T_B share the centroid's top tap strip, in the substrate like Q2 and Q3.
-    tail_y = gy1 - TAP_W + RING_Y
+    # TAIL BIAS RESISTOR
+    # The R_bt segments step right from VBR's end, joined on met1 at alternate ends, over C_SA. With an
+    # even count VBT leaves from the last bottom head too, above VBR's line.
     x_rt = x_rd - 2.5
     x_vbt = x_rt + 0.9
-    # A narrower pair keeps the centroid's ring width, so the shared strip's contacts line up.
-    y = tail_y
-    for order in centroid_rows(sizes["tail_nf"] // 2):
-        tail_dev, tail_ring = matched_pair(core, y, tail_w, order, "SA", "SB", x_sa, -x_sa, "VBT", x_vbt, gx1 - gx0)
-        y = tail_ring[3] - TAP_W + RING_Y
-    bar = tail_dev["segments"]["top"][1][1]
-    y_vbt = (bar[1] + bar[3]) / 2
-    core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, bar[3] - bar[1] - 0.08)
-    core.via2(-x_vbt - M3_W / 2, bar[1], -x_vbt + M3_W / 2, bar[3])
-    core.label(MET2, 0, y_vbt, "VBT")
-
-    # TAIL BIAS RESISTOR
-    # The R_bt segments step right from IN's end, joined on met1 at alternate ends, over C_SA. With an
-    # even count VBT leaves from the last bottom head too, above IN's strap.
     count = sizes["rt_segments"]
     y_rt = (cs_bottoms[1][3] if cs_bottoms else 2 * 2.2 + sizes["rd_l"]) + 0.5
+    y_vbr = y_rt + 0.3
     segments = [resistor(core, x_rt - 2.2 * (count - 1 - k), y_rt, sizes["rt_w"], sizes["rt_l"])
                 for k in range(count)]
-    strap(core, segments[0][0], y_rt + 0.3, x_in)
-    core.vwire(MET3, x_in, q_w, y_rt + 0.6, M3_W)
+    head = segments[0][0]
+    core.via1(head[0], y_vbr - 0.3, head[2], y_vbr + 0.3)
     for k in range(count - 1):
         near, far = segments[k][1 - k % 2], segments[k + 1][1 - k % 2]
         core.box(MET1, near[0], near[1], far[2], near[3])
     head = segments[-1][count % 2]
-    y = head[1] + 1.2 if count % 2 == 0 else (head[1] + head[3]) / 2
-    core.via1(head[0], y - 0.3, head[2], y + 0.3)
-    core.hwire(MET2, y, head[0], x_vbt, M2_W)
-    core.via2(x_vbt - M3_W / 2, y - 0.3, x_vbt + M3_W / 2, y + 0.3)
+    y_bt = head[1] + 1.2 if count % 2 == 0 else (head[1] + head[3]) / 2
+    core.via1(head[0], y_bt - 0.3, head[2], y_bt + 0.3)
+    core.hwire(MET2, y_bt, head[0], x_vbt, M2_W)
+    core.via2(x_vbt - M3_W / 2, y_bt - 0.3, x_vbt + M3_W / 2, y_bt + 0.3)
+
+    # TAILS
+    # T_A, T_B and the replica unit T_r stand as one column of horizontal fingers across the axis, so every
+    # finger's centre is on it. T_r's drain and gate sit on VBR's line, the tails follow in A B A B A B
+    # drain order, and their gate bars run down to the VBT line under the column.
+    y_vbt, y_exit, tail_ring = tail_column(core, y_vbr, sizes)
+    core.hwire(MET2, y_vbt, x_vbt - M3_W / 2, -x_vbt + M3_W / 2, M2_W)
+    core.label(MET2, 0, y_vbt, "VBT")
+    x_tv = sizes["tail_w"] / 2 + TAIL_VIA
+    core.hwire(MET2, y_vbr, segments[0][0][0], -x_tv, M2_W)
+    core.label(MET2, -x_tv - 1.0, y_vbr, "VBR")
+    for sign, view in ((1, core), (-1, core.mirrored())):
+        view.via2(x_vbt - M3_W / 2, y_vbt - 0.3, x_vbt + M3_W / 2, y_vbt + 0.3)
+        view.hwire(MET2, y_exit, x_sa - M3_W / 2, -1.4, M2_W)
+        view.via2(x_sa - M3_W / 2, y_exit - 0.3, x_sa + M3_W / 2, y_exit + 0.3)
+    for x in (-tail_ring[2] + TAP_W / 2, tail_ring[2] - TAP_W / 2):
+        core.vwire(MET1, x, gy1 - TAP_W, tail_ring[1] + TAP_W, 0.3)
+
+    # TAIL BIAS REPLICA
+    replica_top, cx_bottom, ring_n = replica(core, sizes, x_riser, (bar[1] + bar[3]) / 2, y_vbr, -x_da, x_vdd, y_vbcg, xq1)
 
     # SWITCH PAIRS, ISOLATED WELLS
     # Pair A holds M1 (GP, drain_p) and M2 (GN, drain_n) in alternate two-finger units, pair B
@@ -509,7 +794,7 @@ def draw(sizes=SIZES):
     x_lo = 3.0                      # GP and GN trunks, one each side of the axis
     sw_width = row_width(2 * sizes["sw_nf"])
     xs1 = -(x_lo + M3_W / 2 + 1.0 + WELL + RING_X)
-    ys0 = tail_ring[3] + 3.0 + WELL + RING_Y_SW
+    ys0 = max(tail_ring[3], y_exit + 0.3) + 3.0 + WELL + RING_Y_SW
     source_low, level_low, level_high, source_high = bus_levels(sw_w, 4)
     pair = {1: ("SA", "IFP", "IFN"), -1: ("SB", "IFN", "IFP")}
     lines = {"top": {"GP": ys0 + sw_w + NEAR, "GN": ys0 + sw_w + FAR},
@@ -622,7 +907,7 @@ def draw(sizes=SIZES):
         view.vwire(MET3, x_rs, high[1], high[1] + 2.0, M3_W)
         view.label(MET3, x_rs, high[1] + 1.4, "IFP" if sign == 1 else "IFN")
         x_cif = x_vbt - max(sizes["rt_w"] / 2 + 0.2, 0.64) - 3.0 - if_side
-        bottom, top = mim(view, x_cif, y_if + 2.0 - if_side, if_side)
+        bottom, top = mim(view, x_cif, max(y_if + 2.0 - if_side, replica_top + 1.5), if_side)
         bottoms[sign] = bottom
         view.hwire(MET4, y_if, top[2] - 1.0, -2.0, M3_W)
     core.hwire(MET2, y_vdd, x_vdd - M3_W / 2, -x_vdd + M3_W / 2, M2_W)
@@ -658,7 +943,7 @@ def draw(sizes=SIZES):
     x_right = x_cc - 1.0 - 0.5 - 1.0
     ct_bottoms = {}
     for sign, view in ((1, core), (-1, core.mirrored())):
-        view.vwire(MET3, x_vbt, y_top + 1.4, y_vbt + 0.3, M3_W)
+        view.vwire(MET3, x_vbt, y_top + 1.4, max(y_vbt, y_bt) + 0.3, M3_W)
         view.via3(x_vbt - M3_W / 2, y_top + 1.4, x_vbt + M3_W / 2, y_top + 1.4 + M3_W)
         view.vwire(MET4, x_vbt, y_top - 0.9, y_top + 1.4 + M3_W, M3_W)
         view.hwire(MET4, y_top - 0.5, x_right - 1.0, x_vbt, M3_W)
@@ -677,6 +962,15 @@ def draw(sizes=SIZES):
             y = (bottom[1] + bottom[3]) / 2
             view.hwire(MET3, y, -ox1, bottom[0], 2.0)
             view.stack(1, 3, -ox1, y - 1.0, -ox1 + TAP_W, y + 1.0)
+    y = (cx_bottom[1] + cx_bottom[3]) / 2
+    core.hwire(MET3, y, cx_bottom[2], ox1, 2.0)
+    core.stack(1, 3, ox1 - TAP_W, y - 1.0, ox1, y + 1.0)
+
+    # the replica's p-tap ring up to C_IF's bottom plate
+    x = (ring_n[0] + ring_n[2]) / 2
+    y = bottoms[-1][1] + 0.45
+    core.vwire(MET1, x, ring_n[3] - TAP_W, y + 0.35, 0.6)
+    core.stack(1, 3, x - M3_W / 2, y - 0.35, x + M3_W / 2, y + 0.35)
     core.vwire(MET3, 0, oy0, y_cg, 2.0)
     core.stack(1, 3, -1.0, oy0, 1.0, oy0 + TAP_W)
     return core

@@ -120,13 +120,15 @@ class Core:
         return net.name if net is not None else None
 
     def fingers(self):
-        """Every gate finger as (x, y, width, gate net, the two source and drain nets)."""
+        """Every gate finger as (x, y, width, gate net, its source and drain nets)."""
         found = []
         for polygon in self.gates.each():
             box = polygon.bbox().to_dtype(self.dbu)
             x, y = box.center().x, box.center().y
-            sides = {self.net_at("sd", box.left - 0.05, y), self.net_at("sd", box.right + 0.05, y)}
-            found.append((x, y, box.height(), self.net_at("poly", x, y), sides))
+            # source and drain lie either side of the gate, across a vertical or a horizontal finger
+            probes = ((box.left - 0.05, y), (box.right + 0.05, y), (x, box.bottom - 0.05), (x, box.top + 0.05))
+            sides = {self.net_at("sd", px, py) for px, py in probes} - {None}
+            found.append((x, y, max(box.width(), box.height()), self.net_at("poly", x, y), sides))
         return found
 
     def devices(self):
