@@ -23,7 +23,7 @@ SIZES = {
     "rg_w": 0.35,         # gate bias resistors, res_high_po
     "rg_l": 21.0,
     "rs_w": 2.85,         # IF series resistors, res_high_po
-    "rs_l": 1.0,
+    "rs_l": 8.5,
     "rt_w": 0.35,         # tail bias resistor segments, res_high_po
     "rt_l": 52.0,
     "rt_segments": 4,
