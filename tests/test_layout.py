@@ -120,7 +120,7 @@ class Core:
         return net.name if net is not None else None
 
     def fingers(self):
-        """Every gate finger as (x, y, width, gate net, its source and drain nets)."""
+        """Every gate finger as (x, y, width, gate net, its source and drain nets, gate box)."""
         found = []
         for polygon in self.gates.each():
             box = polygon.bbox().to_dtype(self.dbu)
@@ -128,7 +128,7 @@ class Core:
             # source and drain lie either side of the gate, across a vertical or a horizontal finger
             probes = ((box.left - 0.05, y), (box.right + 0.05, y), (x, box.bottom - 0.05), (x, box.top + 0.05))
             sides = {self.net_at("sd", px, py) for px, py in probes} - {None}
-            found.append((x, y, max(box.width(), box.height()), self.net_at("poly", x, y), sides))
+            found.append((x, y, max(box.width(), box.height()), self.net_at("poly", x, y), sides, box))
         return found
 
     def devices(self):
@@ -221,11 +221,10 @@ def check_balance(table):
 def shifted(layout, fingers, dx):
     """Moves every shape inside the box of the given fingers (grown by 1.5 um) by dx um."""
     cell = layout.top_cell()
-    left = min(f[0] for f in fingers) - 1.5
-    right = max(f[0] for f in fingers) + 1.5
-    low = min(f[1] - f[2] / 2 for f in fingers) - 1.5
-    high = max(f[1] + f[2] / 2 for f in fingers) + 1.5
-    box = db.DBox(left, low, right, high).to_itype(layout.dbu)
+    box = db.DBox()
+    for finger in fingers:
+        box += finger[5]
+    box = box.enlarged(1.5, 1.5).to_itype(layout.dbu)
     move = db.Trans(db.Vector(int(round(dx / layout.dbu)), 0))
     for index in layout.layer_indexes():
         shapes = cell.shapes(index)
@@ -290,6 +289,14 @@ def test_shifted_centroid_fails(gds, table):
     check_devices(moved, sizes_from_cells())
     with pytest.raises(AssertionError):
         check_on_axis(moved, ("XQ2", "XQ3"))
+
+
+def test_shifted_tails_fail(gds, table):
+    layout = shifted(read(gds), table["XTa"] + table["XTb"], 0.2)
+    moved = Core(layout).devices()
+    check_devices(moved, sizes_from_cells())
+    with pytest.raises(AssertionError):
+        check_on_axis(moved, ("XTa", "XTb"))
 
 
 def test_shifted_branch_fails(gds, table):
