@@ -497,7 +497,7 @@ def replica(core, sizes, x_in, y_in, y_vbr, x_vbr, x_vdd, y_vbcg, xq1):
     x_cx = cq_bottom[2] + 0.4 + 1.0
     cx_bottom, cx_top = mim(core, x_cx, y0 + 1.0, sizes["cx_side"])
 
-    # R_f's ends: mirror gate up the channel between the halves' neighbours, VSS onto C_q's bottom plate
+    # R_f's ends: the mirror gate climbs on met3 between the two halves, VSS goes onto C_q's bottom plate
     x_mg = x_rq + 3.3
     y_low = y_vbr + 1.3
     core.via1(rf[0][0][0], y_low - 0.3, rf[0][0][2], y_low + 0.3)
@@ -632,7 +632,8 @@ def replica(core, sizes, x_in, y_in, y_vbr, x_vbr, x_vdd, y_vbcg, xq1):
     y_mg = first_box[1] - NEAR
     core.vwire(MET3, x_mg, y_low - 0.3, y_mg + 0.3, M3_W)
     core.via2(x_mg - M3_W / 2, y_mg - 0.3, x_mg + M3_W / 2, y_mg + 0.3)
-    core.hwire(MET2, y_mg, x_mg, px0, bar_height := BAR - 0.08)
+    bar_height = BAR - 0.08
+    core.hwire(MET2, y_mg, x_mg, px0, bar_height)
     core.via1(px0 - 0.55, y_mg - bar_height / 2, px0, y_mg + bar_height / 2)
     x_fs = x_f + SD / 2
     x_mgf = d1x + 1.19
