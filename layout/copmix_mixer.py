@@ -12,7 +12,7 @@ SIZES = {
     "q_w": 4.0,           # finger width of Q1 to Q4
     "tail_nf": 5,         # T_A and T_B, and the replica unit T_r of one finger
     "tail_w": 4.0,
-    "tail_l": 1.0,
+    "tail_l": 2.0,
     "sw_nf": 10,          # M1 to M4
     "sw_w": 4.0,
     "gate_l": 0.15,
