@@ -92,6 +92,15 @@ datasheet: setup
 block-power: setup gds
 	signoff sim benches/records.toml block_power --corner tt --samples 0
 
+# WELL JUNCTION STAND-IN
+# The chain at every corner and at 0.4, 0.9 and 2.45 GHz with the p-well junction capacitance that the
+# extraction leaves out added on IN, MB, SA and SB, outside CI. It stands in for the missing diode device.
+.PHONY: well-standin
+
+well-standin: setup gds
+	signoff sim benches/records.toml chain_well --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 4 \
+	  --at frf=4e8,9e8,2.45e9
+
 # S-PARAMETERS
 # The LNA's two-port and the receiver's input from 0.1 to 10 GHz at tt, outside CI. The Touchstone
 # files are copied from the run folder to build/sparams.
