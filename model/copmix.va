@@ -18,6 +18,10 @@ module copmix_model(rf_in, lna_out, lo_p, lo_n, if_p, if_n);
     parameter real c3q = 0;                         // 1/V^2, in quadrature
     parameter real f_fit = 2.45e9 from (0:inf);     // Hz
 
+    // COMPRESSION
+    parameter real v_limit = 1k from (0:inf);       // V, at the mixer input
+    parameter real limit_order = 3 from [1:inf);    // sharpness of the limit
+
     // LO PATH
     parameter real r_lo = 50 from (0:inf);          // ohm, each pin to ground
     parameter real lo_limit = 1 from (0:inf);       // V, differential
@@ -29,7 +33,7 @@ module copmix_model(rf_in, lna_out, lo_p, lo_n, if_p, if_n);
     parameter real r_if = 1k from (0:inf);          // ohm, each side
     parameter real c_if = 1p from [0:inf);          // F, each side, without the load outside
 
-    real x, y, commutation, i_if;
+    real x, y, z, commutation, i_if;
 
     analog begin
         // LNA
@@ -44,6 +48,10 @@ module copmix_model(rf_in, lna_out, lo_p, lo_n, if_p, if_n);
         x = V(lna_out);
         y = x + c3i * x * x * x + c3q * x * x * ddt(x) / (`M_TWO_PI * f_fit);
 
+        // COMPRESSION
+        // A limit with no third-order term, so the cubic alone sets the small-signal intercept
+        z = y / pow(1 + pow(y * y / (v_limit * v_limit), limit_order), 0.5 / limit_order);
+
         // LO BUFFER AND QUAD
         I(lo_p) <+ V(lo_p) / r_lo;
         I(lo_n) <+ V(lo_n) / r_lo;
@@ -51,7 +59,7 @@ module copmix_model(rf_in, lna_out, lo_p, lo_n, if_p, if_n);
         commutation = tanh(V(lo_gate) / v_switch);
 
         // IF
-        i_if = gm_mix * y * commutation;
+        i_if = gm_mix * z * commutation;
         I(if_p) <+ -i_if / 2 + V(if_p) / r_if + c_if * ddt(V(if_p));
         I(if_n) <+ i_if / 2 + V(if_n) / r_if + c_if * ddt(V(if_n));
     end

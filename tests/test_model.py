@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from copmix import cubic, model, spectrum, twotone
+from copmix import compression, cubic, model, spectrum, twotone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -171,3 +171,114 @@ def test_bench_outside_signoff_fails(tmp_path):
                        timeout=60)
     assert p.returncode != 0
     assert "SIGNOFF_DIR" in p.stderr
+
+
+# MIXER CORE RUNS
+
+def write_mixer_runs(folder, gm=3.7e-3, r_if=970.0, capacitance=3.1e-12, steered=(5.5e-3, -5.3e-3), dt=5e-12):
+    """Run files of the mixer core alone with a set IF transconductance, IF admittance and steered currents."""
+    from test_post import write_table
+    frf, flo, fif = 2.45e9, 2.43e9, 20e6
+    (folder / "mixer_rest.par").write_text("vb_sw 1.46\nin_dc 0.69\nif_dc 1.46\n")
+    v_in = 0.98 + 0.05j
+    for stem, g in zip(("mixer_up", "mixer_down"), steered):
+        current = g * v_in
+        write_table(folder / f"{stem}.txt", {"frequency": [frf], "in_re": [v_in.real], "in_im": [v_in.imag],
+                                             "p_re": [current.real / 2], "p_im": [current.imag / 2],
+                                             "n_re": [-current.real / 2], "n_im": [-current.imag / 2]})
+    t = np.arange(round(250e-9 / dt) + 1) * dt
+    tone = 0.01 * np.cos(2 * np.pi * frf * t + 0.4)
+    current = gm * 0.01 * np.cos(2 * np.pi * fif * t - 1.1)
+    lo = 2e-4 * np.cos(2 * np.pi * 2 * flo * t)
+    write_table(folder / "mixer_gm.txt", {"time": t, "vin": 0.69 + tone, "drain_p": 1e-4 + lo + current / 2,
+                                          "drain_n": 1e-4 + lo - current / 2})
+    (folder / "mixer_gm.par").write_text(f"frf {frf}\nflo {flo}\n")
+    impedance = 1 / (1 / r_if + 2j * np.pi * fif * capacitance)
+    voltage = impedance * -2j * 10e-6          # a 10 uA sine into each drain, opposite
+    difference = abs(voltage) * np.cos(2 * np.pi * fif * t + np.angle(voltage))
+    write_table(folder / "mixer_if.txt", {"time": t, "ifp": 1.4 + difference / 2, "ifn": 1.4 - difference / 2})
+    (folder / "mixer_if.par").write_text(f"fif {fif}\ntest 1e-05\n")
+
+
+def test_mixer_core_figures(tmp_path):
+    write_mixer_runs(tmp_path)
+    figures = model.mixer_figures(tmp_path)
+    assert figures["gm"] == pytest.approx(3.7e-3, rel=1e-4)
+    assert figures["gm_steered"] == pytest.approx(5.4e-3, rel=1e-6)
+    assert figures["r_if"] == pytest.approx(970.0, rel=1e-3)
+    assert figures["if_capacitance"] == pytest.approx(3.1e-12, rel=1e-3)
+    assert figures["vb_sw"] == 1.46
+
+
+@pytest.mark.parametrize("r_if, capacitance", [(1200.0, 2.0e-12), (800.0, 4.0e-12)])
+def test_mixer_core_admittance_in_both_orders(tmp_path, r_if, capacitance):
+    write_mixer_runs(tmp_path, r_if=r_if, capacitance=capacitance)
+    figures = model.mixer_figures(tmp_path)
+    assert figures["r_if"] == pytest.approx(r_if, rel=1e-3)
+    assert figures["if_capacitance"] == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_mixer_core_steered_one_way_only_commutates_nothing(tmp_path):
+    write_mixer_runs(tmp_path, steered=(5e-3, 5e-3))
+    assert model.mixer_figures(tmp_path)["gm_steered"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("missing", ["mixer_rest.par", "mixer_down.txt", "mixer_gm.par", "mixer_if.txt"])
+def test_mixer_core_with_a_missing_run_fails(tmp_path, missing):
+    write_mixer_runs(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises((ValueError, OSError)):
+        model.mixer_figures(tmp_path)
+
+
+def test_mixer_core_with_a_cut_table_fails(tmp_path):
+    write_mixer_runs(tmp_path)
+    path = tmp_path / "mixer_gm.txt"
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(ValueError, match="cut short|fields"):
+        model.mixer_figures(tmp_path)
+
+
+def test_commutation_fundamental():
+    lo = {"pin_share": 0.5, "lo_limit": 0.8, "lo_gain": 4.0}
+    # a hard-switched quad gives the square wave's 4/pi, a soft one the slope of the tanh
+    assert model.commutation_fundamental(lo, 0.2, 1e-4) == pytest.approx(4 / math.pi, rel=1e-3)
+    assert model.commutation_fundamental(dict(lo, lo_limit=100.0), 0.01, 10.0) == pytest.approx(4.0 * 0.01 / 10.0,
+                                                                                              rel=1e-3)
+
+
+def test_gate_peak_follows_the_lo_fit():
+    lo = {"pin_share": 0.5, "lo_limit": 0.8, "lo_gain": 4.0}
+    assert model.gate_peak(lo, 0.2) == pytest.approx(0.8 * math.tanh(4.0 * 0.2 / 0.8))
+    assert model.gate_peak(dict(lo, lo_limit=100.0), 0.01) == pytest.approx(4.0 * 0.01, rel=1e-6)
+
+
+# CUBIC AND LIMIT TOGETHER
+
+@pytest.mark.parametrize("scale", [1.0, 10.0])
+def test_fit_terms_recover_the_set_cubic_and_limit(scale):
+    c3i, c3q, v_limit, order = -0.5, 26.0, 0.35, 4.0
+    levels = np.array([model.emf(p) for p in model.SWEEP_LEVELS_DBM])
+    gains = scale * 12 * np.exp(0.7j) * np.array([compression.describing_gain(TO_MIXER * v, c3i, c3q, v_limit, order)
+                                                  for v in levels])
+    c3, k, residual, limit = model.fit_terms(levels, gains, TO_MIXER, len(model.FIT_LEVELS_DBM))
+    assert c3 == pytest.approx((c3i, c3q), rel=0.02, abs=0.05)
+    assert limit[0] == pytest.approx(v_limit, rel=0.01)
+    assert limit[1] == pytest.approx(order, rel=0.05)
+    assert residual < 1e-5
+
+
+def test_model_compresses_at_the_set_limit(model_run):
+    # the Verilog-A limiter against the describing gain that the fit uses, through the chain's phasor code
+    parameters = dict(MODEL, c3i=0.0, c3q=0.0, v_limit=0.3, limit_order=4.0)
+    levels = (-50.0, -20.0, -16.0, -12.0, -8.0)
+    simulated, expected = [], []
+    for p in levels:
+        if_line, _, vs = model.chain_run(model_run, f"limit_{model.level_name(p)}", model.model_dut(parameters),
+                                         {"frf": FRF, "vs": model.emf(p)}, "test")
+        simulated.append(20 * math.log10(abs(if_line) / vs))
+        expected.append(20 * math.log10(abs(compression.describing_gain(TO_MIXER * model.emf(p), v_limit=0.3,
+                                                                        order=4.0))))
+    change = np.array(simulated) - simulated[0]
+    assert change == pytest.approx(expected, abs=0.02)
+    assert change[-1] < -1.5

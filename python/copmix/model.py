@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from copmix import cubic, ngspice, spectrum, twotone
+from copmix import compression, cubic, ngspice, spectrum, twotone
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -33,6 +33,16 @@ OSDI = Path("build/model/copmix.osdi")
 # conversion-gain check runs there.
 FIT_LEVELS_DBM = (-50.0, -44.0, -36.0, -30.0, -24.0)
 
+# COMPRESSION LEVELS
+# The single-tone sweep goes on to -10 dBm for the limit and the 1 dB compression point. The transistors
+# compress abruptly near -16 dBm at tt, so the steps are 2 dB and the point is interpolated between them.
+COMPRESSION_LEVELS_DBM = (-20.0, -18.0, -16.0, -14.0, -12.0, -10.0)
+SWEEP_LEVELS_DBM = FIT_LEVELS_DBM + COMPRESSION_LEVELS_DBM
+
+# Past about 3 dB of compression the transistors' output falls as the level rises, which no limit follows, so
+# the limit is fitted to the levels that compress less and the 1 dB point lies well inside them.
+LIMIT_FIT_DB = 3.0
+
 MODEL_TWO_TONE_DBM = tuple(float(p) for p in range(-50, -18, 2))
 
 # LO BUFFER RUNS
@@ -40,6 +50,7 @@ MODEL_TWO_TONE_DBM = tuple(float(p) for p in range(-50, -18, 2))
 # within a nanosecond, so the fundamentals are taken from 20 ns on.
 LO_LEVELS = (0.1, 0.2, 0.4, 0.8)
 LO_WINDOW = (20e-9, 40e-9)
+LO_CHAIN = 0.2                  # the chain bench's LO, peak EMF a side
 
 CHAIN_CONTROL = """\
 .save v(if_p) v(if_n) v(xdut.lna_out)
@@ -62,13 +73,13 @@ echo "tstop $&tstop" >> {stem}.par
 """
 
 LO_CONTROL = """\
-.save v(lo_p) v(lo_n) v(xdut.lo_bp) v(xdut.lo_bn)
+.save v(lo_p) v(lo_n) v(xdut.xmixer.{gate_p}) v(xdut.xmixer.{gate_n})
 .control
 set num_threads=1
 tran 5p {tstop:g} 0 $&tmax
 linearize
 let pins = v(lo_p) - v(lo_n)
-let buffer = v(xdut.lo_bp) - v(xdut.lo_bn)
+let buffer = v(xdut.xmixer.{gate_p}) - v(xdut.xmixer.{gate_n})
 set wr_singlescale
 set wr_vecnames
 wrdata {stem}.txt pins buffer
@@ -81,8 +92,6 @@ Vdd vdd 0 {vdd}
 Vrf rf_src 0 dc 0 ac 1
 Rrf rf_src rf_in 50 noisy=0
 """ + ngspice.LO_AT_REST + ngspice.RECEIVER + """\
-Iifp 0 if_p dc 0 ac 0
-Iifn 0 if_n dc 0 ac 0
 .param frf=2.45e9
 .csparam frf={frf}
 """
@@ -93,15 +102,6 @@ BLOCK_CONTROL = """\
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* OPERATING POINT
-op
-let vb_sw = v(xdut.vb_sw)
-let in_dc = v(xdut.lna_out)
-let if_dc = v(if_p)
-echo "vb_sw $&vb_sw" > blocks.par
-echo "in_dc $&in_dc" >> blocks.par
-echo "if_dc $&if_dc" >> blocks.par
 
 * LNA GAIN AND INPUT
 ac lin 1 $&frf $&frf
@@ -115,19 +115,128 @@ wrdata lna_ac.txt rf_re rf_im lna_re lna_im
 noise v(xdut.lna_out) vrf lin 1 $&frf $&frf
 let onoise = noise1.onoise_spectrum
 wrdata lna_noise.txt onoise
-
-* IF IMPEDANCE
-* balanced test current into the IF outputs with the RF source silent
-setplot ac1
-alter @vrf[acmag] = 0
-alter @iifp[acmag] = 1
-alter @iifn[acmag] = -1
-ac dec 50 1e6 1e9
-let z_re = real(v(if_p) - v(if_n))/2
-let z_im = imag(v(if_p) - v(if_n))/2
-wrdata if_impedance.txt z_re z_im
 .endc
 """
+
+# MIXER CORE ALONE
+# The bias block feeds the core, and the LO buffer's outputs are tied to VDD, where its loads hold them.
+# Sources drive the quad's gates about VB_SW. IN is driven through a large capacitor and keeps the DC level
+# that the core sets itself, as behind the LNA's coupling capacitor.
+MIXER_DUT = """\
+Vdd vdd 0 {{vdd}}
+Xbias vb_lna vb_cg vb_sw vb_tail vdd 0 copmix_bias
+Xmixer in vdd vdd if_p if_n vb_cg vb_sw vdd 0 copmix_mixer
+Cifp if_p 0 1p
+Cifn if_n 0 1p
+Egate gate_cm 0 vb_sw 0 1
+.param frf=2.45e9
+.param fif=20e6
+.param flo={{frf-fif}}
+.param tmax={{1/(80*frf)}}
+.csparam frf={{frf}}
+.csparam fif={{fif}}
+.csparam flo={{flo}}
+.csparam tmax={{tmax}}
+"""
+
+# The quad steered statically each way, with the switch drains held at AC ground through 1 F so that the
+# sources read the drain currents.
+MIXER_STEERED = MIXER_DUT + """\
+Vin in_src 0 dc 0 ac 1
+Cin in_src in 100p
+Vgp xmixer.{gate_p} gate_cm dc 0
+Vgn xmixer.{gate_n} gate_cm dc 0
+Vhp xmixer.drain_p hold_p dc 0
+Chp hold_p 0 1
+Vhn xmixer.drain_n hold_n dc 0
+Chn hold_n 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* REST POINT
+op
+let vb_sw = v(vb_sw)
+let in_dc = v(in)
+let if_dc = v(xmixer.drain_p)
+echo "vb_sw $&vb_sw" > mixer_rest.par
+echo "in_dc $&in_dc" >> mixer_rest.par
+echo "if_dc $&if_dc" >> mixer_rest.par
+{steered}
+.endc
+"""
+
+STEERED_RUN = """\
+alter @vgp[dc] = {gate_p:.6g}
+alter @vgn[dc] = {gate_n:.6g}
+ac lin 1 $&frf $&frf
+let in_re = real(v(in))
+let in_im = imag(v(in))
+let p_re = real(i(vhp))
+let p_im = imag(i(vhp))
+let n_re = real(i(vhn))
+let n_im = imag(i(vhn))
+wrdata {stem}.txt in_re in_im p_re p_im n_re n_im
+"""
+
+# SWITCHING CORE
+# The gates are driven by sines of the amplitude that the LO buffer gives there at the chain's LO. With the
+# drains held, a small tone at IN gives the IF current. With the drains free, a balanced test current at the
+# IF gives the admittance at the IF outputs. Both are taken with the quad switching, because each LO half
+# period carries the common sources' charge from one drain to the other, which takes the IF resistance about
+# 15 % under the steered quad's and which no static run shows.
+SWITCHING_GATES = """\
+Vgp xmixer.{gate_p} gate_cm dc 0 sin(0 {half:.6g} {{flo}})
+Vgn xmixer.{gate_n} gate_cm dc 0 sin(0 {minus_half:.6g} {{flo}})
+"""
+
+MIXER_SWITCHING = MIXER_DUT + SWITCHING_GATES + """\
+Vin in_src 0 dc 0 sin(0 {tone:g} {{frf}})
+Cin in_src in 100p
+Vhp xmixer.drain_p hold_p dc 0
+Chp hold_p 0 1
+Vhn xmixer.drain_n hold_n dc 0
+Chn hold_n 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(in) i(vhp) i(vhn)
+tran 5p {tstop:g} 0 $&tmax
+linearize
+let vin = v(in)
+let drain_p = i(vhp)
+let drain_n = i(vhn)
+wrdata mixer_gm.txt vin drain_p drain_n
+echo "frf $&frf" > mixer_gm.par
+echo "flo $&flo" >> mixer_gm.par
+.endc
+"""
+
+MIXER_SWITCHING_IF = MIXER_DUT + SWITCHING_GATES + """\
+Cin in 0 100p
+Iip 0 xmixer.drain_p dc 0 sin(0 {test:g} {{fif}})
+Iin 0 xmixer.drain_n dc 0 sin(0 {minus_test:g} {{fif}})
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n)
+tran 5p {tstop:g} 0 $&tmax
+linearize
+let ifp = v(if_p)
+let ifn = v(if_n)
+wrdata mixer_if.txt ifp ifn
+echo "fif $&fif" > mixer_if.par
+echo "test {test:g}" >> mixer_if.par
+.endc
+"""
+
+# Both small signals: the tone moves IN by 10 mV, and the test current the IF outputs by about 10 mV
+MIXER_TONE = 10e-3
+TEST_CURRENT = 10e-6
+MIXER_WINDOW = (150e-9, 250e-9)
 
 NOISE_CONTROL = """\
 .control
@@ -184,11 +293,10 @@ def line_dbm(amplitude):
 # BLOCK RUNS
 
 def block_runs(folder, frf):
-    """LNA gain, input and noise at frf, the IF impedance and the rest point, LO at rest."""
+    """LNA gain, input and noise at frf, loaded by the mixer with the LO at rest."""
     body = ngspice.wrapper_text() + BLOCK_SOURCES + BLOCK_CONTROL
-    ngspice.run(folder, "blocks", ngspice.deck("Copmix blocks at rest", body, {"frf": frf}),
-                ("blocks.par", "lna_ac.txt", "lna_noise.txt", "if_impedance.txt"))
-    rest = ngspice.parameters(folder, "blocks", ("vb_sw", "in_dc", "if_dc"))
+    ngspice.run(folder, "blocks", ngspice.deck("Copmix LNA loaded by the mixer", body, {"frf": frf}),
+                ("lna_ac.txt", "lna_noise.txt"))
 
     ac = ngspice.table(folder, "lna_ac", ("rf_re", "rf_im", "lna_re", "lna_im"))
     v_in = complex(ac["rf_re"][0], ac["rf_im"][0])
@@ -200,13 +308,6 @@ def block_runs(folder, frf):
 
     onoise = float(ngspice.table(folder, "lna_noise", ("onoise",))["onoise"][0])
     source_psd = 4 * BOLTZMANN * T0 * R_SOURCE * abs(v_lna) ** 2
-
-    z = ngspice.table(folder, "if_impedance", ("frequency", "z_re", "z_im"))
-    r_if, pole = if_pole(z["frequency"], np.abs(z["z_re"] + 1j * z["z_im"]))
-    c_if = 1 / (2 * math.pi * r_if * pole) - C_LOAD
-    if not c_if > 0:
-        raise ValueError(f"{folder}/if_impedance.txt: the pole at {pole:.6g} Hz needs less than the 1 pF load")
-
     return {
         # The resistance that takes the same input voltage from a 50 ohm source as the LNA's input impedance
         "r_in": R_SOURCE * abs(v_in) / (1 - abs(v_in)),
@@ -215,23 +316,98 @@ def block_runs(folder, frf):
         "z_in_re": z_in.real,
         "z_in_im": z_in.imag,
         "lna_nf_db": 10 * math.log10(1 + onoise ** 2 / source_psd),
-        "r_if": r_if,
-        "c_if": c_if,
-        "if_pole": pole,
+    }
+
+
+def quad_gates():
+    """(gate net on drain_p, gate net on drain_n) of the switch pair on SA, as nets of copmix_mixer.
+
+    The schematic names them inside Xquad and an extraction flattens them, so they are read from the netlist."""
+    from copmix import cascade
+    return cascade.pair_gates(ngspice.environment_file("SIGNOFF_NETLIST").read_text())
+
+
+def steered_current(folder, stem):
+    """(IN voltage, drain_p current less drain_n current) of one steered AC run, as complex numbers."""
+    cols = ngspice.table(folder, stem, ("in_re", "in_im", "p_re", "p_im", "n_re", "n_im"))
+    v_in = complex(cols["in_re"][0], cols["in_im"][0])
+    if not abs(v_in) > 0.5:
+        raise ValueError(f"{folder}/{stem}.txt: IN carries {abs(v_in):.6g} of the 1 V source, under a half")
+    return v_in, complex(cols["p_re"][0], cols["p_im"][0]) - complex(cols["n_re"][0], cols["n_im"][0])
+
+
+def mixer_core(folder, frf, gates, steer):
+    """Rest point, transconductance and IF admittance of the mixer core alone, with the bias block.
+
+    steer is the peak differential voltage at the quad's gates. See mixer_figures."""
+    gates = {"gate_p": gates[0], "gate_n": gates[1]}
+    steered = "".join(STEERED_RUN.format(stem=stem, gate_p=sign * steer / 2, gate_n=-sign * steer / 2)
+                      for stem, sign in (("mixer_up", 1), ("mixer_down", -1)))
+    ngspice.run(folder, "mixer_steered", ngspice.deck("Copmix mixer core, quad steered",
+                                                      MIXER_STEERED.format(steered=steered, **gates), {"frf": frf}),
+                ("mixer_rest.par", "mixer_up.txt", "mixer_down.txt"))
+
+    switching = {"half": steer / 2, "minus_half": -steer / 2, "tstop": MIXER_WINDOW[1], **gates}
+    ngspice.run(folder, "mixer_gm", ngspice.deck("Copmix mixer core, quad switching, tone at IN",
+                                                 MIXER_SWITCHING.format(tone=MIXER_TONE, **switching), {"frf": frf}),
+                ("mixer_gm.txt", "mixer_gm.par"))
+    ngspice.run(folder, "mixer_if", ngspice.deck(
+        "Copmix mixer core, quad switching, test current at the IF",
+        MIXER_SWITCHING_IF.format(test=TEST_CURRENT, minus_test=-TEST_CURRENT, **switching), {"frf": frf}),
+                ("mixer_if.txt", "mixer_if.par"))
+    return mixer_figures(folder)
+
+
+def mixer_figures(folder):
+    """Figures of the mixer core's runs in folder.
+
+    gm is the IF line of the drain_p less drain_n current over the tone at IN, with the quad switching,
+    and r_if and if_capacitance come from the IF admittance, a balanced test current at the drains over
+    the IF outputs' voltage. gm_steered is the steered transconductance, half the difference of the two
+    ways, which ignores the common sources' charge that the switching carries over."""
+    folder = Path(folder)
+    rest = ngspice.parameters(folder, "mixer_rest", ("vb_sw", "in_dc", "if_dc"))
+    (v_up, i_up), (v_down, i_down) = (steered_current(folder, stem) for stem in ("mixer_up", "mixer_down"))
+
+    cols = ngspice.table(folder, "mixer_gm", ("time", "vin", "drain_p", "drain_n"))
+    par = ngspice.parameters(folder, "mixer_gm", ("frf", "flo"))
+    try:
+        current = spectrum.phasor(cols["time"], cols["drain_p"] - cols["drain_n"], par["frf"] - par["flo"],
+                                  *MIXER_WINDOW)
+        tone = spectrum.phasor(cols["time"], cols["vin"], par["frf"], *MIXER_WINDOW)
+    except ValueError as e:
+        raise ValueError(f"{folder}/mixer_gm.txt: {e}") from None
+    if not (abs(current) > 0 and abs(tone) > 0):
+        raise ValueError(f"{folder}/mixer_gm.txt: the IF current or the tone at IN is zero")
+
+    cols = ngspice.table(folder, "mixer_if", ("time", "ifp", "ifn"))
+    par = ngspice.parameters(folder, "mixer_if", ("fif", "test"))
+    try:
+        voltage = spectrum.phasor(cols["time"], cols["ifp"] - cols["ifn"], par["fif"], *MIXER_WINDOW)
+    except ValueError as e:
+        raise ValueError(f"{folder}/mixer_if.txt: {e}") from None
+    # The test current is a sine, so its phasor lags the cosine by 90 degrees, and each drain carries it.
+    admittance = -2j * par["test"] / voltage
+    if not admittance.real > 0:
+        raise ValueError(f"{folder}/mixer_if.txt: the IF admittance {admittance:.6g} S has no positive conductance")
+    capacitance = admittance.imag / (2 * math.pi * par["fif"])
+    if not capacitance > C_LOAD:
+        raise ValueError(f"{folder}/mixer_if.txt: the IF capacitance {capacitance:.6g} F is under the 1 pF load")
+    return {
+        "gm": abs(current / tone),
+        "gm_steered": abs(i_up / v_up - i_down / v_down) / 2,
+        "r_if": 1 / admittance.real,
+        "if_capacitance": capacitance,
         **rest,
     }
 
 
-def if_pole(frequency, magnitude):
-    """(low-frequency impedance, frequency where it falls to 1/sqrt(2)) of an IF impedance sweep."""
-    ratio = magnitude / magnitude[0]
-    below = np.nonzero(ratio < 1 / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ValueError("the IF impedance never falls 3 dB inside the sweep")
-    i = below[0]
-    x0, x1 = math.log10(frequency[i - 1]), math.log10(frequency[i])
-    a = (ratio[i - 1] - 1 / math.sqrt(2)) / (ratio[i - 1] - ratio[i])
-    return float(magnitude[0]), 10 ** (x0 + a * (x1 - x0))
+def commutation_fundamental(lo, vlo, v_switch, samples=256):
+    """Fundamental of the model's commutation, tanh(gate / v_switch), at an LO EMF of vlo a side."""
+    theta = 2 * math.pi * np.arange(samples) / samples
+    pins = 2 * vlo * lo["pin_share"]
+    gate = lo["lo_limit"] * np.tanh(lo["lo_gain"] * pins * np.cos(theta) / lo["lo_limit"])
+    return float(2 * np.mean(np.tanh(gate / v_switch) * np.cos(theta)))
 
 
 def device_card(cell, instance):
@@ -285,12 +461,13 @@ def lo_fundamental(limit, gain, amplitude):
     return 2 * abs(np.mean(wave * np.cos(theta)))
 
 
-def lo_buffer(folder, frf):
-    """r_lo, lo_limit and lo_gain from the LO buffer loaded by the quad at the LO frequency, RF at rest."""
+def lo_buffer(folder, frf, gates):
+    """r_lo, lo_limit and lo_gain from the LO pins to the quad's gates at the LO frequency, RF at rest."""
     pins, buffer = [], []
     for n, vlo in enumerate(LO_LEVELS):
         stem = f"lo_{n}"
-        body = ngspice.chain_text(ngspice.wrapper_text()) + LO_CONTROL.format(stem=stem, tstop=LO_WINDOW[1])
+        body = ngspice.chain_text(ngspice.wrapper_text()) + LO_CONTROL.format(
+            stem=stem, tstop=LO_WINDOW[1], gate_p=gates[0], gate_n=gates[1])
         ngspice.run(folder, stem, ngspice.deck(f"Copmix LO buffer at {vlo:g} V a side",
                                                body, {"frf": frf, "vs": 0, "vlo": vlo}),
                     (f"{stem}.txt", f"{stem}.par"))
@@ -311,7 +488,13 @@ def lo_buffer(folder, frf):
     start = [buffer[-1] * math.pi / 4, buffer[0] / pins[0]]
     fit = least_squares(misfit, start, bounds=([1e-3, 1e-2], [10.0, 100.0]))
     return {"r_lo": R_SOURCE * share / (1 - share), "lo_limit": float(fit.x[0]), "lo_gain": float(fit.x[1]),
-            "lo_misfit_db": float(20 / math.log(10) * np.max(np.abs(fit.fun)))}
+            "lo_misfit_db": float(20 / math.log(10) * np.max(np.abs(fit.fun))), "pin_share": share}
+
+
+def gate_peak(lo, vlo):
+    """Peak differential voltage at the quad's gates that the LO fit gives for an EMF of vlo a side."""
+    pins = 2 * vlo * lo["pin_share"]
+    return lo["lo_limit"] * math.tanh(lo["lo_gain"] * pins / lo["lo_limit"])
 
 
 # CHAIN RUNS
@@ -364,12 +547,12 @@ def model_dut(parameters):
     return ngspice.model_wrapper_text(parameters)
 
 
-def model_parameters(blocks, lo, v_switch, c3, frf, gm_mix):
+def model_parameters(blocks, mixer, lo, v_switch, c3, limit, frf):
     return {
         "r_in": blocks["r_in"], "lna_gain": blocks["lna_gain"], "lna_noise": blocks["lna_noise"],
-        "c3i": c3[0], "c3q": c3[1], "f_fit": frf,
+        "c3i": c3[0], "c3q": c3[1], "f_fit": frf, "v_limit": limit[0], "limit_order": limit[1],
         "r_lo": lo["r_lo"], "lo_limit": lo["lo_limit"], "lo_gain": lo["lo_gain"], "v_switch": v_switch,
-        "gm_mix": gm_mix, "r_if": blocks["r_if"], "c_if": blocks["c_if"],
+        "gm_mix": mixer["gm_mix"], "r_if": mixer["r_if"], "c_if": mixer["c_if"],
     }
 
 
@@ -383,6 +566,27 @@ def model_noise(folder, parameters, frf):
     onoise = float(ngspice.table(folder, "model_noise", ("onoise",))["onoise"][0])
     source_psd = 4 * BOLTZMANN * T0 * R_SOURCE * abs(complex(ac["lna_re"][0], ac["lna_im"][0])) ** 2
     return 10 * math.log10(1 + onoise ** 2 / source_psd)
+
+
+def fit_terms(levels, gains, to_mixer, window, rounds=3):
+    """(c3, k, residual, (v_limit, order, misfit_db)) of the model's cubic and limiter.
+
+    The cubic is fitted to the first window levels and the limiter to the levels that compress less than
+    LIMIT_FIT_DB, each to the gain over the small-signal gain that the cubic's fit gives, so the chain's own
+    gain never enters a parameter. The limiter's small change inside the window is taken out of the cubic's
+    data, and the two fits alternate until the limiter settles."""
+    levels, gains = np.asarray(levels, float), np.asarray(gains, complex)
+    amplitudes = to_mixer * levels
+    limit = (math.inf, 3.0, 0.0)
+    for _ in range(rounds):
+        alone = np.array([compression.describing_gain(a, v_limit=limit[0], order=limit[1])
+                          for a in amplitudes[:window]])
+        g0, k, residual = cubic.fit(levels[:window], gains[:window] / alone)
+        c3 = cubic.coefficients(k, to_mixer)
+        relative = gains / g0
+        keep = np.abs(relative) > 10 ** (-LIMIT_FIT_DB / 20)
+        limit = compression.fit_limiter(amplitudes[keep], relative[keep], *c3)
+    return c3, k, residual, limit
 
 
 # THE BENCH
@@ -413,7 +617,7 @@ class Bench:
         f["im3_high_transistor_dbc"] = measured["im3_high_dbc"]
         f["p_tone_dbm"] = measured["p_tone_dbm"]
 
-        # BLOCKS
+        # LNA LOADED BY THE MIXER
         blocks = block_runs(transistor_folder, self.frf)
         f["r_in_ohm"] = blocks["r_in"]
         f["z_in_re_ohm"] = blocks["z_in_re"]
@@ -421,33 +625,44 @@ class Bench:
         f["lna_gain"] = blocks["lna_gain"]
         f["lna_noise_nv"] = blocks["lna_noise"] * 1e9
         f["lna_nf_db"] = blocks["lna_nf_db"]
-        f["r_if_ohm"] = blocks["r_if"]
-        f["c_if_pf"] = blocks["c_if"] * 1e12
-        f["if_pole_mhz"] = blocks["if_pole"] / 1e6
-        v_switch = switch_pair(transistor_folder, {k: blocks[k] for k in ("vb_sw", "in_dc", "if_dc")})
-        f["v_switch_v"] = v_switch
-        lo = lo_buffer(transistor_folder, self.frf)
+
+        # LO BUFFER LOADED BY THE QUAD
+        gates = quad_gates()
+        lo = lo_buffer(transistor_folder, self.frf, gates)
         f["r_lo_ohm"] = lo["r_lo"]
         f["lo_limit_v"] = lo["lo_limit"]
         f["lo_gain"] = lo["lo_gain"]
         f["lo_fit_error_db"] = lo["lo_misfit_db"]
 
-        # COMPRESSION ON THE TRANSISTORS
+        # MIXER CORE ALONE
+        # The IF current with the quad switching is the model's current times the fundamental of its own
+        # commutation, halved by the mixing.
+        steer = gate_peak(lo, LO_CHAIN)
+        mixer = mixer_core(transistor_folder, self.frf, gates, steer)
+        v_switch = switch_pair(transistor_folder, {k: mixer[k] for k in ("vb_sw", "in_dc", "if_dc")})
+        mixer["gm_mix"] = mixer["gm"] / (commutation_fundamental(lo, LO_CHAIN, v_switch) / 2)
+        mixer["c_if"] = mixer["if_capacitance"] - C_LOAD
+        f["steer_v"] = steer
+        f["v_switch_v"] = v_switch
+        f["gm_mix_ms"] = mixer["gm_mix"] * 1e3
+        f["gm_steered_ms"] = mixer["gm_steered"] / math.tanh(steer / v_switch) * 1e3
+        f["r_if_ohm"] = mixer["r_if"]
+        f["c_if_pf"] = mixer["c_if"] * 1e12
+        f["if_pole_mhz"] = 1 / (2 * math.pi * mixer["r_if"] * mixer["if_capacitance"]) / 1e6
+
+        # SINGLE TONE ON THE TRANSISTORS
         wrapper = ngspice.wrapper_text()
         levels, gains = [], []
-        for n, p in enumerate(FIT_LEVELS_DBM):
-            if_line, lna_line, vs = chain_run(transistor_folder, f"compression_{n}", wrapper,
-                                              self.transistor_overrides(vs=emf(p)), f"Copmix chain at {p:g} dBm")
+        for n, p in enumerate(SWEEP_LEVELS_DBM):
+            if_line, _, vs = chain_run(transistor_folder, f"compression_{n}", wrapper,
+                                       self.transistor_overrides(vs=emf(p)), f"Copmix chain at {p:g} dBm")
             levels.append(vs)
             gains.append(if_line / (vs / 2))
-            if n == 0:
-                mixer_gain = abs(if_line / lna_line)
-        f["mixer_gain_db"] = 20 * math.log10(mixer_gain)
+        levels, gains = np.array(levels), np.array(gains)
 
         # FIT
-        _, k, residual = cubic.fit(levels, gains)
         to_mixer = blocks["r_in"] / (R_SOURCE + blocks["r_in"]) * blocks["lna_gain"]
-        c3 = cubic.coefficients(k, to_mixer)
+        c3, k, residual, limit = fit_terms(levels, gains, to_mixer, len(FIT_LEVELS_DBM))
         f["c3i"] = c3[0]
         f["c3q"] = c3[1]
         tone = emf(measured["p_tone_dbm"])
@@ -455,15 +670,11 @@ class Bench:
         f["fit_phase_change_deg"] = math.degrees(np.angle(1 + k * tone ** 2))
         f["fit_residual_ppm"] = residual * 1e6
         f["iip3_fit_dbm"] = cubic.intercept_dbm(k, tone)
+        f["v_limit_v"] = limit[0]
+        f["limit_order"] = limit[1]
+        f["limit_fit_error_db"] = limit[2]
 
-        # MIXER GAIN OF THE MODEL
-        trial = 1e-3
-        parameters = model_parameters(blocks, lo, v_switch, c3, self.frf, trial)
-        if_line, lna_line, _ = chain_run(model_folder, "calibration", model_dut(parameters),
-                                         self.transistor_overrides(vs=emf(FIT_LEVELS_DBM[0])),
-                                         "Copmix model, mixer gain at 1 mS")
-        parameters["gm_mix"] = trial * mixer_gain / abs(if_line / lna_line)
-        f["gm_mix_ms"] = parameters["gm_mix"] * 1e3
+        parameters = model_parameters(blocks, mixer, lo, v_switch, c3, limit, self.frf)
         dut = model_dut(parameters)
         (self.folder / "model.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
@@ -488,14 +699,18 @@ class Bench:
         # MODEL NOISE
         f["model_lna_nf_db"] = model_noise(model_folder, parameters, self.frf)
 
-        # DATASHEET TABLES
+        # COMPRESSION
         model_gains = []
-        for n, p in enumerate(FIT_LEVELS_DBM):
+        for n, p in enumerate(SWEEP_LEVELS_DBM):
             if_line, _, vs = chain_run(model_folder, f"compression_{n}", dut, self.transistor_overrides(vs=emf(p)),
                                        f"Copmix model at {p:g} dBm")
             model_gains.append(if_line / (vs / 2))
-        write_compression(self.folder / "compression.csv", FIT_LEVELS_DBM, gains, model_gains)
+        write_compression(self.folder / "compression.csv", SWEEP_LEVELS_DBM, gains, model_gains)
+        f["p1db_transistor_dbm"] = compression.input_p1db(SWEEP_LEVELS_DBM, 20 * np.log10(np.abs(gains)))
+        f["p1db_model_dbm"] = compression.input_p1db(SWEEP_LEVELS_DBM, 20 * np.log10(np.abs(model_gains)))
+        f["p1db_error_db"] = abs(f["p1db_model_dbm"] - f["p1db_transistor_dbm"])
 
+        # DATASHEET TABLES
         rows = [("transistor", measured)]
         for p in MODEL_TWO_TONE_DBM:
             rows.append(("model", two_tone_run(model_folder, f"two_tone_{level_name(p)}", dut,
