@@ -193,11 +193,13 @@ def test_stale_power_record_fails(tmp_path):
 
 # MODEL CURVES
 
-def write_model_files(folder, drop=None):
+def write_model_files(folder, drop=None, offset_db=0.0):
+    # the transistors fall 1 dB at -17.65 dBm between the -18 and -16 dBm levels, the model at -20 dBm
     p_in = np.arange(-40.0, -9.0, 2.0)
-    gain = 20 - 0.002 * (p_in + 40) ** 2
+    gain = 20 + offset_db - 0.002 * (p_in + 40) ** 2
+    model = 20.05 + offset_db - 0.0025 * (p_in + 40) ** 2
     lines = ["p_in_dbm,transistor_gain_db,transistor_phase_deg,model_gain_db,model_phase_deg"]
-    lines += [f"{p},{g},{0.1 * (p + 40)},{g + 0.05},{0.1 * (p + 40) + 0.2}" for p, g in zip(p_in, gain)]
+    lines += [f"{p},{g},{0.1 * (p + 40)},{m},{0.1 * (p + 40) + 0.2}" for p, g, m in zip(p_in, gain, model)]
     (folder / "compression.csv").write_text("\n".join(lines) + "\n")
     lines = ["source,p_in_dbm,fund_dbm,im3_low_dbm,im3_high_dbm"]
     for source, offset in (("model", 0.0), ("transistor", 0.3)):
@@ -220,6 +222,8 @@ def with_model(tmp_path):
     (run / "report.json").write_text(json.dumps(report) + "\n")
     for corner in CORNERS:
         run_folder(tmp_path, "model", corner)
+    shutil.copy(CASES / "model_records.md", tmp_path / "doc" / "model_records.md")
+    write_model_files(run / "spec" / "model" / "slow_hot", offset_db=-1.0)
     return run, records, run / "spec" / "model" / "tt"
 
 
@@ -232,6 +236,40 @@ def test_model_curves_are_drawn(tmp_path):
     assert "![Two-tone lines, model and transistors](datasheet_two_tone.png)" in text
     row = next(line for line in text.splitlines() if line.startswith("| `iip3` "))
     assert "| -14.0 dBm | slow_hot | model | model | met |" in row
+
+
+def test_compression_points_and_the_model_range_are_listed(tmp_path):
+    run, records, folder = with_model(tmp_path)
+    write_model_files(folder)
+    text, _ = generate(tmp_path, run, records)
+    assert "| tt | -17.65 | -20.00 | -2.35 |" in text
+    assert "| slow_hot | -17.65 | -20.00 | -2.35 |" in text
+    assert "(crosses and dotted lines: -17.65 dBm on the transistors, -20.00 dBm on the model)" in text
+    assert "holds to 1 dB of the transistors' from 0.9 to 2.5 GHz" in text
+    assert "It misses at 0.4 GHz (+2.28 dB)." in text
+
+
+@pytest.mark.parametrize("fault", ["no compression", "missing corner", "no records", "garbled records"])
+def test_compression_and_range_inputs_that_are_not_whole_fail(tmp_path, fault):
+    run, records, folder = with_model(tmp_path)
+    write_model_files(folder)
+    if fault == "no compression":
+        path = folder / "compression.csv"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:9]) + "\n")
+        match = "never falls"
+    elif fault == "missing corner":
+        (run / "spec" / "model" / "slow_hot" / "compression.csv").unlink()
+        match = "slow_hot"
+    elif fault == "no records":
+        (tmp_path / "doc" / "model_records.md").unlink()
+        match = "model_records.md"
+    else:
+        path = tmp_path / "doc" / "model_records.md"
+        path.write_text(path.read_text().replace("| 2.45 | -9.84 | -10.01 | +0.17 |", "| 2.45 | -9.84 | -10.01 | x |"))
+        match = "garbled"
+    with pytest.raises(ValueError, match=match):
+        generate(tmp_path, run, records)
 
 
 @pytest.mark.parametrize("fault", ["missing", "truncated", "one source", "garbled"])

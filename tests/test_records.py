@@ -1,3 +1,5 @@
+import pytest
+
 from copmix import records
 
 FIGURES = dict(iip3_dbm=-9.0, iip3_transistor_dbm=-11.7, iip3_error_db=2.7, im3_low_transistor_dbc=-42.2,
@@ -11,7 +13,9 @@ def write_runs(tmp_path, frequencies=(4e8, 2.45e9), failing=()):
         if f in failing:
             (run / "command.log").write_text("copmix.model: ngspice failed on lo_0.sp\n")
         else:
-            (run / "figures.txt").write_text("".join(f"{k} {v}\n" for k, v in FIGURES.items()))
+            # the model holds at its fit frequency and misses at the others
+            figures = dict(FIGURES, iip3_transistor_dbm=-9.3) if f == 2.45e9 else FIGURES
+            (run / "figures.txt").write_text("".join(f"{k} {v}\n" for k, v in figures.items()))
     sweep = tmp_path / "sweeps" / "spec" / "model_sweeps" / "tt"
     sweep.mkdir(parents=True)
     (sweep / "figures.txt").write_text("".join(f"{k} {v}\n" for k, v in FIGURES.items()))
@@ -50,3 +54,70 @@ def test_missing_sweeps_write_nothing(tmp_path):
     code, text = generate(tmp_path)
     assert code == 1
     assert text == ""
+
+
+# RANGE OF THE MODEL
+
+GAPS = [(0.4, 2.28), (0.9, 0.45), (1.5, -0.32), (2.0, 0.25), (2.45, 0.17), (2.5, 0.16)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_around_the_fit_frequency(order):
+    low, high, misses = records.model_range(GAPS[::order])
+    assert (low, high) == (0.9, 2.5)
+    assert misses == [(0.4, 2.28)]
+    text = records.range_text(low, high, misses)
+    assert "from 0.9 to 2.5 GHz" in text and "It misses at 0.4 GHz (+2.28 dB)." in text
+
+
+def test_range_stops_at_a_miss_of_either_sign_and_at_a_failed_run():
+    gaps = [(0.4, 0.2), (0.9, -1.3), (1.5, 0.5), (2.45, 0.1), (2.5, None), (3.0, 0.1)]
+    low, high, misses = records.model_range(gaps)
+    assert (low, high) == (1.5, 2.45)
+    assert misses == [(0.9, -1.3), (2.5, None)]
+    assert "It misses at 0.9 GHz (-1.30 dB) and 2.5 GHz (failed)." in records.range_text(low, high, misses)
+
+
+def test_range_follows_the_limit():
+    assert records.model_range(GAPS, limit_db=3.0)[:2] == (0.4, 2.5)
+    assert records.model_range(GAPS, limit_db=0.2)[:2] == (2.45, 2.5)
+
+
+@pytest.mark.parametrize("gaps, message", [
+    ([(0.9, 0.4), (2.5, 0.1)], "no run at 2.45"),
+    ([(0.9, 0.4), (2.45, 1.2)], "misses by more than 1 dB at 2.45"),
+    ([(0.9, 0.4), (2.45, None)], "misses"),
+    ([(0.9, 0.4), (0.9, 0.3), (2.45, 0.1)], "twice"),
+])
+def test_range_without_a_holding_fit_frequency_fails(gaps, message):
+    with pytest.raises(ValueError, match=message):
+        records.model_range(gaps)
+
+
+def test_records_state_the_range(tmp_path):
+    write_runs(tmp_path, frequencies=(4e8, 2.45e9))
+    code, text = generate(tmp_path)
+    assert code == 0
+    assert "holds to 1 dB of the transistors' from 2.45 to 2.45 GHz" in text
+    assert "It misses at 0.4 GHz (+2.70 dB)." in text
+    assert records.read_frequency_gaps(text) == [(0.4, 2.7), (2.45, 0.3)]
+
+
+def test_records_without_a_range_fail(tmp_path):
+    write_runs(tmp_path, frequencies=(4e8, 2.45e9), failing=(2.45e9,))
+    code, text = generate(tmp_path)
+    assert code == 1
+    assert "no range of the model: the model misses by more than 1 dB at 2.45 GHz" in text
+
+
+def test_frequency_table_reads_back():
+    text = "\n".join([
+        "# Model records", "", records.FREQUENCY_HEADING, "", "Words.", "",
+        "| RF (GHz) | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Gap (dB) | x |", "|---|---|---|---|---|",
+        "| 0.4 | -5.33 | -7.61 | +2.28 | a |", "| 0.9 | failed | | | |", "| 2.45 | -9.84 | -10.01 | +0.17 | b |",
+        "", "Command: `x`", "", "## IIP3 against tone spacing", "", "|---|", "| 1 | 20 | -9.73 |", ""])
+    assert records.read_frequency_gaps(text) == [(0.4, 2.28), (0.9, None), (2.45, 0.17)]
+    with pytest.raises(ValueError, match="garbled"):
+        records.read_frequency_gaps(text.replace("+0.17", "x"))
+    with pytest.raises(ValueError, match="no section"):
+        records.read_frequency_gaps(text.replace(records.FREQUENCY_HEADING, "## Other"))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from copmix import spectrum, wrdata
+from copmix import compression, records, spectrum, wrdata
 
 BEGIN = "<!-- BEGIN GENERATED"
 END = "<!-- END GENERATED -->"
@@ -203,7 +203,8 @@ def where_text(point):
 
 
 # Figures of the bench model that are measured on the transistors, or compare the model with them
-MODEL_TRANSISTOR_FIGURES = {"iip3_transistor_dbm": "{core}", "iip3_error_db": "model against the {core}"}
+MODEL_TRANSISTOR_FIGURES = {"iip3_transistor_dbm": "{core}", "iip3_error_db": "model against the {core}",
+                            "p1db_transistor_dbm": "{core}", "p1db_error_db": "model against the {core}"}
 
 
 def source_text(bench, extracted, figure=""):
@@ -475,6 +476,43 @@ def block_power(folder, values):
     return blocks, total
 
 
+# COMPRESSION AND THE MODEL'S RANGE
+
+def read_compression(path):
+    return wrdata.read_csv(path, COMPRESSION_COLUMNS, least_rows=3)
+
+
+def compression_points(table, path):
+    """(transistor P1dB, model P1dB) in dBm of a compression table of the model bench."""
+    try:
+        return tuple(compression.input_p1db(table["p_in_dbm"], table[f"{source}_gain_db"])
+                     for source in ("transistor", "model"))
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+
+
+def compression_table(run, corners):
+    """Lines of the table of input P1dB at each corner, from each corner's compression.csv."""
+    lines = ["| Corner | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |", "|---|---|---|---|"]
+    for corner in corners:
+        path = corner_folder(run, "model", corner) / "compression.csv"
+        transistor, model = compression_points(read_compression(path), path)
+        lines.append(f"| {corner} | {transistor:.2f} | {model:.2f} | {model - transistor:+.2f} |")
+    return lines
+
+
+def model_range_text(doc, rows):
+    """The sentence of the model records that states over which RF range the model's intercept holds."""
+    path = Path(doc) / "model_records.md"
+    limit = next((row["max"] for row in rows if row["figure"] == "model.iip3_error_db" and "max" in row),
+                 records.GAP_LIMIT_DB)
+    try:
+        return records.range_text(*records.model_range(records.read_frequency_gaps(
+            read_text(path, "the model records (make records)")), limit), limit)
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+
+
 # PLOTS
 
 def corner_colors(corners):
@@ -545,11 +583,14 @@ def plot_spectrum(pyplot, frequency, level, par):
     return figure
 
 
-def plot_compression(pyplot, table):
+def plot_compression(pyplot, table, points):
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, layout="constrained")
     p_in = table["p_in_dbm"]
     top.plot(p_in, table["transistor_gain_db"], "o", color="tab:blue", label="transistors")
     top.plot(p_in, table["model_gain_db"], "-", color="tab:orange", label="model")
+    for p1db, source, color in zip(points, ("transistor", "model"), ("tab:blue", "tab:orange")):
+        top.axvline(p1db, color=color, linestyle=":")
+        top.plot([p1db], [table[f"{source}_gain_db"][0] - 1], "x", color=color, markersize=9)
     bottom.plot(p_in, table["transistor_phase_deg"], "o", color="tab:blue", label="transistors")
     bottom.plot(p_in, table["model_phase_deg"], "-", color="tab:orange", label="model")
     top.set_ylabel("conversion gain (dB)")
@@ -661,8 +702,11 @@ def generate(root, run, records, config, doc):
     model_tables = None
     if model_measured:
         model_folder = corner_folder(runs.run, "model", "tt")
-        model_tables = (wrdata.read_csv(model_folder / "compression.csv", COMPRESSION_COLUMNS, least_rows=2),
+        model_tables = (read_compression(model_folder / "compression.csv"),
                         read_two_tone(model_folder / "two_tone.csv"))
+        tt_points = compression_points(model_tables[0], model_folder / "compression.csv")
+        p1db_lines = compression_table(runs.run, corners)
+        range_sentence = model_range_text(doc, rows)
 
     # PLOTS
     images = {}
@@ -672,7 +716,7 @@ def generate(root, run, records, config, doc):
         images[doc / name] = figure_bytes(figure)
         pyplot.close(figure)
     if model_tables:
-        for name, figure in (("datasheet_compression.png", plot_compression(pyplot, model_tables[0])),
+        for name, figure in (("datasheet_compression.png", plot_compression(pyplot, model_tables[0], tt_points)),
                              ("datasheet_two_tone.png", plot_two_tone(pyplot, model_tables[1]))):
             images[doc / name] = figure_bytes(figure)
             pyplot.close(figure)
@@ -688,6 +732,14 @@ def generate(root, run, records, config, doc):
            "| Block | Current (mA) | Power (mW) |", "|---|---|---|"]
     out += [f"| {label} | {number(current)} | {number(power)} |" for label, current, power in blocks]
     out += [f"| Total | {number(total[0])} | {number(total[1])} |", ""]
+    if model_tables:
+        out += ["## Compression and the model's range", "",
+                f"Input 1 dB compression point at 2.45 GHz, available power, from the single-tone sweep of the "
+                f"`model` bench at each corner ({number(model_tables[0]['p_in_dbm'][0])} to "
+                f"{number(model_tables[0]['p_in_dbm'][-1])} dBm). The model's limit is fitted to the transistors' "
+                f"sweep at the same corner. Run: `{runs.command(runs.run)}`, model and {chain_source}.", "",
+                *p1db_lines, "", range_sentence + " From the model records (IIP3 against RF frequency, at tt).",
+                ""]
 
     out += ["## Curves", "",
             "![Conversion gain against RF frequency](datasheet_conversion_gain.png)", "",
@@ -708,8 +760,9 @@ def generate(root, run, records, config, doc):
     if model_tables:
         out += ["![Single-tone compression, model and transistors](datasheet_compression.png)", "",
                 f"Single-tone conversion gain and IF phase at 2.45 GHz and tt against available RF power, the "
-                f"model beside the transistors (`model` bench). Run: `{run_command}`, model and "
-                f"{chain_source}.", "",
+                f"model beside the transistors (`model` bench), through the input 1 dB compression point "
+                f"(crosses and dotted lines: {tt_points[0]:.2f} dBm on the transistors, {tt_points[1]:.2f} dBm "
+                f"on the model). Run: `{run_command}`, model and {chain_source}.", "",
                 "![Two-tone lines, model and transistors](datasheet_two_tone.png)", "",
                 f"Two-tone IF and third-order lines at tt, tones 2.450 and 2.455 GHz, the model beside the "
                 f"transistors (`model` bench). Run: `{run_command}`, model and {chain_source}.", ""]
