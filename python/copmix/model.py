@@ -52,6 +52,10 @@ LO_LEVELS = (0.1, 0.2, 0.4, 0.8)
 LO_WINDOW = (20e-9, 40e-9)
 LO_CHAIN = 0.2                  # the chain bench's LO, peak EMF a side
 
+# At the chain's LO the quad is hard switched, and a twofold error in v_switch or lo_gain moves the gain by
+# under 1 dB. At half that drive (200 mVpp) the commutation is soft, so the check is repeated there.
+LO_WEAK = 0.1
+
 CHAIN_CONTROL = """\
 .save v(if_p) v(if_n) v(xdut.lna_out)
 .control
@@ -688,6 +692,14 @@ class Bench:
         f["cg_transistor_db"] = check["transistor"]
         f["cg_model_db"] = check["model"]
         f["cg_error_db"] = abs(check["model"] - check["transistor"])
+        for source, text, folder in (("transistor", wrapper, transistor_folder), ("model", dut, model_folder)):
+            if_line, _, vs = chain_run(folder, "cg_weak_lo", text,
+                                       self.transistor_overrides(vs=emf(CHECK_DBM), vlo=LO_WEAK),
+                                       f"Copmix chain at {CHECK_DBM:g} dBm, LO {4 * LO_WEAK:g} Vpp")
+            check[source] = 20 * math.log10(abs(if_line) / (vs / 2))
+        f["cg_weak_lo_transistor_db"] = check["transistor"]
+        f["cg_weak_lo_model_db"] = check["model"]
+        f["cg_weak_lo_error_db"] = abs(check["model"] - check["transistor"])
 
         # MODEL TWO-TONE
         predicted = two_tone_run(model_folder, "two_tone", dut, self.two_tone_overrides(), "Copmix two tones on the model")
