@@ -179,7 +179,7 @@ def write_mixer_runs(folder, gm=3.7e-3, r_if=970.0, capacitance=3.1e-12, steered
     """Run files of the mixer core alone with a set IF transconductance, IF admittance and steered currents."""
     from test_post import write_table
     frf, flo, fif = 2.45e9, 2.43e9, 20e6
-    (folder / "mixer_rest.par").write_text("vb_sw 1.46\nin_dc 0.69\nif_dc 1.46\n")
+    (folder / "mixer_rest.par").write_text("vb_sw 1.46\nin_dc 0.69\nif_dc 1.46\nvbt 1.05\n")
     v_in = 0.98 + 0.05j
     for stem, g in zip(("mixer_up", "mixer_down"), steered):
         current = g * v_in

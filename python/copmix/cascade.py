@@ -216,6 +216,8 @@ let output_dc = v(if_p)
 echo "vb_sw $&gate_bias" > mixer.par
 echo "in_dc $&input_dc" >> mixer.par
 echo "if_dc $&output_dc" >> mixer.par
+let tail_gate = v(xmixer.vbt)
+echo "vbt $&tail_gate" >> mixer.par
 
 ac lin 1 {FRF:g} {FRF:g}
 let in_re = real(v(in))
@@ -506,7 +508,7 @@ def measure(read_only=False):
         ngspice.run(folder, "mixer", mixer(
             ngspice.preamble("Cascade noise, mixer driven from the LNA's output impedance", top=False),
             lna["zout"], gates), ("mixer.par", "mixer_tran.txt"))
-        rest = ngspice.parameters(folder, "mixer", ("vb_sw", "in_dc", "if_dc"))
+        rest = ngspice.parameters(folder, "mixer", ("vb_sw", "in_dc", "if_dc", "vbt"))
         ngspice.run(folder, "switch_pair", ngspice.deck("Cascade noise, switch pair DC transfer",
                                                         switch_pair(rest), netlist=False),
                     ("switch_sweep.txt",))

@@ -167,6 +167,8 @@ let if_dc = v(xmixer.drain_p)
 echo "vb_sw $&vb_sw" > mixer_rest.par
 echo "in_dc $&in_dc" >> mixer_rest.par
 echo "if_dc $&if_dc" >> mixer_rest.par
+let tail_gate = v(xmixer.vbt)
+echo "vbt $&tail_gate" >> mixer_rest.par
 {steered}
 .endc
 """
@@ -267,7 +269,7 @@ Egp gp gcm drive 0 0.5
 Egn gn gcm drive 0 -0.5
 Vdp dp 0 {if_dc:.6g}
 Vdn dn 0 {if_dc:.6g}
-Vbt vbt 0 {in_dc:.6g}
+Vbt vbt 0 {vbt:.6g}
 Xsw1 dp gp sa sa {switch}
 Xsw2 dn gn sa sa {switch}
 Xtail sa vbt 0 0 {tail}
@@ -370,7 +372,7 @@ def mixer_figures(folder):
     the IF outputs' voltage. gm_steered is the steered transconductance, half the difference of the two
     ways, which ignores the common sources' charge that the switching carries over."""
     folder = Path(folder)
-    rest = ngspice.parameters(folder, "mixer_rest", ("vb_sw", "in_dc", "if_dc"))
+    rest = ngspice.parameters(folder, "mixer_rest", ("vb_sw", "in_dc", "if_dc", "vbt"))
     (v_up, i_up), (v_down, i_down) = (steered_current(folder, stem) for stem in ("mixer_up", "mixer_down"))
 
     cols = ngspice.table(folder, "mixer_gm", ("time", "vin", "drain_p", "drain_n"))
@@ -643,7 +645,7 @@ class Bench:
         # commutation, halved by the mixing.
         steer = gate_peak(lo, LO_CHAIN)
         mixer = mixer_core(transistor_folder, self.frf, gates, steer)
-        v_switch = switch_pair(transistor_folder, {k: mixer[k] for k in ("vb_sw", "in_dc", "if_dc")})
+        v_switch = switch_pair(transistor_folder, {k: mixer[k] for k in ("vb_sw", "in_dc", "if_dc", "vbt")})
         mixer["gm_mix"] = mixer["gm"] / (commutation_fundamental(lo, LO_CHAIN, v_switch) / 2)
         mixer["c_if"] = mixer["if_capacitance"] - C_LOAD
         f["steer_v"] = steer
