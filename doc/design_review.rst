@@ -226,3 +226,83 @@ R3-1 to R3-3 from the second.
        signoff/copmix.toml``, model against the extracted core).
      - The bench ``model`` and its row ``iip3_gap`` (max 1 dB) at every
        corner, the fault ``tail_bias_short``, and unit tests of the fit.
+   * - R4-1
+     - model_agreement could not fail: the model's mixer gain was calibrated on the chain's own -50 dBm run.
+     - high
+     - Every mixer parameter now comes from runs of the mixer core alone with the bias block (transconductance and IF admittance with the gates driven at the LO buffer's amplitude, v_switch from a pair's DC sweep, the LO buffer's tanh from its transients). The bench also checks the gain at a 200 mVpp LO, where an error in v_switch or lo_gain shows.
+     - The bench ``model`` and row ``model_agreement`` at every corner. The 2x trial (design notes, The model) moved cg_error_db by more than 1 dB only at a 200 mVpp LO and at three corners, so it stays on the pending list (``model_lo_sensitivity``).
+   * - R4-2
+     - Gate fingers of 10 um contacted at one end gave gm R_g up to 0.81.
+     - high
+     - All core fingers are 4 um and contacted at both ends. gm R_g is 0.087 at most (switches), with the estimate beside each device.
+     - The table in the design notes; ``cascade_noise`` at tt.
+   * - R4-3
+     - The bias copy held Q1c at 0.1 V, so the branch ran 1.21 to 2.07 times the copy.
+     - medium
+     - The copy runs on four R_D segments in series with a servo on VB_CG.
+     - Bench ``bias_copy``, own row ``bias_copy_ratio`` (0.85 to 1.15) at every corner; 0.950 to 1.055 on the extracted core. S11 at fast_cold -10.49 dB.
+   * - R4-4
+     - The tails carried 8.6 of the mixer's F - 1.
+     - medium
+     - Tails of 20/2 in strong inversion, biased by a replica inside the core; gm cut 3.7 to 5.4 times, channel noise about four times.
+     - ``cascade_noise`` at tt; ``iip3_transistors`` and the least tail Vds printed by ``chain`` at every corner.
+   * - R4-5
+     - drain_p coupled 4.34 fF to GP and 1.45 fF to GN; LO line at the IF -42.4 dBc.
+     - medium
+     - LO trunks mirrored about the axis, IF trunks on the axis, IF buses crossing over between the pairs. Couplings now equal within 0.6 %; LO line -74.4 dBc at tt.
+     - ``lo_line_dbc`` printed by ``chain``; tests/test_layout.py in CI.
+   * - R4-6
+     - The model parameter check could be turned on, so its 'tool:' row was not true.
+     - medium
+     - ``unset ng_nomodcheck`` in every configuration; the row and ``make modcheck`` removed.
+     - Every signoff run.
+   * - R4-7
+     - At 0.4 GHz the f_RF + f_LO line stood only 25 dB under the IF line at tt.
+     - medium
+     - R_s of 1.1 kohm puts a second pole near 140 MHz. The 20 MHz gain moved 0.13 to 0.21 dB (schematic), 0.01 dB over the 0.2 dB aim at fast_cold.
+     - Own row ``if_clean_band`` at 0.4 and 0.9 GHz at every corner; 30.52 dB at worst (slow_cold, extracted).
+   * - R4-8
+     - Magic undercounts the p-well to deep n-well junction, so extracted figures are optimistic.
+     - medium
+     - A 'tool:' row in the pending list; ``make well-standin`` adds the difference on IN, MB, SA and SB.
+     - The stand-in run at every corner, recorded in the design notes (CG 0.5 to 0.9 dB lower, every row still met).
+   * - R4-9
+     - device_voltage_lo quoted old schematic figures.
+     - low
+     - Restated on the extracted core: quad gates 1.935 V steady at fast_cold with 1.2 Vpp, switch Vgs 0.85 V at most. Closed.
+     - The lo_drive run at fast_cold, recorded in the design notes.
+   * - R4-10
+     - The model's intercept is 2.28 dB optimistic at 0.4 GHz and nothing said where it holds.
+     - medium
+     - The records generator and the datasheet compute and state the RF range over which the model's intercept holds to 1 dB.
+     - doc/model_records.md and the datasheet.
+   * - R4-11
+     - The switch-noise weight is quasi-static and leaves out the capacitance on SA and SB.
+     - medium
+     - The weighted figure is named a lower bound in the bench's note and the datasheet's method, with the at-rest figure as the upper bound.
+     - ``cascade_noise`` at tt.
+   * - R4-12
+     - README gaps for a new user.
+     - low
+     - PATH for hand runs, what ``make chain`` does and leaves, the gain margin as a bound, the power row's source.
+     - Read at the next review.
+   * - R4-13
+     - The design notes mixed history with the present design.
+     - low
+     - Notes cut to the present design, failures kept as short notes with cause and fix.
+     - Read at the next review.
+   * - R4-14
+     - No IF polarity test; tone_bin's check was relative.
+     - low
+     - Both added; the whole-period check is absolute in bins (0.01 bin).
+     - Unit tests in tests/test_spectrum.py.
+   * - R4-15
+     - The notes did not say what is drawn; the tail-bias capacitor sat on one side.
+     - low
+     - The notes describe the drawing; the capacitor is two mirrored halves.
+     - tests/test_layout.py; area 25784 um².
+   * - R4-16
+     - The model had no compression point.
+     - medium
+     - A limit after the cubic, fitted to the transistors' single tone up to -10 dBm; the cubic's window unchanged.
+     - The bench ``model`` prints both P1dB figures; own row ``p1db_gap`` (1 dB) at every corner.
