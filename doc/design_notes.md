@@ -87,7 +87,7 @@ Least Vds over the window at -40 dBm on the extracted core (chain, all corners a
 
 The bench `cascade_noise` adds the mixer to the LNA by Friis at 2.45 GHz. The mixer's noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The input stage, tails and bias are taken across SA-SB at 2.45 GHz. The switches, IF loads and LO buffer are taken at 20 MHz with the LO at rest and referred to IN by the transient conversion gain, and the switches' share is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static. At 2.43 GHz each common source carries its 165 fF MIM, the switch sources and the coupling MIM, so the weighted figure is a lower bound and the at-rest figure an upper bound. The bench's note and the datasheet say so. The switch-pair sweep that sets the weight biases its tail at VBT from the operating point, because the new tails do not sit at IN's level.
 
-On the schematic of the present core (circuit work, tail gate at its real level) the cascade read 6.65 dB at tt, against 6.74 dB on the old extracted core. The mixer's F - 1 splits as switches 8.7, IF series resistors 5.9, Q3 4.4, tails 4.3 (8.6 before), R_IF 3.6 and Q1 3.3. The tails' share halved, and the 1.1 kohm IF series resistors took back about 0.35 dB of it. The stretch row (5.5 dB) is not met. The final figure is in the datasheet.
+On the schematic of the present core (circuit work, tail gate at its real level) the cascade read 6.65 dB at tt, against 6.74 dB on the old extracted core. The mixer's F - 1 splits as switches 8.7, IF series resistors 5.9, Q3 4.4, tails 4.3 (8.6 before), R_IF 3.6 and Q1 3.3. The tails' share halved, and the 1.1 kohm IF series resistors took back about 0.35 dB of it. On the present extracted core the final CI run's `cascade_noise` read 7.79 dB at tt (11.89 dB at rest), worse than the schematic's 6.65 dB, because the extracted core has about 2 dB less conversion gain to refer the IF part through. The stretch row (5.5 dB) is not met. No split of that run was made.
 
 ## Power
 
