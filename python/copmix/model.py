@@ -143,6 +143,14 @@ Egate gate_cm 0 vb_sw 0 1
 .csparam tmax={{tmax}}
 """
 
+# The switch drains held at AC ground through 1 F, so the sources read the drain currents.
+DRAIN_HOLD = """\
+Vhp xmixer.drain_p hold_p dc 0
+Chp hold_p 0 1
+Vhn xmixer.drain_n hold_n dc 0
+Chn hold_n 0 1
+"""
+
 # The quad steered statically each way, with the switch drains held at AC ground through 1 F so that the
 # sources read the drain currents.
 MIXER_STEERED = MIXER_DUT + """\
@@ -150,10 +158,7 @@ Vin in_src 0 dc 0 ac 1
 Cin in_src in 100p
 Vgp xmixer.{gate_p} gate_cm dc 0
 Vgn xmixer.{gate_n} gate_cm dc 0
-Vhp xmixer.drain_p hold_p dc 0
-Chp hold_p 0 1
-Vhn xmixer.drain_n hold_n dc 0
-Chn hold_n 0 1
+""" + DRAIN_HOLD + """\
 .control
 set num_threads=1
 set wr_singlescale
@@ -200,10 +205,7 @@ Vgn xmixer.{gate_n} gate_cm dc 0 sin(0 {minus_half:.6g} {{flo}})
 MIXER_SWITCHING = MIXER_DUT + SWITCHING_GATES + """\
 Vin in_src 0 dc 0 sin(0 {tone:g} {{frf}})
 Cin in_src in 100p
-Vhp xmixer.drain_p hold_p dc 0
-Chp hold_p 0 1
-Vhn xmixer.drain_n hold_n dc 0
-Chn hold_n 0 1
+""" + DRAIN_HOLD + """\
 .control
 set num_threads=1
 set wr_singlescale
