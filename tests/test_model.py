@@ -142,8 +142,9 @@ def test_model_phase_follows_the_quadrature_term(model_run, sign):
 # FAILED SIMULATIONS
 
 def bench(tmp_path, mode):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
+    # the bench reads the quad's gate nets from the netlist before its first run
+    (tmp_path / "header.spice").write_text("* stand-in\n")
+    (tmp_path / "cells.spice").write_text((CASES / "mixer_flat.spice").read_text())
     env = dict(os.environ, FAKE_NGSPICE=mode, SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
@@ -161,7 +162,8 @@ def test_failed_simulation_stops_the_bench(tmp_path, mode, message):
     p = bench(tmp_path, mode)
     assert p.returncode != 0
     assert message in p.stderr
-    assert "two_tone" in p.stderr
+    # the LO buffer's runs come first, since the mixer core's runs wait on them
+    assert "lo_0" in p.stderr
     assert not any(FIGURE.match(line) for line in p.stdout.splitlines()), p.stdout
 
 
@@ -266,6 +268,15 @@ def test_fit_terms_recover_the_set_cubic_and_limit(scale):
     assert limit[0] == pytest.approx(v_limit, rel=0.01)
     assert limit[1] == pytest.approx(order, rel=0.05)
     assert residual < 1e-5
+
+
+def test_fit_terms_set_no_limit_on_a_sweep_that_does_not_compress():
+    # a sweep that expands slightly to -10 dBm sets no limit, and the cubic is still fitted
+    levels = np.array([model.emf(p) for p in model.SWEEP_LEVELS_DBM])
+    gains = 12 * np.array([compression.describing_gain(TO_MIXER * v, 0.0, 2.0) for v in levels])
+    c3, k, residual, limit = model.fit_terms(levels, gains, TO_MIXER, len(model.FIT_LEVELS_DBM))
+    assert limit is None
+    assert c3 == pytest.approx((0.0, 2.0), abs=0.05)
 
 
 def test_model_compresses_at_the_set_limit(model_run):

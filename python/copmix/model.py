@@ -9,6 +9,7 @@ import csv
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,9 @@ SPACING = 5e6
 CHECK_DBM = -40.0
 OSDI = Path("build/model/copmix.osdi")
 
+# Independent ngspice runs of one corner go at most JOBS at a time, each on one thread.
+JOBS = 4
+
 # FIT WINDOW
 # From -50 to -24 dBm available. Two tones of -30 dBm each reach the envelope peak of one -24 dBm tone, so the
 # window holds every amplitude that the two-tone visits, and it ends 8 dB under the 1 dB compression point
@@ -42,6 +46,7 @@ SWEEP_LEVELS_DBM = FIT_LEVELS_DBM + COMPRESSION_LEVELS_DBM
 # Past about 3 dB of compression the transistors' output falls as the level rises, which no limit follows, so
 # the limit is fitted to the levels that compress less and the 1 dB point lies well inside them.
 LIMIT_FIT_DB = 3.0
+NO_LIMIT_V = 1e3                # the model's default v_limit, far over any amplitude at the mixer input
 
 MODEL_TWO_TONE_DBM = tuple(float(p) for p in range(-50, -18, 2))
 
@@ -344,25 +349,28 @@ def steered_current(folder, stem):
     return v_in, complex(cols["p_re"][0], cols["p_im"][0]) - complex(cols["n_re"][0], cols["n_im"][0])
 
 
-def mixer_core(folder, frf, gates, steer):
+def mixer_core(pool, folder, frf, gates, steer):
     """Rest point, transconductance and IF admittance of the mixer core alone, with the bias block.
 
-    steer is the peak differential voltage at the quad's gates. See mixer_figures."""
+    steer is the peak differential voltage at the quad's gates; the three runs go to pool. See mixer_figures."""
     gates = {"gate_p": gates[0], "gate_n": gates[1]}
     steered = "".join(STEERED_RUN.format(stem=stem, gate_p=sign * steer / 2, gate_n=-sign * steer / 2)
                       for stem, sign in (("mixer_up", 1), ("mixer_down", -1)))
-    ngspice.run(folder, "mixer_steered", ngspice.deck("Copmix mixer core, quad steered",
-                                                      MIXER_STEERED.format(steered=steered, **gates), {"frf": frf}),
-                ("mixer_rest.par", "mixer_up.txt", "mixer_down.txt"))
-
     switching = {"half": steer / 2, "minus_half": -steer / 2, "tstop": MIXER_WINDOW[1], **gates}
-    ngspice.run(folder, "mixer_gm", ngspice.deck("Copmix mixer core, quad switching, tone at IN",
-                                                 MIXER_SWITCHING.format(tone=MIXER_TONE, **switching), {"frf": frf}),
-                ("mixer_gm.txt", "mixer_gm.par"))
-    ngspice.run(folder, "mixer_if", ngspice.deck(
-        "Copmix mixer core, quad switching, test current at the IF",
-        MIXER_SWITCHING_IF.format(test=TEST_CURRENT, minus_test=-TEST_CURRENT, **switching), {"frf": frf}),
-                ("mixer_if.txt", "mixer_if.par"))
+    runs = [
+        ("mixer_steered", ngspice.deck("Copmix mixer core, quad steered",
+                                       MIXER_STEERED.format(steered=steered, **gates), {"frf": frf}),
+         ("mixer_rest.par", "mixer_up.txt", "mixer_down.txt")),
+        ("mixer_gm", ngspice.deck("Copmix mixer core, quad switching, tone at IN",
+                                  MIXER_SWITCHING.format(tone=MIXER_TONE, **switching), {"frf": frf}),
+         ("mixer_gm.txt", "mixer_gm.par")),
+        ("mixer_if", ngspice.deck("Copmix mixer core, quad switching, test current at the IF",
+                                  MIXER_SWITCHING_IF.format(test=TEST_CURRENT, minus_test=-TEST_CURRENT, **switching),
+                                  {"frf": frf}),
+         ("mixer_if.txt", "mixer_if.par")),
+    ]
+    for job in [pool.submit(ngspice.run, folder, *run) for run in runs]:
+        job.result()
     return mixer_figures(folder)
 
 
@@ -469,16 +477,23 @@ def lo_fundamental(limit, gain, amplitude):
     return 2 * abs(np.mean(wave * np.cos(theta)))
 
 
-def lo_buffer(folder, frf, gates):
-    """r_lo, lo_limit and lo_gain from the LO pins to the quad's gates at the LO frequency, RF at rest."""
-    pins, buffer = [], []
+def lo_buffer(pool, folder, frf, gates):
+    """r_lo, lo_limit and lo_gain from the LO pins to the quad's gates at the LO frequency, RF at rest.
+
+    The runs at the LO_LEVELS go to pool."""
+    jobs = []
     for n, vlo in enumerate(LO_LEVELS):
         stem = f"lo_{n}"
         body = ngspice.chain_text(ngspice.wrapper_text()) + LO_CONTROL.format(
             stem=stem, tstop=LO_WINDOW[1], gate_p=gates[0], gate_n=gates[1])
-        ngspice.run(folder, stem, ngspice.deck(f"Copmix LO buffer at {vlo:g} V a side",
-                                               body, {"frf": frf, "vs": 0, "vlo": vlo}),
-                    (f"{stem}.txt", f"{stem}.par"))
+        jobs.append(pool.submit(ngspice.run, folder, stem, ngspice.deck(f"Copmix LO buffer at {vlo:g} V a side",
+                                                                        body, {"frf": frf, "vs": 0, "vlo": vlo}),
+                                (f"{stem}.txt", f"{stem}.par")))
+    for job in jobs:
+        job.result()
+    pins, buffer = [], []
+    for n in range(len(LO_LEVELS)):
+        stem = f"lo_{n}"
         cols = ngspice.table(folder, stem, ("time", "pins", "buffer"))
         flo = ngspice.parameters(folder, stem, ("flo",))["flo"]
         pins.append(sine_amplitude(cols["time"], cols["pins"], flo, *LO_WINDOW))
@@ -582,7 +597,8 @@ def fit_terms(levels, gains, to_mixer, window, rounds=3):
     The cubic is fitted to the first window levels and the limiter to the levels that compress less than
     LIMIT_FIT_DB, each to the gain over the small-signal gain that the cubic's fit gives, so the chain's own
     gain never enters a parameter. The limiter's small change inside the window is taken out of the cubic's
-    data, and the two fits alternate until the limiter settles."""
+    data, and the two fits alternate until the limiter settles. The limit is None where the sweep compresses
+    by less than 1 dB."""
     levels, gains = np.asarray(levels, float), np.asarray(gains, complex)
     amplitudes = to_mixer * levels
     limit = (math.inf, 3.0, 0.0)
@@ -593,6 +609,9 @@ def fit_terms(levels, gains, to_mixer, window, rounds=3):
         c3 = cubic.coefficients(k, to_mixer)
         relative = gains / g0
         keep = np.abs(relative) > 10 ** (-LIMIT_FIT_DB / 20)
+        if np.abs(relative[keep]).min() > 10 ** (-1 / 20):
+            # the sweep sets no limit, and the model keeps its own default, which leaves every level alone
+            return c3, k, residual, None
         limit = compression.fit_limiter(amplitudes[keep], relative[keep], *c3)
     return c3, k, residual, limit
 
@@ -606,6 +625,7 @@ class Bench:
         self.folder = Path(folder)
         self.frf = frf
         self.figures = {}
+        self.notes = []
 
     def transistor_overrides(self, **more):
         return {"frf": self.frf, **more}
@@ -614,19 +634,58 @@ class Bench:
         return {"frf": self.frf, "frf2": self.frf + SPACING, **more}
 
     def run(self, spacings=(), lo_drives=()):
+        pool = ThreadPoolExecutor(max_workers=JOBS)
+        try:
+            self.run_on(pool, spacings, lo_drives)
+        finally:
+            # after a failure, the runs still queued are dropped
+            pool.shutdown(wait=True, cancel_futures=True)
+
+    def run_on(self, pool, spacings, lo_drives):
+        """The runs, JOBS at a time: first the LO buffer's, then the mixer core's with every transistor run that
+        needs no fit, then the model's. Figures are filled in one order, whatever order the runs end in."""
         f = self.figures
         transistor_folder, model_folder = self.folder / "transistor", self.folder / "model"
+        wrapper = ngspice.wrapper_text()
+
+        # LO BUFFER LOADED BY THE QUAD
+        gates = quad_gates()
+        lo = lo_buffer(pool, transistor_folder, self.frf, gates)
+
+        # TRANSISTOR RUNS THAT NEED NO FIT
+        # a chain run at CHECK_DBM that the fit does not use, and the same with the weak LO
+        two_tone_job = pool.submit(two_tone_run, transistor_folder, "two_tone", wrapper, self.two_tone_overrides(),
+                                   "Copmix two tones on the transistors")
+        blocks_job = pool.submit(block_runs, transistor_folder, self.frf)
+        sweep_jobs = [pool.submit(chain_run, transistor_folder, f"compression_{n}", wrapper,
+                                  self.transistor_overrides(vs=emf(p)), f"Copmix chain at {p:g} dBm")
+                      for n, p in enumerate(SWEEP_LEVELS_DBM)]
+        check_jobs = {
+            "cg": pool.submit(chain_run, transistor_folder, "cg_check", wrapper,
+                              self.transistor_overrides(vs=emf(CHECK_DBM)), f"Copmix chain at {CHECK_DBM:g} dBm"),
+            "cg_weak_lo": pool.submit(chain_run, transistor_folder, "cg_weak_lo", wrapper,
+                                      self.transistor_overrides(vs=emf(CHECK_DBM), vlo=LO_WEAK),
+                                      f"Copmix chain at {CHECK_DBM:g} dBm, LO {4 * LO_WEAK:g} Vpp"),
+        }
+
+        # MIXER CORE ALONE
+        # The IF current with the quad switching is the model's current times the fundamental of its own
+        # commutation, halved by the mixing.
+        steer = gate_peak(lo, LO_CHAIN)
+        mixer = mixer_core(pool, transistor_folder, self.frf, gates, steer)
+        v_switch = switch_pair(transistor_folder, {k: mixer[k] for k in ("vb_sw", "in_dc", "if_dc", "vbt")})
+        mixer["gm_mix"] = mixer["gm"] / (commutation_fundamental(lo, LO_CHAIN, v_switch) / 2)
+        mixer["c_if"] = mixer["if_capacitance"] - C_LOAD
 
         # TRANSISTOR TWO-TONE
-        measured = two_tone_run(transistor_folder, "two_tone", ngspice.wrapper_text(), self.two_tone_overrides(),
-                          "Copmix two tones on the transistors")
+        measured = two_tone_job.result()
         f["iip3_transistor_dbm"] = measured["iip3_dbm"]
         f["im3_low_transistor_dbc"] = measured["im3_low_dbc"]
         f["im3_high_transistor_dbc"] = measured["im3_high_dbc"]
         f["p_tone_dbm"] = measured["p_tone_dbm"]
 
         # LNA LOADED BY THE MIXER
-        blocks = block_runs(transistor_folder, self.frf)
+        blocks = blocks_job.result()
         f["r_in_ohm"] = blocks["r_in"]
         f["z_in_re_ohm"] = blocks["z_in_re"]
         f["z_in_im_ohm"] = blocks["z_in_im"]
@@ -634,22 +693,11 @@ class Bench:
         f["lna_noise_nv"] = blocks["lna_noise"] * 1e9
         f["lna_nf_db"] = blocks["lna_nf_db"]
 
-        # LO BUFFER LOADED BY THE QUAD
-        gates = quad_gates()
-        lo = lo_buffer(transistor_folder, self.frf, gates)
         f["r_lo_ohm"] = lo["r_lo"]
         f["lo_limit_v"] = lo["lo_limit"]
         f["lo_gain"] = lo["lo_gain"]
         f["lo_fit_error_db"] = lo["lo_misfit_db"]
 
-        # MIXER CORE ALONE
-        # The IF current with the quad switching is the model's current times the fundamental of its own
-        # commutation, halved by the mixing.
-        steer = gate_peak(lo, LO_CHAIN)
-        mixer = mixer_core(transistor_folder, self.frf, gates, steer)
-        v_switch = switch_pair(transistor_folder, {k: mixer[k] for k in ("vb_sw", "in_dc", "if_dc", "vbt")})
-        mixer["gm_mix"] = mixer["gm"] / (commutation_fundamental(lo, LO_CHAIN, v_switch) / 2)
-        mixer["c_if"] = mixer["if_capacitance"] - C_LOAD
         f["steer_v"] = steer
         f["v_switch_v"] = v_switch
         f["gm_mix_ms"] = mixer["gm_mix"] * 1e3
@@ -659,11 +707,9 @@ class Bench:
         f["if_pole_mhz"] = 1 / (2 * math.pi * mixer["r_if"] * mixer["if_capacitance"]) / 1e6
 
         # SINGLE TONE ON THE TRANSISTORS
-        wrapper = ngspice.wrapper_text()
         levels, gains = [], []
-        for n, p in enumerate(SWEEP_LEVELS_DBM):
-            if_line, _, vs = chain_run(transistor_folder, f"compression_{n}", wrapper,
-                                       self.transistor_overrides(vs=emf(p)), f"Copmix chain at {p:g} dBm")
+        for job in sweep_jobs:
+            if_line, _, vs = job.result()
             levels.append(vs)
             gains.append(if_line / (vs / 2))
         levels, gains = np.array(levels), np.array(gains)
@@ -678,60 +724,76 @@ class Bench:
         f["fit_phase_change_deg"] = math.degrees(np.angle(1 + k * tone ** 2))
         f["fit_residual_ppm"] = residual * 1e6
         f["iip3_fit_dbm"] = cubic.intercept_dbm(k, tone)
-        f["v_limit_v"] = limit[0]
-        f["limit_order"] = limit[1]
-        f["limit_fit_error_db"] = limit[2]
+        if limit is None:
+            self.notes.append(f"the transistors' sweep compresses by less than 1 dB up to {SWEEP_LEVELS_DBM[-1]:g} dBm, "
+                              f"so the model has no limit (v_limit {NO_LIMIT_V:g} V) and no P1dB is printed")
+            limit = (NO_LIMIT_V, 3.0, math.nan)
+        else:
+            f["v_limit_v"] = limit[0]
+            f["limit_order"] = limit[1]
+            f["limit_fit_error_db"] = limit[2]
 
         parameters = model_parameters(blocks, mixer, lo, v_switch, c3, limit, self.frf)
         dut = model_dut(parameters)
         (self.folder / "model.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
+        # MODEL RUNS
+        model_checks = {
+            "cg": pool.submit(chain_run, model_folder, "cg_check", dut, self.transistor_overrides(vs=emf(CHECK_DBM)),
+                              f"Copmix chain at {CHECK_DBM:g} dBm"),
+            "cg_weak_lo": pool.submit(chain_run, model_folder, "cg_weak_lo", dut,
+                                      self.transistor_overrides(vs=emf(CHECK_DBM), vlo=LO_WEAK),
+                                      f"Copmix chain at {CHECK_DBM:g} dBm, LO {4 * LO_WEAK:g} Vpp"),
+        }
+        predicted_job = pool.submit(two_tone_run, model_folder, "two_tone", dut, self.two_tone_overrides(),
+                                    "Copmix two tones on the model")
+        noise_job = pool.submit(model_noise, model_folder, parameters, self.frf)
+        model_sweep_jobs = [pool.submit(chain_run, model_folder, f"compression_{n}", dut,
+                                        self.transistor_overrides(vs=emf(p)), f"Copmix model at {p:g} dBm")
+                            for n, p in enumerate(SWEEP_LEVELS_DBM)]
+        table_jobs = [pool.submit(two_tone_run, model_folder, f"two_tone_{level_name(p)}", dut,
+                                  self.two_tone_overrides(vs=emf(p)), f"Copmix two tones at {p:g} dBm")
+                      for p in MODEL_TWO_TONE_DBM]
+
         # CONVERSION GAIN CHECK
         # a transistor run that the fit did not use, against the model at the same level
-        check = {}
-        for source, text, folder in (("transistor", wrapper, transistor_folder), ("model", dut, model_folder)):
-            if_line, _, vs = chain_run(folder, "cg_check", text, self.transistor_overrides(vs=emf(CHECK_DBM)),
-                                       f"Copmix chain at {CHECK_DBM:g} dBm")
-            check[source] = 20 * math.log10(abs(if_line) / (vs / 2))
-        f["cg_transistor_db"] = check["transistor"]
-        f["cg_model_db"] = check["model"]
-        f["cg_error_db"] = abs(check["model"] - check["transistor"])
-        for source, text, folder in (("transistor", wrapper, transistor_folder), ("model", dut, model_folder)):
-            if_line, _, vs = chain_run(folder, "cg_weak_lo", text,
-                                       self.transistor_overrides(vs=emf(CHECK_DBM), vlo=LO_WEAK),
-                                       f"Copmix chain at {CHECK_DBM:g} dBm, LO {4 * LO_WEAK:g} Vpp")
-            check[source] = 20 * math.log10(abs(if_line) / (vs / 2))
-        f["cg_weak_lo_transistor_db"] = check["transistor"]
-        f["cg_weak_lo_model_db"] = check["model"]
-        f["cg_weak_lo_error_db"] = abs(check["model"] - check["transistor"])
+        for name in ("cg", "cg_weak_lo"):
+            gain = {}
+            for source, jobs in (("transistor", check_jobs), ("model", model_checks)):
+                if_line, _, vs = jobs[name].result()
+                gain[source] = 20 * math.log10(abs(if_line) / (vs / 2))
+            f[f"{name}_transistor_db"] = gain["transistor"]
+            f[f"{name}_model_db"] = gain["model"]
+            f[f"{name}_error_db"] = abs(gain["model"] - gain["transistor"])
 
         # MODEL TWO-TONE
-        predicted = two_tone_run(model_folder, "two_tone", dut, self.two_tone_overrides(), "Copmix two tones on the model")
+        predicted = predicted_job.result()
         f["iip3_dbm"] = predicted["iip3_dbm"]
         f["im3_low_dbc"] = predicted["im3_low_dbc"]
         f["im3_high_dbc"] = predicted["im3_high_dbc"]
         f["iip3_error_db"] = abs(predicted["iip3_dbm"] - measured["iip3_dbm"])
 
         # MODEL NOISE
-        f["model_lna_nf_db"] = model_noise(model_folder, parameters, self.frf)
+        f["model_lna_nf_db"] = noise_job.result()
 
         # COMPRESSION
         model_gains = []
-        for n, p in enumerate(SWEEP_LEVELS_DBM):
-            if_line, _, vs = chain_run(model_folder, f"compression_{n}", dut, self.transistor_overrides(vs=emf(p)),
-                                       f"Copmix model at {p:g} dBm")
+        for job in model_sweep_jobs:
+            if_line, _, vs = job.result()
             model_gains.append(if_line / (vs / 2))
         write_compression(self.folder / "compression.csv", SWEEP_LEVELS_DBM, gains, model_gains)
-        f["p1db_transistor_dbm"] = compression.input_p1db(SWEEP_LEVELS_DBM, 20 * np.log10(np.abs(gains)))
-        f["p1db_model_dbm"] = compression.input_p1db(SWEEP_LEVELS_DBM, 20 * np.log10(np.abs(model_gains)))
-        f["p1db_error_db"] = abs(f["p1db_model_dbm"] - f["p1db_transistor_dbm"])
+        try:
+            p1db = [compression.input_p1db(SWEEP_LEVELS_DBM, 20 * np.log10(np.abs(g))) for g in (gains, model_gains)]
+        except ValueError as e:
+            # the row p1db_gap then has no value, and fails
+            self.notes.append(f"no P1dB: {e}")
+        else:
+            f["p1db_transistor_dbm"], f["p1db_model_dbm"] = p1db
+            f["p1db_error_db"] = abs(p1db[1] - p1db[0])
 
         # DATASHEET TABLES
-        rows = [("transistor", measured)]
-        for p in MODEL_TWO_TONE_DBM:
-            rows.append(("model", two_tone_run(model_folder, f"two_tone_{level_name(p)}", dut,
-                                               self.two_tone_overrides(vs=emf(p)), f"Copmix two tones at {p:g} dBm")))
-        write_two_tone(self.folder / "two_tone.csv", rows)
+        write_two_tone(self.folder / "two_tone.csv", [("transistor", measured)] + [("model", job.result())
+                                                                                   for job in table_jobs])
 
         # RECORDS
         if spacings:
@@ -830,6 +892,8 @@ def main(argv=None):
     if figures:
         (Path(bench.folder) / "figures.txt").write_text("".join(f"{n} {v:.9g}\n" for n, v in figures.items()
                                                                   if math.isfinite(v)))
+    for note in bench.notes if bench else []:
+        print(f"copmix.model: note: {note}", file=sys.stderr)
     if failed:
         print(f"copmix.model: {failed}", file=sys.stderr)
         return 1
