@@ -39,8 +39,10 @@ FIT_LEVELS_DBM = (-50.0, -44.0, -36.0, -30.0, -24.0)
 
 # COMPRESSION LEVELS
 # The single-tone sweep goes on to -10 dBm for the limit and the 1 dB compression point. The transistors
-# compress abruptly near -16 dBm at tt, so the steps are 2 dB and the point is interpolated between them.
-COMPRESSION_LEVELS_DBM = (-20.0, -18.0, -16.0, -14.0, -12.0, -10.0)
+# compress abruptly, with the 1 dB points between -17 and -14.6 dBm over the corners, so the steps are 2 dB
+# there and the point is interpolated between them. -12 dBm compresses by more than LIMIT_FIT_DB at every
+# corner, so the limit fit would not use it.
+COMPRESSION_LEVELS_DBM = (-18.0, -16.0, -14.0, -10.0)
 SWEEP_LEVELS_DBM = FIT_LEVELS_DBM + COMPRESSION_LEVELS_DBM
 
 # Past about 3 dB of compression the transistors' output falls as the level rises, which no limit follows, so
@@ -249,7 +251,9 @@ echo "test {test:g}" >> mixer_if.par
 # Both small signals: the tone moves IN by 10 mV, and the test current the IF outputs by about 10 mV
 MIXER_TONE = 10e-3
 TEST_CURRENT = 10e-6
-MIXER_WINDOW = (150e-9, 250e-9)
+# The core alone settles within 50 ns: a window from 50 to 150 ns gives gm and the IF admittance within
+# 0.0006 dB and 0.003 deg of one from 150 to 250 ns at every corner.
+MIXER_WINDOW = (50e-9, 150e-9)
 
 NOISE_CONTROL = """\
 .control
