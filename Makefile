@@ -58,7 +58,7 @@ clean:
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
 CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
-CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain model
+CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain model bias_copy
 
 .PHONY: crossings crossings-tables sparams
 
@@ -67,13 +67,14 @@ crossings: setup gds
 	@mkdir -p build/crossings
 	@: > build/crossings/crossings.log
 	@failed=""; \
+	corners=$$(echo $(CROSSING_CORNERS) | tr ' ' ','); \
 	for bench in $(CROSSING_BENCHES); do \
 	  at=""; [ $$bench = chain ] && at="--at frf=2.45e9"; \
+	  echo "== signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 -j 5 $$at" >> build/crossings/crossings.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corners --samples 0 -j 5 $$at > build/crossings/run.out 2>&1 \
+	    || failed="$$failed $$bench"; \
+	  cat build/crossings/run.out >> build/crossings/crossings.log; \
 	  for corner in $(CROSSING_CORNERS); do \
-	    echo "== signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$at" >> build/crossings/crossings.log; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$at > build/crossings/run.out 2>&1 \
-	      || failed="$$failed $$bench/$$corner"; \
-	    cat build/crossings/run.out >> build/crossings/crossings.log; \
 	    grep "^$$bench $$corner" build/crossings/run.out || echo "$$bench $$corner: no figures"; \
 	  done; \
 	done; \

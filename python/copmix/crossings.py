@@ -11,6 +11,7 @@ FIGURES = {
     "lo_drive": ("gain_delta_db", "cg_hi_db", "cg_lo_db", "vds_min_q1_lo"),
     "chain": ("cg_db", "if_sfdr_db", "lo_line_dbc", "sum_line_dbc", "if_imbalance_db", "power_mw", "vds_min_q1", "vds_min_q4"),
     "model": ("iip3_transistor_dbm", "im3_low_transistor_dbc", "im3_high_transistor_dbc", "iip3_dbm", "cg_error_db"),
+    "bias_copy": ("branch_copy_ratio", "branch_q4_copy_ratio", "branch_drop_mv", "copy_drop_mv"),
 }
 
 # signoff's summary line ends after about 35 figures ("and 4 more"), so the model's intercept gap, printed last,

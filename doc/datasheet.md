@@ -50,37 +50,42 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 - S11 and the LNA noise figure are small-signal runs with the LO at rest, the LNA loaded by the mixer core. The noise figure refers the LNA output noise to a 50 ohm source at 290 K.
 - The LNA loop margins come from the loop gain by double injection at the feedback port, with the input driven from 50 ohm and with the input open, each figure the lesser of the two.
 - The two-tone IIP3 of the project's own row drives the whole chain on the transistors with tones at 2.450 and 2.455 GHz, -30 dBm each, and takes the larger third-order line. The specification's IIP3 row is judged on the model.
-- The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise, the LO buffer's and a switch pair's transfer, and a single tone of the whole chain from -50 to -24 dBm, to whose IF gain and phase the cubic is fitted with an in-phase and a quadrature part. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB. Its conversion gain is compared with a whole-chain transistor run at -40 dBm that the fit does not use.
-- The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, because ngspice has no periodic noise analysis. The switches' noise, taken at rest, is weighted by the time average of the pair's transconductance over the LO period.
+- The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise loaded by the mixer, the LO buffer's transfer to the quad's gates, and the mixer core alone with its gates driven at that amplitude (transconductance into the switch pairs, IF resistance and capacitance), with a switch pair's DC transfer for the commutation. No mixer parameter comes from a whole-chain run, so its conversion gain against a whole-chain transistor run at -40 dBm is a prediction, checked at 400 mVpp and at 200 mVpp LO. The cubic is fitted, with an in-phase and a quadrature part, to the IF gain and phase of a single tone of the whole chain from -50 to -24 dBm, and a limit after it to the same sweep at -18 to -10 dBm. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB.
+- The input 1 dB compression point is read from the single tone's gain against available power, interpolated between levels. Each level is a 250 ns run, and at large signals the chain has not settled by then: the 1.3 us tail-bias low-pass has not followed IN's DC shift. It is the P1dB of a 250 ns burst (pending item p1db_settling).
+- The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, because ngspice has no periodic noise analysis. The switches' noise, taken at rest, is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static and leaves out the capacitance on the common sources at the LO frequency (165 fF, the switch sources and the coupling MIM), so the figure is a lower bound. The same figure with the switches at rest is the upper bound.
 - Bias start-up ramps VDD from zero in 100 us. The reference current is read 50 us after the ramp, and the settling time runs from the start of the ramp until the current stays within 2 % of its final value.
 
 <!-- BEGIN GENERATED: `make datasheet` (python3 -m copmix.datasheet) rewrites everything down to the end marker, with the plots, from the last signoff run. Edit the generator, not this part. -->
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict PASS, report written 2026-12-23 06:23 UTC) unless its caption names another run. The run's inputs are the present files.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 17:16 UTC) unless its caption names another run. The run's inputs are the present files.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| `conversion_gain` | Conversion gain, differential IF over RF at the matched input, 20 MHz IF | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
-| `s11` | S11 from 0.4 to 2.5 GHz, LNA loaded by the mixer input stage | at most -8 dB | -9.04 dB | fast_cold | schematic LNA, extracted core as load | lna_ac | met |
-| `lna_noise_figure` | LNA noise figure from 0.4 to 2.5 GHz, .noise with a 50 ohm source | at most 5 dB | 3.93 dB | slow_hot | schematic LNA, extracted core as load | lna_noise | met |
-| `lo_drive` | Gain change from 1.2 Vpp to 400 mVpp differential LO at the buffer input, 2.45 GHz | at most 1 dB | 0.449 dB | slow_hot | extracted core | lo_drive | met |
-| `if_imbalance` | IF+ to IF- amplitude imbalance magnitude at 2.45 GHz, untrimmed | at most 1 dB | 0.0536 dB | fast_cold, 2.45 GHz | extracted core | chain | met |
-| `if_imbalance_mismatch` | IF+ to IF- amplitude imbalance at 2.45 GHz, untrimmed, mean plus three sigma of the mismatch run | at most 1 dB | 0.262 dB | tt, 2.45 GHz, mean plus 3 sigma of 12 samples | extracted core | chain | met |
-| `iip3` | Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm | -11.4 dBm | fast_cold | model | model | met |
-| `supply_power` | Supply power with the LO running, typical, 1.8 V, 27 C | at most 22 mW | 20.8 mW | tt, 2.45 GHz | extracted core | chain | met |
-| `model_agreement` | Model conversion gain against the transistors with the extracted core, 2.45 GHz | at most 1 dB | 0.0105 dB | slow_hot | model | model | met |
-| `if_clean_typical` | Whole chain: 20 MHz IF line over the largest other line of the differential IF, typical | at least 30 dB | 42.4 dB | tt, 2.45 GHz | extracted core | chain | met |
-| `if_clean` | Whole chain: 20 MHz IF line over the largest other line of the differential IF | at least 30 dB | 40.0 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
-| `lna_phase_margin` | LNA feedback loop phase margin, loop gain by double injection | at least 45 deg | 74.0 deg | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
-| `lna_gain_margin` | LNA feedback loop gain margin, loop gain by double injection | at least 10 dB | 38.3 dB | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
+| `conversion_gain` | Conversion gain, differential IF over RF at the matched input, 20 MHz IF | at least 14 dB | 18.5 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `s11` | S11 from 0.4 to 2.5 GHz, LNA loaded by the mixer input stage | at most -8 dB | -10.3 dB | slow_hot | schematic LNA, extracted core as load | lna_ac | met |
+| `lna_noise_figure` | LNA noise figure from 0.4 to 2.5 GHz, .noise with a 50 ohm source | at most 5 dB | 3.89 dB | slow_hot | schematic LNA, extracted core as load | lna_noise | met |
+| `lo_drive` | Gain change from 1.2 Vpp to 400 mVpp differential LO at the buffer input, 2.45 GHz | at most 1 dB | 0.314 dB | fast_cold | extracted core | lo_drive | met |
+| `if_imbalance` | IF+ to IF- amplitude imbalance magnitude at 2.45 GHz, untrimmed | at most 1 dB | 0.00907 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `if_imbalance_mismatch` | IF+ to IF- amplitude imbalance at 2.45 GHz, untrimmed, mean plus three sigma of the mismatch run | at most 1 dB | 0.300 dB | tt, 2.45 GHz, mean plus 3 sigma of 12 samples | extracted core | chain | met |
+| `iip3` | Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm | -14.4 dBm | fast_cold | model | model | met |
+| `supply_power` | Supply power with the LO running, typical, 1.8 V, 27 C | at most 22 mW | 20.6 mW | tt, 2.45 GHz | extracted core | chain | met |
+| `model_agreement` | Model conversion gain against the transistors with the extracted core, 2.45 GHz | at most 1 dB | 0.289 dB | slow_hot | model | model | met |
+| `if_clean_typical` | Whole chain: 20 MHz IF line over the largest other line of the differential IF, typical | at least 30 dB | 64.9 dB | tt, 2.45 GHz | extracted core | chain | met |
+| `if_clean` | Whole chain: 20 MHz IF line over the largest other line of the differential IF | at least 30 dB | 61.2 dB | slow_cold, 2.45 GHz | extracted core | chain | met |
+| `lna_phase_margin` | LNA feedback loop phase margin, loop gain by double injection | at least 45 deg | 68.6 deg | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
+| `lna_gain_margin` | LNA feedback loop gain margin, loop gain by double injection | at least 10 dB | 37.9 dB | slow_cold | schematic LNA, extracted core as load | lna_loop | met |
 | `bias_startup_current` | Bias reference current 50 us after a 100 us supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias, extracted core in the chain | bias_startup | met |
 | `bias_startup_time` | Time from the start of the 100 us supply ramp until the reference current stays within 2 % of its final value | at most 120 us | 94.6 us | slow_cold | schematic bias, extracted core in the chain | bias_startup | met |
-| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB | 6.74 dB | tt | schematic LNA, extracted core, mixer term a .noise estimate | cascade_noise | not met (stretch): the stretch row cascade_noise_figure reads 6.74 dB at tt (double sideband, switch noise weighted by the pairs' time-averaged transconductance; 10.50 dB with the switches at rest) against 5.5 dB; the LNA with the input stage, tails and bias alone gives 5.31 dB |
-| `conversion_gain_3ghz` | Conversion gain at 3 GHz RF, 20 MHz IF | at least 14 dB | 19.0 dB | slow_cold, 3 GHz | extracted core | chain | met (stretch) |
-| `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -11.7 dBm | fast_cold | extracted core | model | met |
-| `iip3_gap` (own) | The model's two-tone intercept against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.270 dB | slow_hot | model against the extracted core | model | met |
+| `cascade_noise_figure` | Cascade noise figure by the Friis formula at 2.45 GHz, mixer term a .noise estimate | at most 5.5 dB | 7.79 dB | tt | schematic LNA, extracted core, mixer term a .noise estimate | cascade_noise | not met (stretch): The stretch row cascade_noise_figure reads 7.79 dB at tt on the present extracted core (11.89 dB with the switches at rest) against 5.5 dB. The figure weights the switch noise quasi-statically, so it is a lower bound, and the at-rest figure is the upper bound (design notes, Noise). |
+| `conversion_gain_3ghz` | Conversion gain at 3 GHz RF, 20 MHz IF | at least 14 dB | 16.4 dB | slow_cold, 3 GHz | extracted core | chain | met (stretch) |
+| `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -13.9 dBm | fast_cold | extracted core | model | met |
+| `iip3_gap` (own) | The model's two-tone intercept against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.492 dB | fast_cold | model against the extracted core | model | met |
+| `model_weak_lo_agreement` (own) | Model conversion gain against the transistors with a 200 mVpp LO, where the commutation is soft, 2.45 GHz | at most 1 dB | 0.295 dB | slow_hot | model | model | met |
+| `p1db_gap` (own) | The model's input 1 dB compression point against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.0716 dB | slow_cold | model against the extracted core | model | met |
+| `if_clean_band` (own) | Whole chain: 20 MHz IF line over the largest other line at the bottom of the band, 0.4 and 0.9 GHz RF | at least 30 dB | 30.5 dB | slow_cold, 400 MHz | extracted core | chain | met |
+| `bias_copy_ratio` (own) | Mixer common-gate branch current over the bias copy's current times the copy ratio, LO at rest | 0.85 to 1.15 | 1.06 | fast_cold | extracted core | bias_copy | met |
 
 - Sources: the mixer core is the Magic-extracted layout in every transistor run, and the LNA, LO buffer and bias are schematic. A schematic LNA or bias row is simulated with the mixer core as its load. A model row comes from the Verilog-A model.
 - Rows marked (own) are the project's own, on top of the specification's.
@@ -90,25 +95,29 @@ Worst value of each measured row at each corner:
 
 | Row | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| `conversion_gain` | dB | 22.2 | 20.9 | 21.1 | 26.3 |
-| `s11` | dB | -10.2 | -10.1 | -10.0 | -9.04 |
-| `lna_noise_figure` | dB | 3.33 | 3.01 | 3.93 | 2.75 |
-| `lo_drive` | dB | 0.0292 | 0.0969 | 0.449 | 0.256 |
-| `if_imbalance` | dB | 0.0260 | 0.0454 | 0.0422 | 0.0536 |
-| `if_imbalance_mismatch` | dB | 0.262 |  |  |  |
-| `iip3` | dBm | -9.84 | -11.1 | -9.04 | -11.4 |
-| `supply_power` | mW | 20.8 |  |  |  |
-| `model_agreement` | dB | 0.00786 | 0.0102 | 0.0105 | 0.00906 |
-| `if_clean_typical` | dB | 42.4 |  |  |  |
-| `if_clean` | dB | 42.4 | 40.0 | 41.3 | 46.1 |
-| `lna_phase_margin` | deg | 81.9 | 74.0 | 76.3 | 96.2 |
-| `lna_gain_margin` | dB | 38.8 | 38.3 | 38.4 | 39.5 |
+| `conversion_gain` | dB | 20.4 | 18.5 | 20.0 | 21.6 |
+| `s11` | dB | -10.8 | -10.5 | -10.3 | -10.5 |
+| `lna_noise_figure` | dB | 3.30 | 2.98 | 3.89 | 2.70 |
+| `lo_drive` | dB | 0.00503 | 0.000318 | 0.0457 | 0.314 |
+| `if_imbalance` | dB | 0.00558 | 0.00907 | 0.00535 | 0.00787 |
+| `if_imbalance_mismatch` | dB | 0.300 |  |  |  |
+| `iip3` | dBm | -12.9 | -13.9 | -11.3 | -14.4 |
+| `supply_power` | mW | 20.6 |  |  |  |
+| `model_agreement` | dB | 0.159 | 0.143 | 0.289 | 0.0445 |
+| `if_clean_typical` | dB | 64.9 |  |  |  |
+| `if_clean` | dB | 64.9 | 61.2 | 61.7 | 64.1 |
+| `lna_phase_margin` | deg | 77.1 | 68.6 | 72.7 | 85.3 |
+| `lna_gain_margin` | dB | 38.4 | 37.9 | 38.5 | 38.7 |
 | `bias_startup_current` | uA | 50.9 | 51.1 | 70.8 | 36.7 |
 | `bias_startup_time` | us | 92.9 | 94.6 | 92.8 | 94.0 |
-| `cascade_noise_figure` | dB | 6.74 |  |  |  |
-| `conversion_gain_3ghz` | dB | 20.3 | 19.0 | 19.2 | 24.9 |
-| `iip3_transistors` | dBm | -10.0 | -11.1 | -9.31 | -11.7 |
-| `iip3_gap` | dB | 0.169 | 0.0574 | 0.270 | 0.263 |
+| `cascade_noise_figure` | dB | 7.79 |  |  |  |
+| `conversion_gain_3ghz` | dB | 18.2 | 16.4 | 18.0 | 19.7 |
+| `iip3_transistors` | dBm | -12.7 | -13.7 | -11.3 | -13.9 |
+| `iip3_gap` | dB | 0.253 | 0.201 | 0.0221 | 0.492 |
+| `model_weak_lo_agreement` | dB | 0.0821 | 0.0406 | 0.295 | 0.201 |
+| `p1db_gap` | dB | 0.000557 | 0.0716 | 0.000757 | 0.000529 |
+| `if_clean_band` | dB | 33.9 | 30.5 | 31.5 | 35.7 |
+| `bias_copy_ratio` |  | 1.00 | 0.950 | 0.964 | 1.06 |
 
 ## Power by block
 
@@ -117,10 +126,23 @@ At tt (1.8 V, 27 C) with the LO running at 2.43 GHz and a -40 dBm tone at 2.45 G
 | Block | Current (mA) | Power (mW) |
 |---|---|---|
 | LNA | 7.24 | 13.0 |
-| Mixer core (input stage, quad, tails, IF loads) | 1.40 | 2.51 |
+| Mixer core (input stage, quad, tails, IF loads) | 1.17 | 2.11 |
 | LO buffer | 2.55 | 4.59 |
-| Bias, replicas and start-up | 0.381 | 0.686 |
-| Total | 11.6 | 20.8 |
+| Bias, replicas and start-up | 0.470 | 0.846 |
+| Total | 11.4 | 20.6 |
+
+## Compression and the model's range
+
+Input 1 dB compression point at 2.45 GHz, available power, from the single-tone sweep of the `model` bench at each corner (-50.0 to -10.0 dBm). The model's limit is fitted to the transistors' sweep at the same corner. Run: `signoff run signoff/copmix.toml`, model and mixer core from the extracted layout, LNA, LO buffer and bias schematic.
+
+| Corner | Transistors (dBm) | Model (dBm) | Model less transistors (dB) |
+|---|---|---|---|
+| tt | -14.66 | -14.66 | +0.00 |
+| slow_cold | -15.27 | -15.34 | -0.07 |
+| slow_hot | -15.14 | -15.15 | -0.00 |
+| fast_cold | -16.93 | -16.94 | -0.00 |
+
+The model's intercept holds to 1 dB of the transistors' from 0.9 to 2.5 GHz (the measured frequencies of this table). It misses at 0.4 GHz (+2.09 dB). From the model records (IIP3 against RF frequency, at tt).
 
 ## Curves
 
@@ -134,11 +156,11 @@ S11 and LNA noise figure from 0.4 to 2.5 GHz at each corner, LO at rest (`lna_ac
 
 ![Differential IF spectrum](datasheet_if_spectrum.png)
 
-Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -27.8 dBV and stands 42.4 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
+Differential IF (IF_P - IF_N) at tt, 2.45 GHz RF, -40 dBm available, from 150 to 250 ns with no window function, up to 8 GHz. The IF line is -29.6 dBV and stands 64.9 dB over the largest other line. Run: `signoff run signoff/copmix.toml`, `chain` bench, mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
 ![Single-tone compression, model and transistors](datasheet_compression.png)
 
-Single-tone conversion gain and IF phase at 2.45 GHz and tt against available RF power, the model beside the transistors (`model` bench). Run: `signoff run signoff/copmix.toml`, model and mixer core from the extracted layout, LNA, LO buffer and bias schematic.
+Single-tone conversion gain and IF phase at 2.45 GHz and tt against available RF power, the model beside the transistors (`model` bench), through the input 1 dB compression point (crosses and dotted lines: -14.66 dBm on the transistors, -14.66 dBm on the model). Run: `signoff run signoff/copmix.toml`, model and mixer core from the extracted layout, LNA, LO buffer and bias schematic.
 
 ![Two-tone lines, model and transistors](datasheet_two_tone.png)
 
@@ -150,11 +172,13 @@ The pending list at generation, which CI prints:
 
 | Item | Reason |
 |---|---|
-| `cascade_noise` | the stretch row cascade_noise_figure reads 6.74 dB at tt (double sideband, switch noise weighted by the pairs' time-averaged transconductance; 10.50 dB with the switches at rest) against 5.5 dB; the LNA with the input stage, tails and bias alone gives 5.31 dB |
-| `model_parameter_check` | tool: signoff runs ngspice with its model parameter check off, so a device in an invalid model bin simulates without a word; make modcheck reruns the lna_ac deck of every corner, extracted mixer core included, with the check on, and stands in |
-| `power_low_r` | the crossing runs read 24.9 mW at tt with low R and 22.5 mW at ff, 85 C, 1.62 V, low R; the 22 mW limit holds at typical only (20.8 mW), but the bias currents scale as 1/R_B^2 |
-| `device_voltage_lo` | at fast_cold with the 1.2 Vpp LO the quad gates peak at 2.07 V above VSS, across the gate-bias resistors' poly to substrate, and the LO buffer outputs at 2.00 V, over the plan's 1.98 V between two terminals |
-| `if_clean_400mhz` | at 0.4 GHz RF the IF line stands only 22.7 (slow_cold) to 26.6 dB (tt) over the largest other line, the f_RF + f_LO line at 0.82 GHz; the if_clean rows hold it at 2.45 GHz only, and the IF loads' single pole leaves that sum line close |
+| `cascade_noise` | The stretch row cascade_noise_figure reads 7.79 dB at tt on the present extracted core (11.89 dB with the switches at rest) against 5.5 dB. The figure weights the switch noise quasi-statically, so it is a lower bound, and the at-rest figure is the upper bound (design notes, Noise). |
+| `power_low_r` | Supply power is 20.6 mW at tt and 22.6 mW at slow_hot (extracted core). The first crossing runs read 24.9 mW at tt with low R, because the bias currents scale as 1/R_B^2. The limit is stated at typical only, where it holds. The crossings were not rerun on the present design. |
+| `well_junction_extraction` | tool: Magic's sky130A extraction has no p-well to deep n-well diode and extracts that junction as 0.12 fF/um2 of area overlap with no sidewall, about a third of the kit diode's capacitance at 1 V reverse. The extracted core's figures are therefore optimistic. make well-standin reruns the chain at every corner with the difference added on IN, MB, SA and SB and stands in (design notes, Well junctions). |
+| `crossings_present_design` | The crossing runs in doc/crossings.md are of the previous mixer core. On the present design only the bias copy ratio ran at the five crossings (schematic, 0.994 to 1.010). make crossings has not been rerun. |
+| `model_lo_sensitivity` | A twofold error in v_switch or lo_gain moves the model's gain error by more than 1 dB only with a 200 mVpp LO, and there not at fast_cold (0.70 dB in the trial on the previous core). model_agreement at 400 mVpp sees the LO half of the model only weakly, and the own row model_weak_lo_agreement at 200 mVpp misses such an error at fast_cold. |
+| `copmix:faults:tail_bias_short` | The planted tail-bias fault leaves the model's intercept gap at 0.05 to 0.39 dB over the corners (0.005 to 0.42 dB without it), so spec:iip3_gap does not catch it; the transistors' two-tone intercept moves by under 0.1 dB. With the tail gm cut 3.7 to 5.4 times, IN's envelope at the tail gates no longer matters to the intercept. The fault changes compression instead: at tt and slow_hot the single-tone sweep no longer compresses by 1 dB up to -10 dBm (clean-clone .ci/run, design notes, Planted faults). |
+| `p1db_settling` | The input P1dB that the bench model prints for the transistors and the model is that of a 250 ns run. At -10 dBm the transistors' gain at tt is still falling (0.13 dB between windows 25 ns apart), and the 1.3 us tail-bias low-pass has not followed IN's DC shift, so a continuous tone would compress less. No settled single-tone run has been made. |
 
 <!-- END GENERATED -->
 

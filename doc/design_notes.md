@@ -108,7 +108,7 @@ Trial of the gain check, run on the model branch before the present tails and R_
 | 200 mVpp, v_switch doubled | 1.31 | 1.27 | 2.35 | 0.70 |
 | 200 mVpp, lo_gain halved | 1.21 | 1.17 | 2.21 | 0.66 |
 
-At 400 mVpp the quad is hard switched, so a twofold error in the LO half of the model moves the gain by under 1 dB at three corners. The bench prints the 200 mVpp check (cg_weak_lo_error_db), but no row holds it yet, and the item stands in the pending list. Three attempts at the gain prediction were made on that core: the steered transconductance and IF resistance (cg_error_db up to 1.59 dB at fast_cold), the same with the IF resistance averaged over 25 steered steps (1.45 dB), and the switching core (0.20 dB at worst, kept). With the quad switching, each LO half period carries the common sources' charge from one drain to the other, which puts the IF resistance about 15 % under the steered value. The model's P1dB was within 0.05 dB of the transistors' at every corner of that run, and the planted tail-bias fault read an intercept gap of 1.34 dB at tt.
+At 400 mVpp the quad is hard switched, so a twofold error in the LO half of the model moves the gain by under 1 dB at three corners. The own row model_weak_lo_agreement holds the 200 mVpp check (cg_weak_lo_error_db) within 1 dB. It would catch such an error at three corners, not at fast_cold, and the item stands in the pending list. Three attempts at the gain prediction were made on that core: the steered transconductance and IF resistance (cg_error_db up to 1.59 dB at fast_cold), the same with the IF resistance averaged over 25 steered steps (1.45 dB), and the switching core (0.20 dB at worst, kept). With the quad switching, each LO half period carries the common sources' charge from one drain to the other, which puts the IF resistance about 15 % under the steered value. The model's P1dB was within 0.05 dB of the transistors' at every corner of that run, and the planted tail-bias fault read an intercept gap of 1.34 dB at tt.
 
 ## The drawn core
 
@@ -138,6 +138,12 @@ Magic has no p-well to deep n-well diode and extracts that junction as 0.12 fF/u
 
 Every row that the chain holds (conversion gain, if_clean, if_clean_band, if_imbalance) is still met with the wells added. The pending list keeps the tool gap.
 
+### Compression
+
+The single-tone sweep runs at -50, -44, -36, -30 and -24 dBm for the cubic and at -18, -16, -14 and -10 dBm for the limit. In the clean-clone .ci/run of commit 0375490 (extracted core, 2 dB steps from -20 to -10 dBm) the transistors' 1 dB points lay between -16.9 dBm (fast_cold) and -14.7 dBm (tt), and -12 dBm compressed by 3.7 to 6.0 dB, past the 3 dB to which the limit is fitted, so the sweep keeps 2 dB steps around the knees and drops -20 and -12 dBm. The model's P1dB was within 0.08 dB of the transistors' at every corner. A sweep that compresses by less than 1 dB sets no limit: the model keeps its default, the bench prints no P1dB, and the row p1db_gap then has no value and fails.
+
+The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that start 25 to 100 ns earlier moves the gain by under 0.003 dB up to -24 dBm, but by 0.13 to 0.51 dB at -10 dBm: at large signals the chain has not settled, and the tail-bias low-pass (1.3 us) has not followed IN's DC shift. The planted tail-bias fault, whose low-pass is ten times faster, no longer compresses by 1 dB up to -10 dBm at tt and slow_hot, so a continuous tone would likely compress less than the printed figure says. No settled run was made (pending item p1db_settling).
+
 ## Planted faults
 
 | Fault | Patch | Entry |
@@ -146,7 +152,7 @@ Every row that the chain holds (conversion gain, if_clean, if_clean_band, if_imb
 | the four tail-bias segments 5.2 um long in place of 52, schematic and layout | tests/faults/tail_bias_short.patch | `spec:iip3_gap` |
 | one unit of the Q2/Q3 centroid drained into MB | tests/faults/centroid_wiring.patch | `lvs` (copmix_mixer) |
 
-The tail-bias fault was regenerated for the replica and the redrawn core. Its catch on the present design comes from the final `signoff run` only, with no separate trial on a patched copy.
+The tail-bias fault was regenerated for the replica and the redrawn core, and it is not caught on the present design. In the clean-clone .ci/run of commit 0375490 the faulted copy read iip3_gap 0.05, 0.25, 0.39 and 0.29 dB at tt, slow_cold, slow_hot and fast_cold (0.22, 0.14, 0.005 and 0.42 dB without the fault), and the transistors' two-tone intercept moved by under 0.1 dB. The fault was aimed at the model's intercept when the tails had 3.7 to 5.4 times more gm, and on that core the faulted copy read an intercept gap of 1.34 dB at tt. It still moves compression (previous section). It stays in, as the pending item copmix:faults:tail_bias_short, so copmix ends SIGNOFF OPEN.
 
 ## Design failures
 
@@ -167,4 +173,4 @@ The tail-bias fault was regenerated for the replica and the redrawn core. Its ca
 
 ## Run times
 
-The chain transient at 2.45 GHz takes 12 to 16 s of one core. The bench `model` takes about 4 to 6 minutes of one core a corner. The last .ci/run on a clean clone is named in the closing record of the landing.
+On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time. The last .ci/run on a clean clone is named in the closing record of the landing.
