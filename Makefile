@@ -102,6 +102,15 @@ well-standin: setup gds
 	signoff sim benches/records.toml chain_well --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 4 \
 	  --at frf=4e8,9e8,2.45e9
 
+# SETTLED COMPRESSION
+# The chain at tt with one tone held for 4 us, three time constants of the tail-bias low-pass, before a
+# window from 4.0 to 4.1 us, at -50, -16, -14 and -12 dBm available (peak EMF behind 50 ohm), outside CI.
+.PHONY: p1db-settled
+
+p1db-settled: setup gds
+	signoff sim benches/records.toml chain_settled --corner tt --samples 0 -j 4 \
+	  --at vs=0.0020001,0.100237,0.126191,0.158866 --at tstart=4e-6 --at tstop=4.1e-6
+
 # S-PARAMETERS
 # The LNA's two-port and the receiver's input from 0.1 to 10 GHz at tt, outside CI. The Touchstone
 # files are copied from the run folder to build/sparams.

@@ -230,7 +230,7 @@ R3-1 to R3-3 from the second.
      - model_agreement could not fail: the model's mixer gain was calibrated on the chain's own -50 dBm run.
      - high
      - Every mixer parameter now comes from runs of the mixer core alone with the bias block (transconductance and IF admittance with the gates driven at the LO buffer's amplitude, v_switch from a pair's DC sweep, the LO buffer's tanh from its transients). The bench also checks the gain at a 200 mVpp LO, where an error in v_switch or lo_gain shows.
-     - The bench ``model`` and row ``model_agreement`` at every corner. The 2x trial (design notes, The model) moved cg_error_db by more than 1 dB only at a 200 mVpp LO and at three corners, so it stays on the pending list (``model_lo_sensitivity``).
+     - The bench ``model``, row ``model_agreement`` and own row ``model_weak_lo_agreement`` (200 mVpp LO) at every corner. The 2x trial (design notes, The model) moved cg_error_db by more than 1 dB only at a 200 mVpp LO and at three corners, so it stays on the pending list (``model_lo_sensitivity``).
    * - R4-2
      - Gate fingers of 10 um contacted at one end gave gm R_g up to 0.81.
      - high
@@ -305,4 +305,4 @@ R3-1 to R3-3 from the second.
      - The model had no compression point.
      - medium
      - A limit after the cubic, fitted to the transistors' single tone up to -10 dBm; the cubic's window unchanged.
-     - The bench ``model`` prints both P1dB figures; own row ``p1db_gap`` (1 dB) at every corner.
+     - The bench ``model`` prints both P1dB figures; own row ``p1db_gap`` (1 dB) at every corner. The P1dB is that of a 250 ns run (pending item ``p1db_settling``; settled record by ``make p1db-settled``).
