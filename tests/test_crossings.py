@@ -36,3 +36,20 @@ def test_summary_cut_short_by_signoff():
     assert runs["model"]["tt_low_rc"]["iip3_dbm"] == "-9.5"
     text = crossings.tables(runs, commands)
     assert "| tt_low_rc | -9.04 | -42.7 | -41.9 | -9.5 | 0.007 | 0.46 |" in text
+
+
+def test_summary_cut_short_is_completed_from_the_run_folder(tmp_path):
+    folder = tmp_path / "build/signoff/x.sim.model/spec/model/tt_low_rc"
+    folder.mkdir(parents=True)
+    (folder / "figures.txt").write_text("iip3_transistor_dbm -9.04\niip3_dbm -9.5\ncg_error_db 0.007\n")
+    lines = ["== signoff sim benches/crossings.toml model --corner tt_low_rc",
+             "model tt_low_rc: iip3_transistor_dbm=-9.04, im3_low_transistor_dbc=-42.7, "
+             "im3_high_transistor_dbc=-41.9 and 30 more",
+             "Not a sign-off. Schematic of copmix_lna; runs in build/signoff/x.sim.model/spec"]
+    runs, _ = crossings.read(lines, root=tmp_path)
+    assert runs["model"]["tt_low_rc"]["iip3_dbm"] == "-9.5"
+    assert runs["model"]["tt_low_rc"]["im3_low_transistor_dbc"] == "-42.7"
+    # without the folder the cut line stays cut, and the table fails on it
+    runs, commands = crossings.read(lines)
+    with pytest.raises(ValueError, match="iip3_dbm"):
+        crossings.tables(runs, commands)

@@ -2,6 +2,7 @@
 
 import re
 import sys
+from pathlib import Path
 
 FIGURES = {
     "lna_ac": ("s11_max_db", "av_2450mhz_db", "lna_drain_v"),
@@ -20,18 +21,34 @@ DERIVED = {"model": {"iip3_gap_db": lambda v: abs(float(v["iip3_dbm"]) - float(v
 
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 TRUNCATED = re.compile(r" and \d+ more$")
+RUN_FOLDER = re.compile(r"runs in (\S+)$")
 
 
-def read(lines):
-    runs, commands, command = {}, {}, None
+def read(lines, root=None):
+    """(figures by bench and corner, command by bench and corner) from the log.
+
+    A summary line that signoff cut short is completed from the run folder's figures.txt, which a command
+    bench writes, when root (the project's root) is given and the log names the run folder."""
+    runs, commands, command, cut = {}, {}, None, []
     for line in lines:
         if line.startswith("== "):
-            command = line[3:].strip()
+            command, cut = line[3:].strip(), []
+            continue
+        folder = RUN_FOLDER.search(line)
+        if folder and root is not None:
+            for bench, corner in cut:
+                path = Path(root) / folder.group(1) / bench / corner / "figures.txt"
+                if path.is_file():
+                    figures = dict(row.split() for row in path.read_text().splitlines() if row.strip())
+                    runs[bench][corner] = {**figures, **runs[bench][corner]}
+            cut = []
             continue
         match = LINE.match(line.strip())
         if not match or match.group(1) not in FIGURES:
             continue
         bench, corner = match.group(1), match.group(2)
+        if TRUNCATED.search(match.group(3)):
+            cut.append((bench, corner))
         shown = TRUNCATED.sub("", match.group(3))
         values = dict(pair.split("=", 1) for pair in shown.split(", ") if "=" in pair)
         runs.setdefault(bench, {})[corner] = values
@@ -56,8 +73,8 @@ def tables(runs, commands):
             out.append(f"| {corner} | " + " | ".join(f"{value:.4g}" for value in cells) + " |")
         out.append("")
         out.append("Commands:\n")
-        for corner in runs[bench]:
-            out.append(f"- `{commands[bench][corner]}`")
+        for command in dict.fromkeys(commands[bench][corner] for corner in runs[bench]):
+            out.append(f"- `{command}`")
         out.append("")
     if not out:
         raise ValueError("no crossing figures in the log")
@@ -67,7 +84,7 @@ def tables(runs, commands):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     with open(argv[0]) as log:
-        runs, commands = read(log)
+        runs, commands = read(log, root=".")
     print(tables(runs, commands))
 
 

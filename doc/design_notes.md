@@ -19,7 +19,7 @@ The bench `bias_copy` reads the branch current over the copy's current times the
 | slow_hot | 0.964 | same |
 | fast_cold | 1.055 | same |
 
-At the five crossings the schematic read 0.994 to 1.010 (scratch copy of benches/crossings.toml).
+At the five crossings the extracted core read 0.947 to 1.035 (`make crossings`, doc/crossings.md).
 
 The old copy held Q1c at 0.1 V while Q1 had 0.4 to 0.7 V on its load, and the branch ran 1.21 to 2.07 times the copy. The repair raised S11 at fast_cold from -9.03 to -10.56 dB on the schematic, because gm of Q1 no longer rises there.
 
@@ -76,6 +76,8 @@ The linearity repair is the folded core. The first cut's switch pairs commutated
 Memory at the beat was the last part. With 5 pF coupling MIMs (a high-pass near 23 MHz with R_D) and a 1 MHz tail-bias low-pass, the envelope still reached the pairs with a phase shift, the two third-order lines differed by 5 to 7 dB and a memoryless cubic read 2.2 to 3.0 dB optimistic. 0.81 pF coupling MIMs (about 160 MHz) and the 120 kHz tail-bias low-pass remove it.
 
 The transistor two-tone (2.450 and 2.455 GHz, -30 dBm a tone) runs inside the bench `model`, row iip3_transistors. On the schematic of the present core (circuit work, `signoff sim ... model --schematic`) it read -11.83, -12.39, -10.38 and -13.60 dBm at tt, slow_cold, slow_hot and fast_cold. The extracted figures are in the datasheet from the final `signoff run`. The tails carry 26 % less at fast_cold than the old 60/0.15 tails, which is why fast_cold is the least.
+
+At the crossing ss, -40 C, 1.62 V, high R the two-tone IIP3 reads -15.56 dBm on the transistors and -16.19 dBm on the model (`make crossings`, extracted core), under the specification's -15 dBm. The chain runs on its least bias there (reference current 34.9 uA, conversion gain 16.3 dB). No repair has been tried yet, and the item stands in the pending list (iip3_crossing).
 
 ## Headroom and operating point
 
@@ -173,4 +175,4 @@ The tail-bias fault was regenerated for the replica and the redrawn core, and it
 
 ## Run times
 
-On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time. The last .ci/run on a clean clone is named in the closing record of the landing.
+On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time: the clean-clone .ci/run of commit c87df2b took 29 min 35 s on 8 cores, of which 964 s for the rows and 650 s for the faults of copmix.
