@@ -55,7 +55,7 @@ From `signoff run signoff/copmix.toml` in the clean-clone `.ci/run` of commit c8
 | Conversion gain at 3 GHz (stretch) | at least 14 dB | 16.4 dB | slow_cold | extracted core |
 | Cascade noise figure at tt (stretch) | at most 5.5 dB | 7.79 dB, not met | tt | extracted core, mixer term a .noise estimate and a lower bound |
 
-The datasheet (doc/datasheet.md) holds the same table generated from that run, with every corner, the power by block, the compression points and the main curves. The input P1dB on the transistors is -14.7 dBm at tt, -15.3 at slow_cold, -15.1 at slow_hot and -16.9 at fast_cold, for a 250 ns burst (design notes, Compression). The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and the layout fault caught. copmix ends SIGNOFF OPEN, because the planted tail-bias fault is not caught on the present core and stands in the pending list. Each block's bench also ran at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
+The datasheet (doc/datasheet.md) holds the same table generated from that run, with every corner, the power by block, the compression points and the main curves. The input P1dB on the transistors is -14.7 dBm at tt, -15.3 at slow_cold, -15.1 at slow_hot and -16.9 at fast_cold, for a 250 ns burst. Held for 4 us at tt the gain falls 1.5 dB already at -16 dBm, so the settled P1dB is lower (design notes, Compression). The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and the layout fault caught. copmix ends SIGNOFF OPEN, because the planted tail-bias fault is not caught on the present core and stands in the pending list. Each block's bench also ran at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ![Mixer core layout](doc/copmix_mixer_layout.png)
 

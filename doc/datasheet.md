@@ -51,7 +51,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 - The LNA loop margins come from the loop gain by double injection at the feedback port, with the input driven from 50 ohm and with the input open, each figure the lesser of the two.
 - The two-tone IIP3 of the project's own row drives the whole chain on the transistors with tones at 2.450 and 2.455 GHz, -30 dBm each, and takes the larger third-order line. The specification's IIP3 row is judged on the model.
 - The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise loaded by the mixer, the LO buffer's transfer to the quad's gates, and the mixer core alone with its gates driven at that amplitude (transconductance into the switch pairs, IF resistance and capacitance), with a switch pair's DC transfer for the commutation. No mixer parameter comes from a whole-chain run, so its conversion gain against a whole-chain transistor run at -40 dBm is a prediction, checked at 400 mVpp and at 200 mVpp LO. The cubic is fitted, with an in-phase and a quadrature part, to the IF gain and phase of a single tone of the whole chain from -50 to -24 dBm, and a limit after it to the same sweep at -18 to -10 dBm. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB.
-- The input 1 dB compression point is read from the single tone's gain against available power, interpolated between levels. Each level is a 250 ns run, and at large signals the chain has not settled by then: the 1.3 us tail-bias low-pass has not followed IN's DC shift. It is the P1dB of a 250 ns burst (pending item p1db_settling).
+- The input 1 dB compression point is read from the single tone's gain against available power, interpolated between levels. Each level is a 250 ns run, and at large signals the chain has not settled by then. It is the P1dB of a 250 ns burst. Held for 4 us at tt the tone compresses more: by 1.50 dB at -16 dBm, so the settled P1dB lies under -16 dBm (`make p1db-settled`, extracted core; pending item p1db_settling).
 - The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, because ngspice has no periodic noise analysis. The switches' noise, taken at rest, is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static and leaves out the capacitance on the common sources at the LO frequency (165 fF, the switch sources and the coupling MIM), so the figure is a lower bound. The same figure with the switches at rest is the upper bound.
 - Bias start-up ramps VDD from zero in 100 us. The reference current is read 50 us after the ramp, and the settling time runs from the start of the ramp until the current stays within 2 % of its final value.
 
@@ -173,12 +173,12 @@ The pending list at generation, which CI prints:
 | Item | Reason |
 |---|---|
 | `cascade_noise` | The stretch row cascade_noise_figure reads 7.79 dB at tt on the present extracted core (11.89 dB with the switches at rest) against 5.5 dB. The figure weights the switch noise quasi-statically, so it is a lower bound, and the at-rest figure is the upper bound (design notes, Noise). |
-| `power_low_r` | Supply power is 20.6 mW at tt and 22.6 mW at slow_hot (extracted core). The first crossing runs read 24.9 mW at tt with low R, because the bias currents scale as 1/R_B^2. The limit is stated at typical only, where it holds. The crossings were not rerun on the present design. |
+| `power_low_r` | Supply power is 20.6 mW at tt and 22.6 mW at slow_hot (extracted core, clean-clone .ci/run of commit c87df2b). At the crossings it reads 24.7 mW at tt with low R and 22.4 mW at ff, 85 C, 1.62 V, low R, because the bias currents scale as 1/R_B^2 (doc/crossings.md). The limit is stated at typical only, where it holds. |
 | `well_junction_extraction` | tool: Magic's sky130A extraction has no p-well to deep n-well diode and extracts that junction as 0.12 fF/um2 of area overlap with no sidewall, about a third of the kit diode's capacitance at 1 V reverse. The extracted core's figures are therefore optimistic. make well-standin reruns the chain at every corner with the difference added on IN, MB, SA and SB and stands in (design notes, Well junctions). |
-| `crossings_present_design` | The crossing runs in doc/crossings.md are of the previous mixer core. On the present design only the bias copy ratio ran at the five crossings (schematic, 0.994 to 1.010). make crossings has not been rerun. |
 | `model_lo_sensitivity` | A twofold error in v_switch or lo_gain moves the model's gain error by more than 1 dB only with a 200 mVpp LO, and there not at fast_cold (0.70 dB in the trial on the previous core). model_agreement at 400 mVpp sees the LO half of the model only weakly, and the own row model_weak_lo_agreement at 200 mVpp misses such an error at fast_cold. |
-| `copmix:faults:tail_bias_short` | The planted tail-bias fault leaves the model's intercept gap at 0.05 to 0.39 dB over the corners (0.005 to 0.42 dB without it), so spec:iip3_gap does not catch it; the transistors' two-tone intercept moves by under 0.1 dB. With the tail gm cut 3.7 to 5.4 times, IN's envelope at the tail gates no longer matters to the intercept. The fault changes compression instead: at tt and slow_hot the single-tone sweep no longer compresses by 1 dB up to -10 dBm (clean-clone .ci/run, design notes, Planted faults). |
-| `p1db_settling` | The input P1dB that the bench model prints for the transistors and the model is that of a 250 ns run. At -10 dBm the transistors' gain at tt is still falling (0.13 dB between windows 25 ns apart), and the 1.3 us tail-bias low-pass has not followed IN's DC shift, so a continuous tone would compress less. No settled single-tone run has been made. |
+| `copmix:faults:tail_bias_short` | The planted tail-bias fault leaves the model's intercept gap at 0.05 to 0.55 dB over the corners (0.02 to 0.49 dB without it, clean-clone .ci/run of commit c87df2b), so spec:iip3_gap does not catch it; the transistors' two-tone intercept moves by under 0.1 dB. With the tail gm cut 3.7 to 5.4 times, IN's envelope at the tail gates no longer matters to the intercept. The fault changes compression instead: at tt and slow_hot the single-tone sweep no longer compresses by 1 dB up to -10 dBm (design notes, Planted faults). |
+| `p1db_settling` | The input P1dB that the bench model prints for the transistors and the model is that of a 250 ns run (-14.7 dBm at tt), and the chain has not settled by then at large signals. With the tone held for 4 us (make p1db-settled, tt, extracted core) the gain falls 1.50, 5.77 and 13.4 dB at -16, -14 and -12 dBm, against +0.02, -1.50 and -3.71 dB in the 250 ns runs, and Q1's least Vds falls to 0.09 V at -16 dBm. The settled P1dB at tt is therefore under -16 dBm. The slow node has not been found, the model's limit is fitted to the 250 ns runs, and the two-tone was not rerun with a long hold. |
+| `iip3_crossing` | At the crossing ss, -40 C, 1.62 V, high R the two-tone IIP3 reads -15.56 dBm on the transistors and -16.19 dBm on the model, against the specification's -15 dBm (make crossings, doc/crossings.md). The four corners of the specification's table meet it (-13.89 dBm at worst). No repair has been tried yet. |
 
 <!-- END GENERATED -->
 
