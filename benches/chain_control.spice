@@ -1,6 +1,6 @@
 .control
 set num_threads=1
-tran 5p 250n 0 $&tmax
+tran 5p $&tstop 0 $&tmax
 linearize
 let ifp = v(if_p)
 let ifn = v(if_n)

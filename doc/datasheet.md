@@ -59,7 +59,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 17:16 UTC) unless its caption names another run. The run's inputs are the present files.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 17:16 UTC) unless its caption names another run. The run predates the present files in: benches/chain_control.spice.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, v
 | `iip3_transistors` (own) | Receiver IIP3 at 2.45 GHz from a two-tone on the transistors, tones 2.450 and 2.455 GHz at -30 dBm each | at least -15 dBm | -13.9 dBm | fast_cold | extracted core | model | met |
 | `iip3_gap` (own) | The model's two-tone intercept against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.492 dB | fast_cold | model against the extracted core | model | met |
 | `model_weak_lo_agreement` (own) | Model conversion gain against the transistors with a 200 mVpp LO, where the commutation is soft, 2.45 GHz | at most 1 dB | 0.295 dB | slow_hot | model | model | met |
-| `p1db_gap` (own) | The model's input 1 dB compression point against the transistors' at the same corner, 2.45 GHz | at most 1 dB | 0.0716 dB | slow_cold | model against the extracted core | model | met |
+| `p1db_gap` (own) | The model's input 1 dB compression point against the transistors' at the same corner, 2.45 GHz; the limit is fitted to that sweep, so this checks the fit and predicts nothing | at most 1 dB | 0.0716 dB | slow_cold | model against the extracted core | model | met |
 | `if_clean_band` (own) | Whole chain: 20 MHz IF line over the largest other line at the bottom of the band, 0.4 and 0.9 GHz RF | at least 30 dB | 30.5 dB | slow_cold, 400 MHz | extracted core | chain | met |
 | `bias_copy_ratio` (own) | Mixer common-gate branch current over the bias copy's current times the copy ratio, LO at rest | 0.85 to 1.15 | 1.06 | fast_cold | extracted core | bias_copy | met |
 

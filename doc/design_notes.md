@@ -142,9 +142,9 @@ Every row that the chain holds (conversion gain, if_clean, if_clean_band, if_imb
 
 ### Compression
 
-The single-tone sweep runs at -50, -44, -36, -30 and -24 dBm for the cubic and at -18, -16, -14 and -10 dBm for the limit. In the clean-clone .ci/run of commit 0375490 (extracted core, 2 dB steps from -20 to -10 dBm) the transistors' 1 dB points lay between -16.9 dBm (fast_cold) and -14.7 dBm (tt), and -12 dBm compressed by 3.7 to 6.0 dB, past the 3 dB to which the limit is fitted, so the sweep keeps 2 dB steps around the knees and drops -20 and -12 dBm. The model's P1dB was within 0.08 dB of the transistors' at every corner. A sweep that compresses by less than 1 dB sets no limit: the model keeps its default, the bench prints no P1dB, and the row p1db_gap then has no value and fails.
+The single-tone sweep runs at -50, -44, -36, -30 and -24 dBm for the cubic and at -18, -16, -14 and -10 dBm for the limit. In the clean-clone .ci/run of commit 0375490 (extracted core, 2 dB steps from -20 to -10 dBm) the transistors' 1 dB points lay between -16.9 dBm (fast_cold) and -14.7 dBm (tt), and -12 dBm compressed by 3.7 to 6.0 dB, past the 3 dB to which the limit is fitted, so the sweep keeps 2 dB steps around the knees and drops -20 and -12 dBm. The model's P1dB was within 0.08 dB of the transistors' at every corner. Its limit is fitted to that same sweep, so p1db_gap checks that the limit's shape can follow the transistors' knee and predicts nothing; unlike model_agreement and iip3_gap it is not a prediction. A sweep that compresses by less than 1 dB sets no limit: the model keeps its default, the bench prints no P1dB, and the row p1db_gap then has no value and fails.
 
-The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that start 25 to 100 ns earlier moves the gain by under 0.003 dB up to -24 dBm, but by 0.13 to 0.51 dB at -10 dBm: at large signals the chain has not settled. `make p1db-settled` holds the tone for 4 us, three time constants of the tail-bias low-pass, at tt on the extracted core. The gain at -50 dBm agrees with the 250 ns run within 0.002 dB, but at -16, -14 and -12 dBm it has fallen 1.50, 5.77 and 13.4 dB (against +0.02, -1.50 and -3.71 dB in the 250 ns runs), and Q1's least Vds is 0.09 V at -16 dBm and below zero at -14 dBm. So the settled P1dB at tt lies under -16 dBm, more than 1.3 dB under the printed -14.7 dBm, and the model's limit, fitted to the 250 ns runs, shares the error. The slow node was not found, and the two-tone was not rerun with a long hold (pending item p1db_settling). The planted tail-bias fault, whose low-pass is ten times faster, no longer compresses by 1 dB up to -10 dBm at tt and slow_hot within 250 ns, which shows that the tail bias takes part in the slow change.
+The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that start 25 to 100 ns earlier moves the gain by under 0.003 dB up to -24 dBm, but by 0.13 to 0.51 dB at -10 dBm: at large signals the chain has not settled. `make p1db-settled` (run at commit d87e279) holds the tone for 4 us, three time constants of the tail-bias low-pass, at tt on the extracted core. The gain at -50 dBm agrees with the 250 ns run within 0.002 dB, but at -16, -14 and -12 dBm it has fallen 1.50, 5.77 and 13.4 dB (against +0.02, -1.50 and -3.71 dB in the 250 ns runs), and Q1's least Vds is 0.09 V at -16 dBm and below zero at -14 dBm. So the settled P1dB at tt lies under -16 dBm, more than 1.3 dB under the printed -14.7 dBm, and the model's limit, fitted to the 250 ns runs, shares the error. The slow node was not found, and the two-tone was not rerun with a long hold (pending item p1db_settling). The planted tail-bias fault, whose low-pass is ten times faster, no longer compresses by 1 dB up to -10 dBm at tt and slow_hot within 250 ns, which shows that the tail bias takes part in the slow change.
 
 ## Planted faults
 
