@@ -59,7 +59,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 17:16 UTC) unless its caption names another run. The run predates the present files in: benches/chain_control.spice.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-23 19:08 UTC) unless its caption names another run. The run's inputs are the present files.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|

@@ -175,4 +175,4 @@ The tail-bias fault was regenerated for the replica and the redrawn core, and it
 
 ## Run times
 
-On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time: the clean-clone .ci/run of commit c87df2b took 29 min 35 s on 8 cores (964 s for the rows and 650 s for the faults of copmix), and that of commit d87e279 31 min 53 s (1003 s and 720 s), over the 30 minutes aimed at. About 12 minutes of it is the faulted copy of the tail-bias fault, which is not caught.
+On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time: the clean-clone .ci/run of commit c87df2b took 29 min 35 s on 8 cores (964 s for the rows and 650 s for the faults of copmix), that of commit d87e279 31 min 53 s (1003 s and 720 s), over the 30 minutes aimed at, and that of commit 2dbdfc8 26 min 24 s (865 s and 555 s). About 12 minutes of it is the faulted copy of the tail-bias fault, which is not caught.
