@@ -57,12 +57,13 @@ clean:
 # Each block's shortest bench once at the five crossing corners, outside CI. The whole output of every
 # run goes to build/crossings/crossings.log. A run that misses a row or gives no figure is listed at the
 # end and fails the target, after the other runs have been made.
-CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
+corners_of = $(shell python3 -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(1)", "rb"))["corner"]))')
+CROSSING_CORNERS = $(call corners_of,benches/crossings.toml)
 CROSSING_BENCHES := lna_ac lna_noise lna_loop bias_startup lo_drive chain model bias_copy
 
 .PHONY: crossings crossings-tables sparams
 
-crossings: setup gds
+crossings: setup gds model
 	@[ -n "$(CROSSING_CORNERS)" ] || { echo "crossings: no corners read from benches/crossings.toml" >&2; exit 1; }
 	@mkdir -p build/crossings
 	@: > build/crossings/crossings.log
@@ -81,7 +82,24 @@ crossings: setup gds
 	if [ -n "$$failed" ]; then echo "crossings: missed a row or gave no figure:$$failed" >&2; exit 1; fi
 
 crossings-tables: setup
-	@python3 -m copmix.crossings build/crossings/crossings.log
+	@python3 -m copmix.crossings build/crossings/crossings.log $(wildcard build/crossings/cold_ends.log)
+
+# COLD ENDS
+# The bench model once at -40 C with each process at both ends of the supply, outside CI, into
+# build/crossings/cold_ends.log. A run that misses a row fails the target after the others have been made.
+COLD_CORNERS = $(call corners_of,benches/cold_ends.toml)
+COLD_RUN = signoff sim benches/cold_ends.toml model --corner $(subst $(space),$(comma),$(COLD_CORNERS)) --samples 0 -j 3
+space := $(subst ,, )
+comma := ,
+
+.PHONY: cold-ends
+
+cold-ends: setup gds model
+	@[ -n "$(COLD_CORNERS)" ] || { echo "cold-ends: no corners read from benches/cold_ends.toml" >&2; exit 1; }
+	@mkdir -p build/crossings
+	@echo "== $(COLD_RUN)" > build/crossings/cold_ends.log
+	@status=0; $(COLD_RUN) >> build/crossings/cold_ends.log 2>&1 || status=$$?; \
+	  grep "^model " build/crossings/cold_ends.log; exit $$status
 
 # DATASHEET
 # The generated part of doc/datasheet.md and its plots come from the last signoff run of signoff/copmix.toml

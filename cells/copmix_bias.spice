@@ -28,8 +28,8 @@ XCd_lna VB_LNA VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COMMON-GATE BIAS
 * Quarter-scale copy of Q1 and Q2 on four R_D segments in series, so Q1c sits at Q1's drain-source voltage and
-* DIBL lifts both alike. The servo drives VB_CG until Q2c matches a Q2 diode that carries XMp_cg's 64 uA, so
-* the mixer branches carry 0.26 mA at tt. Four segments and not one long resistor keep the ratio exact.
+* DIBL lifts both alike. The servo drives VB_CG until Q2c matches a Q2 diode that carries XMp_cg's 105 uA, so
+* the mixer branches carry 0.42 mA at tt. Four segments and not one long resistor keep the ratio exact.
 XRc1 VDD cg_r1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRc2 cg_r1 cg_r2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRc3 cg_r2 cg_r3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
@@ -37,7 +37,9 @@ XRc4 cg_r3 cg_drain VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XQ1c cg_drain VB_CG cg_source cg_source sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XQ2c cg_source cg_source VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 Cpw_q1c cg_source VDD 10f
-XMp_cg cg_ref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=11 ad=34.8 as=34.8 pd=243.48 ps=243.48
+* 18 units. The input stage runs in moderate inversion, where its intercept rises with current density,
+* and the intercept is least at -40 C, where the reference is least.
+XMp_cg cg_ref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=1 nf=18 ad=52.2 as=58 pd=365.22 ps=405.8
 XQ2ref cg_ref cg_ref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * COMMON-GATE SERVO

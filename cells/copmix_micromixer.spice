@@ -3,7 +3,7 @@
 * COMMON-GATE BRANCH
 * Q1 and Q4 sit in isolated p-wells with the body tied to the source, so VB_CG carries no body effect
 * The bias copy runs a quarter-scale Q1 and Q2 at Q1's drain voltage, so the branch carries four times the
-* copy's 64 uA at tt and tracks it within 1 % at every corner.
+* copy's 105 uA at tt and tracks it within 1 % at every corner.
 * R_g 9 ohm (20 fingers of 183 ohm), gm R_g 0.05 at slow_hot
 XQ1 OUTA VBCG IN IN sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
@@ -16,7 +16,7 @@ XQ3 MB IN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=
 XQ4 OUTB VBCG MB MB sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * DRAIN LOADS
-* 1.2 kohm, like R_IF. At the branch current Q1's drain rests about 0.3 V under VDD, clear of the switches'
+* 1.2 kohm, like R_IF. At the branch current Q1's drain rests about 0.5 V under VDD, clear of the switches'
 * common source, and the load stays far above the quad's input behind the coupling capacitor.
 XRda VDD OUTA VSS sky130_fd_pr__res_high_po w=1.41 l=3.9
 XRdb VDD OUTB VSS sky130_fd_pr__res_high_po w=1.41 l=3.9

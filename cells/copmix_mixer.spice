@@ -24,8 +24,9 @@ XTb SB VBT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.7
 
 * TAIL BIAS REPLICA
 * A one-finger copy of Q2 with its gate at IN, and of Q1 on VB_CG so the Q2 copy sits at Q2's drain
-* voltage. Its current goes up to the tails by 26/6 in the PMOS mirror and 5 from the replica unit, so
-* each tail carries 1.1 times the input branch current.
+* voltage. Its current goes up to the tails by 18/6 in the PMOS mirror and 5 from the replica unit, so
+* each tail carries 0.75 times the input branch current. More would take the switches' drains into
+* triode at slow_hot through R_IF.
 * 20 kohm and 0.2 pF take the RF off the copy's gate, so it sees IN's mean voltage as the old tails did.
 * A copy driven by the RF would rectify it and raise the tails with the signal level.
 XRq IN copy_g VSS sky130_fd_pr__res_high_po w=0.35 l=21
@@ -34,7 +35,7 @@ XCq copy_g VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XQ2r copy_s copy_g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ1r copy_d VBCG copy_s copy_s sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpd copy_d mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XMpm VBR mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
+XMpm VBR mirror_g VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
 * A diode PMOS would leave the copies no headroom at slow_cold, so the follower lifts copy_d one Vgs
 * above the mirror gate.
 XMf VDD copy_d mirror_g VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

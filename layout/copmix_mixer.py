@@ -40,7 +40,7 @@ SIZES = {
     "rf_l": 40.0,
     "cx_side": 22.0,      # replica loop capacitor
     "copy_w": 4.0,        # Q2 and Q1 copies and the follower, one finger each
-    "mirror_units": (3, 13),  # two-finger units of the diode and output sides of the PMOS mirror
+    "mirror_units": (3, 9),   # two-finger units of the diode and output sides of the PMOS mirror
     "mirror_w": 4.0,
     "mirror_l": 1.0,
 }

@@ -31,17 +31,18 @@ def test_an_empty_log_fails():
 
 def test_summary_cut_short_by_signoff():
     line = ("model tt_low_rc: iip3_transistor_dbm=-9.04, im3_low_transistor_dbc=-42.7, im3_high_transistor_dbc=-41.9, "
-            "cg_error_db=0.007, iip3_dbm=-9.5 and 4 more")
+            "im3_slope_transistor=2.97, cg_error_db=0.007, iip3_dbm=-9.5 and 4 more")
     runs, commands = crossings.read(["== signoff sim benches/crossings.toml model --corner tt_low_rc", line])
     assert runs["model"]["tt_low_rc"]["iip3_dbm"] == "-9.5"
     text = crossings.tables(runs, commands)
-    assert "| tt_low_rc | -9.04 | -42.7 | -41.9 | -9.5 | 0.007 | 0.46 |" in text
+    assert "| tt_low_rc | -9.04 | 2.97 | -42.7 | -41.9 | -9.5 | 0.007 | 0.46 |" in text
 
 
 def test_summary_cut_short_is_completed_from_the_run_folder(tmp_path):
     folder = tmp_path / "build/signoff/x.sim.model/spec/model/tt_low_rc"
     folder.mkdir(parents=True)
-    (folder / "figures.txt").write_text("iip3_transistor_dbm -9.04\niip3_dbm -9.5\ncg_error_db 0.007\n")
+    (folder / "figures.txt").write_text("iip3_transistor_dbm -9.04\nim3_slope_transistor 2.97\niip3_dbm -9.5\n"
+                                        "cg_error_db 0.007\n")
     lines = ["== signoff sim benches/crossings.toml model --corner tt_low_rc",
              "model tt_low_rc: iip3_transistor_dbm=-9.04, im3_low_transistor_dbc=-42.7, "
              "im3_high_transistor_dbc=-41.9 and 30 more",

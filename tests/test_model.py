@@ -69,7 +69,7 @@ def test_phasor_agrees_with_the_chain_phase():
 
 def test_fit_needs_three_distinct_levels():
     vs, gains = set_gains(-0.3, 2.0)
-    with pytest.raises(ValueError, match="three levels"):
+    with pytest.raises(ValueError, match="3 levels"):
         cubic.fit(vs[:2], gains[:2])
     with pytest.raises(ValueError, match="distinct"):
         cubic.fit([vs[0], vs[0], vs[1]], gains[:3])
@@ -99,6 +99,34 @@ def test_known_cubic_gives_the_set_intercept(c3i, c3q):
     assert r["im3_low_dbc"] == pytest.approx(r["im3_high_dbc"], abs=0.1)
 
 
+# THIRD-ORDER SLOPE
+
+def test_slope_of_a_cubic_is_three():
+    low, high = (twotone.two_tone_figures(*cubic_two_tone(-20.0, 150.0, vs=model.emf(p)))
+                 for p in (model.SLOPE_FROM_DBM, model.TWO_TONE_DBM))
+    assert model.third_order_slope(low, high) == pytest.approx(3.0, abs=0.02)
+
+
+def two_tone_lines(p_tone_dbm, fund_mv, im3_dbc):
+    return {"p_tone_dbm": p_tone_dbm, "if_fund_mv": fund_mv, "im3_low_dbc": im3_dbc, "im3_high_dbc": im3_dbc - 2}
+
+
+@pytest.mark.parametrize("rise_dbc, slope", [(8.0, 2.0), (12.0, 2.5), (16.0, 3.0)])
+def test_slope_follows_the_larger_line(rise_dbc, slope):
+    # the fundamental rises 1 dB per dB over 8 dB, and the third-order line rise_dbc more
+    low = two_tone_lines(-50.0, 10.0, -70.0)
+    high = two_tone_lines(-42.0, 10.0 * 10 ** (8 / 20), -70.0 + rise_dbc)
+    assert model.third_order_slope(low, high) == pytest.approx(slope, abs=1e-9)
+    high["im3_high_dbc"] = high["im3_low_dbc"] + 4
+    assert model.third_order_slope(low, high) == pytest.approx(slope + 0.5, abs=1e-9)
+
+
+def test_slope_needs_the_lower_level_first():
+    low, high = two_tone_lines(-48.0, 10.0, -60.0), two_tone_lines(-42.0, 20.0, -48.0)
+    with pytest.raises(ValueError, match="lower level first"):
+        model.third_order_slope(high, low)
+
+
 # VERILOG-A MODEL
 
 # The 50 ohm input halves the EMF, so the mixer input is TO_MIXER times the EMF.
@@ -118,10 +146,13 @@ def model_run(tmp_path, monkeypatch):
 
 
 def test_model_two_tone_gives_the_set_intercept(model_run):
-    k = cubic.relative_change(MODEL["c3i"], MODEL["c3q"], TO_MIXER)
-    r = model.two_tone_run(model_run, "two_tone", model.model_dut(MODEL), {"frf": FRF, "frf2": FRF + 5e6}, "test")
-    assert r["p_tone_dbm"] == pytest.approx(-30.0, abs=1e-3)
-    assert r["iip3_dbm"] == pytest.approx(cubic.intercept_dbm(k, 0.02), abs=0.05)
+    # 500 ohm IF loads lift the third-order lines at the bench's level over the transient's voltage tolerance,
+    # and with the 1 pF load their pole stays far above the lines
+    parameters = dict(MODEL, r_if=500.0)
+    k = cubic.relative_change(parameters["c3i"], parameters["c3q"], TO_MIXER)
+    r = model.two_tone_run(model_run, "two_tone", model.model_dut(parameters), {"frf": FRF, "frf2": FRF + 5e6}, "test")
+    assert r["p_tone_dbm"] == pytest.approx(model.TWO_TONE_DBM, abs=1e-3)
+    assert r["iip3_dbm"] == pytest.approx(cubic.intercept_dbm(k, model.emf(model.TWO_TONE_DBM)), abs=0.05)
     assert r["im3_low_dbc"] == pytest.approx(r["im3_high_dbc"], abs=0.05)
 
 
@@ -268,6 +299,19 @@ def test_fit_terms_recover_the_set_cubic_and_limit(scale):
     assert limit[0] == pytest.approx(v_limit, rel=0.01)
     assert limit[1] == pytest.approx(order, rel=0.05)
     assert residual < 1e-5
+
+
+@pytest.mark.parametrize("bend", [-2e4, 2e4])
+def test_fit_terms_take_the_small_signal_term_under_a_bend(bend):
+    # a fifth-order bend in the window, both ways, leaves the cubic at its small-signal value
+    c3i, c3q = -0.5, 26.0
+    levels = np.array([model.emf(p) for p in model.FIT_LEVELS_DBM])
+    k = cubic.relative_change(c3i, c3q, TO_MIXER)
+    gains = 12 * (1 + k * levels ** 2 + bend * levels ** 4)
+    c3, fitted, residual, limit = model.fit_terms(levels, gains, TO_MIXER, len(levels))
+    assert limit is None
+    assert fitted == pytest.approx(k, rel=1e-6)
+    assert c3 == pytest.approx((c3i, c3q), rel=1e-6)
 
 
 def test_fit_terms_set_no_limit_on_a_sweep_that_does_not_compress():

@@ -3,7 +3,7 @@ import pytest
 from copmix import records
 
 FIGURES = dict(iip3_dbm=-9.0, iip3_transistor_dbm=-11.7, iip3_error_db=2.7, im3_low_transistor_dbc=-42.2,
-               im3_high_transistor_dbc=-36.5, cg_model_db=22.24, cg_transistor_db=22.25, fit_phase_change_deg=0.44)
+               im3_high_transistor_dbc=-36.5, im3_slope_transistor=2.97, cg_model_db=22.24, cg_transistor_db=22.25, fit_phase_change_deg=0.44)
 
 
 def write_runs(tmp_path, frequencies=(4e8, 2.45e9), failing=()):

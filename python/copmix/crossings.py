@@ -11,7 +11,8 @@ FIGURES = {
     "bias_startup": ("iref_ua", "settle_us", "vb_cg_v", "vb_sw_v", "idd_ma"),
     "lo_drive": ("gain_delta_db", "cg_hi_db", "cg_lo_db", "vds_min_q1_lo"),
     "chain": ("cg_db", "if_sfdr_db", "lo_line_dbc", "sum_line_dbc", "if_imbalance_db", "power_mw", "vds_min_q1", "vds_min_q4"),
-    "model": ("iip3_transistor_dbm", "im3_low_transistor_dbc", "im3_high_transistor_dbc", "iip3_dbm", "cg_error_db"),
+    "model": ("iip3_transistor_dbm", "im3_slope_transistor", "im3_low_transistor_dbc", "im3_high_transistor_dbc",
+              "iip3_dbm", "cg_error_db"),
     "bias_copy": ("branch_copy_ratio", "branch_q4_copy_ratio", "branch_drop_mv", "copy_drop_mv"),
 }
 
@@ -83,10 +84,15 @@ def tables(runs, commands):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    with open(argv[0]) as log:
-        runs, commands = read(log, root=".")
-    print(tables(runs, commands))
+    if not argv:
+        print("usage: python3 -m copmix.crossings LOG [LOG ...]", file=sys.stderr)
+        return 2
+    for path in argv:
+        with open(path) as log:
+            runs, commands = read(log, root=".")
+        print(tables(runs, commands))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

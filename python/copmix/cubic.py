@@ -13,24 +13,28 @@ import numpy as np
 from copmix import twotone
 
 
-def fit(vs, gain):
-    """(g0, k, residual) of gain = g0 (1 + k vs^2), by linear least squares on the complex gains.
+def fit(vs, gain, order=1):
+    """(g0, k, residual) of gain = g0 (1 + k vs^2 + ...), by linear least squares on the complex gains.
 
-    residual is the root mean square of the misfit relative to |g0|."""
+    order is the highest power of vs^2. Terms past the first take up the bend of the larger levels, so k stays
+    the small-signal term. residual is the root mean square of the misfit relative to |g0|."""
     vs = np.asarray(vs, float)
     gain = np.asarray(gain, complex)
-    if vs.ndim != 1 or vs.shape != gain.shape or len(vs) < 3:
-        raise ValueError("the fit needs three levels or more, one complex gain a level")
+    if order < 1:
+        raise ValueError(f"the fit's order {order} must be 1 or more")
+    if vs.ndim != 1 or vs.shape != gain.shape or len(vs) < order + 2:
+        raise ValueError(f"the fit needs {order + 2} levels or more, one complex gain a level")
     if not (np.all(np.isfinite(vs)) and np.all(np.isfinite(gain))):
         raise ValueError("a level or a gain of the fit is not finite")
     if np.any(vs <= 0) or len(np.unique(vs)) != len(vs):
         raise ValueError("the levels of the fit must be positive and distinct")
-    terms = np.column_stack([np.ones_like(vs), vs ** 2]).astype(complex)
-    (g0, slope), *_ = np.linalg.lstsq(terms, gain, rcond=None)
+    terms = np.column_stack([vs ** (2 * n) for n in range(order + 1)]).astype(complex)
+    coefficients, *_ = np.linalg.lstsq(terms, gain, rcond=None)
+    g0 = coefficients[0]
     if abs(g0) == 0:
         raise ValueError("the fitted small-signal gain is zero")
-    residual = float(np.sqrt(np.mean(np.abs(gain - terms @ [g0, slope]) ** 2)) / abs(g0))
-    return complex(g0), complex(slope / g0), residual
+    residual = float(np.sqrt(np.mean(np.abs(gain - terms @ coefficients) ** 2)) / abs(g0))
+    return complex(g0), complex(coefficients[1] / g0), residual
 
 
 def coefficients(k, a):

@@ -31,11 +31,13 @@ OSDI = Path("build/model/copmix.osdi")
 JOBS = 4
 
 # FIT WINDOW
-# From -50 to -24 dBm available. Two tones of -30 dBm each reach the envelope peak of one -24 dBm tone, so the
-# window holds every amplitude that the two-tone visits, and it ends 8 dB under the 1 dB compression point
-# near -16 dBm at tt, where a cubic's gain change is a sixth of the 1 dB. -40 dBm is left out, because the
-# conversion-gain check runs there.
+# From -50 to -24 dBm available, ending 8 dB under the 1 dB compression point. The complex gain is fitted
+# with terms in the square and the fourth power of the tone's amplitude. The second takes up the bend of the
+# larger levels, so the first is the small-signal third-order term that the two-tone at TWO_TONE_DBM sees.
+# A square term alone leaves a misfit about a hundred times the transient's own error. -40 dBm is left out,
+# because the conversion-gain check runs there.
 FIT_LEVELS_DBM = (-50.0, -44.0, -36.0, -30.0, -24.0)
+FIT_ORDER = 2
 
 # COMPRESSION LEVELS
 # The single-tone sweep goes on to -10 dBm for the limit and the 1 dB compression point. The transistors
@@ -51,6 +53,13 @@ LIMIT_FIT_DB = 3.0
 NO_LIMIT_V = 1e3                # the model's default v_limit, far over any amplitude at the mixer input
 
 MODEL_TWO_TONE_DBM = tuple(float(p) for p in range(-50, -18, 2))
+
+# TWO-TONE LEVELS
+# The intercept is read where the third-order lines still rise 3 dB per dB, since near -30 dBm a tone they bend
+# over and the extrapolation reads optimistic. The slope of the larger line from SLOPE_FROM_DBM is printed
+# beside it.
+TWO_TONE_DBM = -42.0
+SLOPE_FROM_DBM = -48.0
 
 # LO BUFFER RUNS
 # Peak EMF a side behind 50 ohm, 0.2 to 1.6 Vpp differential at the pins. The 5 pF input coupling settles
@@ -609,7 +618,7 @@ def fit_terms(levels, gains, to_mixer, window, rounds=3):
     for _ in range(rounds):
         alone = np.array([compression.describing_gain(a, v_limit=limit[0], order=limit[1])
                           for a in amplitudes[:window]])
-        g0, k, residual = cubic.fit(levels[:window], gains[:window] / alone)
+        g0, k, residual = cubic.fit(levels[:window], gains[:window] / alone, FIT_ORDER)
         c3 = cubic.coefficients(k, to_mixer)
         relative = gains / g0
         keep = np.abs(relative) > 10 ** (-LIMIT_FIT_DB / 20)
@@ -658,8 +667,9 @@ class Bench:
 
         # TRANSISTOR RUNS THAT NEED NO FIT
         # a chain run at CHECK_DBM that the fit does not use, and the same with the weak LO
-        two_tone_job = pool.submit(two_tone_run, transistor_folder, "two_tone", wrapper, self.two_tone_overrides(),
-                                   "Copmix two tones on the transistors")
+        two_tone_jobs = [pool.submit(two_tone_run, transistor_folder, stem, wrapper,
+                                     self.two_tone_overrides(vs=emf(p)), f"Copmix two tones on the transistors at {p:g} dBm")
+                         for stem, p in (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_FROM_DBM))]
         blocks_job = pool.submit(block_runs, transistor_folder, self.frf)
         sweep_jobs = [pool.submit(chain_run, transistor_folder, f"compression_{n}", wrapper,
                                   self.transistor_overrides(vs=emf(p)), f"Copmix chain at {p:g} dBm")
@@ -682,10 +692,11 @@ class Bench:
         mixer["c_if"] = mixer["if_capacitance"] - C_LOAD
 
         # TRANSISTOR TWO-TONE
-        measured = two_tone_job.result()
+        measured, lower = (job.result() for job in two_tone_jobs)
         f["iip3_transistor_dbm"] = measured["iip3_dbm"]
         f["im3_low_transistor_dbc"] = measured["im3_low_dbc"]
         f["im3_high_transistor_dbc"] = measured["im3_high_dbc"]
+        f["im3_slope_transistor"] = third_order_slope(lower, measured)
         f["p_tone_dbm"] = measured["p_tone_dbm"]
 
         # LNA LOADED BY THE MIXER
@@ -749,15 +760,13 @@ class Bench:
                                       self.transistor_overrides(vs=emf(CHECK_DBM), vlo=LO_WEAK),
                                       f"Copmix chain at {CHECK_DBM:g} dBm, LO {4 * LO_WEAK:g} Vpp"),
         }
-        predicted_job = pool.submit(two_tone_run, model_folder, "two_tone", dut, self.two_tone_overrides(),
-                                    "Copmix two tones on the model")
         noise_job = pool.submit(model_noise, model_folder, parameters, self.frf)
         model_sweep_jobs = [pool.submit(chain_run, model_folder, f"compression_{n}", dut,
                                         self.transistor_overrides(vs=emf(p)), f"Copmix model at {p:g} dBm")
                             for n, p in enumerate(SWEEP_LEVELS_DBM)]
-        table_jobs = [pool.submit(two_tone_run, model_folder, f"two_tone_{level_name(p)}", dut,
-                                  self.two_tone_overrides(vs=emf(p)), f"Copmix two tones at {p:g} dBm")
-                      for p in MODEL_TWO_TONE_DBM]
+        table_jobs = {p: pool.submit(two_tone_run, model_folder, f"two_tone_{level_name(p)}", dut,
+                                     self.two_tone_overrides(vs=emf(p)), f"Copmix two tones at {p:g} dBm")
+                      for p in MODEL_TWO_TONE_DBM}
 
         # CONVERSION GAIN CHECK
         # a transistor run that the fit did not use, against the model at the same level
@@ -771,10 +780,11 @@ class Bench:
             f[f"{name}_error_db"] = abs(gain["model"] - gain["transistor"])
 
         # MODEL TWO-TONE
-        predicted = predicted_job.result()
+        predicted = table_jobs[TWO_TONE_DBM].result()
         f["iip3_dbm"] = predicted["iip3_dbm"]
         f["im3_low_dbc"] = predicted["im3_low_dbc"]
         f["im3_high_dbc"] = predicted["im3_high_dbc"]
+        f["im3_slope"] = third_order_slope(table_jobs[SLOPE_FROM_DBM].result(), predicted)
         f["iip3_error_db"] = abs(predicted["iip3_dbm"] - measured["iip3_dbm"])
 
         # MODEL NOISE
@@ -796,8 +806,8 @@ class Bench:
             f["p1db_error_db"] = abs(p1db[1] - p1db[0])
 
         # DATASHEET TABLES
-        write_two_tone(self.folder / "two_tone.csv", [("transistor", measured)] + [("model", job.result())
-                                                                                   for job in table_jobs])
+        write_two_tone(self.folder / "two_tone.csv", [("transistor", lower), ("transistor", measured)] +
+                       [("model", job.result()) for job in table_jobs.values()])
 
         # RECORDS
         if spacings:
@@ -813,7 +823,8 @@ class Bench:
             fif = F_IF if spacing < F_IF else spacing + 10e6
             window = max(200e-9, 1 / spacing)
             figures = two_tone_run(folder, f"spacing_{level_name(spacing / 1e6)}mhz", dut,
-                                   {"frf": self.frf, "frf2": self.frf + spacing, "fif": fif, "tstop": 150e-9 + window},
+                                   {"frf": self.frf, "frf2": self.frf + spacing, "vs": emf(TWO_TONE_DBM), "fif": fif,
+                                    "tstop": 150e-9 + window},
                                    f"Copmix model, tones {spacing / 1e6:g} MHz apart")
             name = f"spacing_{level_name(spacing / 1e6)}mhz"
             self.figures[f"iip3_{name}_dbm"] = figures["iip3_dbm"]
@@ -844,6 +855,16 @@ class Bench:
 def level_name(x):
     """A number as a name: -30 as m30, 0.4 as 0p4."""
     return f"{x:g}".replace("-", "m").replace(".", "p")
+
+
+def third_order_slope(low, high):
+    """Rise of the larger third-order line in dB per dB of input between two two-tone runs."""
+    rise = [line_dbm(figures["if_fund_mv"] / 1e3) + max(figures["im3_low_dbc"], figures["im3_high_dbc"])
+            for figures in (low, high)]
+    step = high["p_tone_dbm"] - low["p_tone_dbm"]
+    if not step > 0:
+        raise ValueError(f"the slope needs a lower level first, not {low['p_tone_dbm']:g} then {high['p_tone_dbm']:g} dBm")
+    return (rise[1] - rise[0]) / step
 
 
 def write_compression(path, levels_dbm, transistor, model):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from copmix import wrdata
+from copmix.model import SLOPE_FROM_DBM, TWO_TONE_DBM
 
 FIT_GHZ = 2.45
 GAP_LIMIT_DB = 1.0              # the limit of the intercept gap row
@@ -13,7 +14,8 @@ FREQUENCY_HEADING = "## IIP3 against RF frequency"
 TABLE_ROW = re.compile(r"^\|\s*([0-9.eE+-]+)\s*\|\s*([^|]*?)\s*\|\s*([^|]*?)\s*\|\s*([^|]*?)\s*\|")
 
 FREQUENCY_FIGURES = ("iip3_dbm", "iip3_transistor_dbm", "iip3_error_db", "im3_low_transistor_dbc",
-                     "im3_high_transistor_dbc", "cg_model_db", "cg_transistor_db", "fit_phase_change_deg")
+                     "im3_high_transistor_dbc", "im3_slope_transistor", "cg_model_db", "cg_transistor_db",
+                     "fit_phase_change_deg")
 
 
 def figures(folder):
@@ -115,11 +117,13 @@ def frequency_section(root, command):
         raise ValueError(f"{root}: no runs of the bench model")
     lines = [FREQUENCY_HEADING, "",
              "Each frequency has its own block runs, single-tone sweep, fit and transistor two-tone: tones at f and "
-             "f + 5 MHz of -30 dBm each, LO 20 MHz under f. The gap is the model's intercept less the transistors'.",
+             f"f + 5 MHz of {TWO_TONE_DBM:g} dBm each, LO 20 MHz under f. The gap is the model's intercept less the "
+             f"transistors'. The slope is the rise of the transistors' larger third-order line from {SLOPE_FROM_DBM:g} "
+             f"dBm, in dB per dB.",
              "",
              "| RF (GHz) | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Gap (dB) | Transistor IM3 low, high (dBc) "
-             "| Model CG (dB) | Transistor CG (dB) | Fitted phase change at -30 dBm (deg) |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"| Slope | Model CG (dB) | Transistor CG (dB) | Fitted phase change at {TWO_TONE_DBM:g} dBm (deg) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     failed, gaps = [], []
     for run in runs:
         ghz = float(run.name.split("_")[-1]) / 1e9
@@ -129,13 +133,13 @@ def frequency_section(root, command):
         except (OSError, ValueError) as e:
             failed.append(str(e))
             gaps.append((ghz, None))
-            lines.append(f"| {ghz:g} | failed | | | | | | |")
+            lines.append(f"| {ghz:g} | failed | | | | | | | |")
             continue
         gaps.append((ghz, f["iip3_dbm"] - f["iip3_transistor_dbm"]))
         lines.append(f"| {ghz:g} | {f['iip3_dbm']:.2f} | {f['iip3_transistor_dbm']:.2f} "
                      f"| {f['iip3_dbm'] - f['iip3_transistor_dbm']:+.2f} "
                      f"| {f['im3_low_transistor_dbc']:.1f}, {f['im3_high_transistor_dbc']:.1f} "
-                     f"| {f['cg_model_db']:.2f} | {f['cg_transistor_db']:.2f} | {f['fit_phase_change_deg']:.3f} |")
+                     f"| {f['im3_slope_transistor']:.2f} | {f['cg_model_db']:.2f} | {f['cg_transistor_db']:.2f} | {f['fit_phase_change_deg']:.3f} |")
     try:
         lines += ["", range_text(*model_range(gaps))]
     except ValueError as e:
@@ -149,8 +153,8 @@ def sweeps_section(root, command):
     run = Path(root, "spec", "model_sweeps", "tt")
     f = figures(run)
     lines = ["## IIP3 against tone spacing", "",
-             "The model fitted at 2.45 GHz, with tones at 2.450 GHz and 2.450 GHz plus the spacing, -30 dBm each, "
-             "and the LO 20 MHz under the lower tone. For the 20 MHz spacing the LO sits 30 MHz under it, because "
+             "The model fitted at 2.45 GHz, with tones at 2.450 GHz and 2.450 GHz plus the spacing, "
+             f"{TWO_TONE_DBM:g} dBm each, and the LO 20 MHz under the lower tone. For the 20 MHz spacing the LO sits 30 MHz under it, because "
              "the lower third-order line would otherwise fall at DC. The model holds no memory but its IF pole, so "
              "the intercept moves only as the pole weighs the lines.", "",
              "| Spacing (MHz) | IF of the lower tone (MHz) | Model IIP3 (dBm) | IM3 low (dBc) | IM3 high (dBc) |",
@@ -192,7 +196,8 @@ def main(argv=None):
             "Every run is at tt, with the extracted mixer core in the transistor runs and the schematic LNA, LO "
             "buffer and bias. The model's parameters come from block runs in the same run (the LNA loaded by the "
             "mixer, the LO buffer loaded by the quad, the mixer core alone), its cubic from a single-tone sweep "
-            "from -50 to -24 dBm on the transistors, and its limit from the same sweep up to -10 dBm.", "",
+            "from -50 to -24 dBm on the transistors (the small-signal term of a fit in the square and the fourth "
+            "power of the level), and its limit from the same sweep up to -10 dBm.", "",
             *frequency, *sweeps]
     Path(out).write_text("\n".join(text).rstrip("\n") + "\n")
     if failed:

@@ -49,8 +49,8 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 - Supply power is VDD times the mean supply current over the same window, LO running.
 - S11 and the LNA noise figure are small-signal runs with the LO at rest, the LNA loaded by the mixer core. The noise figure refers the LNA output noise to a 50 ohm source at 290 K.
 - The LNA loop margins come from the loop gain by double injection at the feedback port, with the input driven from 50 ohm and with the input open, each figure the lesser of the two.
-- The two-tone IIP3 of the project's own row drives the whole chain on the transistors with tones at 2.450 and 2.455 GHz, -30 dBm each, and takes the larger third-order line. The specification's IIP3 row is judged on the model.
-- The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise loaded by the mixer, the LO buffer's transfer to the quad's gates, and the mixer core alone with its gates driven at that amplitude (transconductance into the switch pairs, IF resistance and capacitance), with a switch pair's DC transfer for the commutation. No mixer parameter comes from a whole-chain run, so its conversion gain against a whole-chain transistor run at -40 dBm is a prediction, checked at 400 mVpp and at 200 mVpp LO. The cubic is fitted, with an in-phase and a quadrature part, to the IF gain and phase of a single tone of the whole chain from -50 to -24 dBm, and a limit after it to the same sweep at -18 to -10 dBm. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB.
+- The two-tone IIP3 drives the whole chain with tones at 2.450 and 2.455 GHz of -42 dBm each and takes the larger third-order line. At that level the third-order lines rise 3 dB per dB, and the bench prints their slope from -48 dBm beside the intercept. The project's own row holds the transistors' intercept, and the specification's IIP3 row is judged on the model at the same level.
+- The model (model/copmix.va) takes its parameters at each corner from block runs of the transistors: the LNA's small-signal gain, match and noise loaded by the mixer, the LO buffer's transfer to the quad's gates, and the mixer core alone with its gates driven at that amplitude (transconductance into the switch pairs, IF resistance and capacitance), with a switch pair's DC transfer for the commutation. No mixer parameter comes from a whole-chain run, so its conversion gain against a whole-chain transistor run at -40 dBm is a prediction, checked at 400 mVpp and at 200 mVpp LO. The cubic, with an in-phase and a quadrature part, is the small-signal term of a fit in the square and the fourth power of the level to the IF gain and phase of a single tone of the whole chain from -50 to -24 dBm, and a limit after it is fitted to the same sweep at -18 to -10 dBm. Its two-tone uses the same tones, level and intercept code as the transistors', and the project's own row holds the two intercepts within 1 dB.
 - The input 1 dB compression point is read from the single tone's gain against available power, interpolated between levels. Each level is a 250 ns run, and at large signals the chain has not settled by then. It is the P1dB of a 250 ns burst. Held for 4 us at tt the tone compresses more: by 1.50 dB at -16 dBm, so the settled P1dB lies under -16 dBm (`make p1db-settled`, extracted core; pending item p1db_settling).
 - The cascade noise figure adds the mixer to the LNA by the Friis formula at 2.45 GHz and tt, with the LNA's available gain and the mixer's noise for the LNA's output impedance. The mixer term is a .noise estimate, because ngspice has no periodic noise analysis. The switches' noise, taken at rest, is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static and leaves out the capacitance on the common sources at the LO frequency (165 fF, the switch sources and the coupling MIM), so the figure is a lower bound. The same figure with the switches at rest is the upper bound.
 - Bias start-up ramps VDD from zero in 100 us. The reference current is read 50 us after the ramp, and the settling time runs from the start of the ramp until the current stays within 2 % of its final value.
