@@ -306,3 +306,8 @@ R3-1 to R3-3 from the second.
      - medium
      - A limit after the cubic, fitted to the transistors' single tone up to -10 dBm; the cubic's window unchanged.
      - The bench ``model`` prints both P1dB figures; own row ``p1db_gap`` (1 dB) at every corner. The P1dB is that of a 250 ns run (pending item ``p1db_settling``; settled record by ``make p1db-settled``).
+   * - R5-13
+     - IIP3 read at -30 dBm a tone, where the third-order lines bend; at -42 dBm it was -16.6 dBm at fast_cold.
+     - high
+     - Input branches 1.64 times denser, tails held; read at -42 dBm.
+     - ``iip3_transistors``, ``iip3_gap``, ``make cold-ends``.

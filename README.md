@@ -90,7 +90,7 @@ export PATH=$PWD/.venv/bin:$PATH
 signoff sim signoff/copmix.toml lna_ac --corner tt
 ```
 
-`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, and `make crossings` runs each block's bench at the five crossings outside CI (`make crossings-tables` prints the tables of doc/crossings.md). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz), `make block-power` (each block's supply current at tt) `make well-standin` (the chain at every corner with the p-well junction capacitance that the extraction leaves out added back) and `make p1db-settled` (the chain at tt with one tone held for 4 us before the window, for the settled compression). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
+`make gds` draws build/gds/copmix_mixer.gds and `make png` the layout picture. `make model` compiles the model. `make compression` runs the single-tone sweep at tt, `make crossings` runs each block's bench at the five crossings outside CI, and `make cold-ends` the bench model at -40 C with each process at both ends of the supply (`make crossings-tables` prints the tables of doc/crossings.md for both). Records too long for CI run outside it: `make records` (the model's IIP3 against RF frequency and tone spacing, and its gain against LO drive, into doc/model_records.md), `make sparams` (the LNA's S-parameters as Touchstone files under build/sparams, with the Rollett factor from 0.1 to 10 GHz), `make block-power` (each block's supply current at tt) `make well-standin` (the chain at every corner with the p-well junction capacitance that the extraction leaves out added back) and `make p1db-settled` (the chain at tt with one tone held for 4 us before the window, for the settled compression). `make datasheet` then writes the generated part of doc/datasheet.md and its plots from the last `signoff run signoff/copmix.toml`.
 
 `make test` is the test command that CI runs. It prints signoff/pending first. Every configuration turns ngspice's model parameter check on in its `[spice]` init, so a device in a model bin that BSIM4 rejects stops its run. The pending list holds the project's own items (keys without a colon), which signoff prints but does not judge, and any row of a configuration that is not met yet.
 

@@ -4,7 +4,7 @@ These notes hold the budgets of the present design as they came out, and each de
 
 ## Mixer core
 
-The core is a folded micromixer. Q1 (common gate) and Q2/Q3 (mirror, Q4 as Q3's cascode) drive their own 1.2 kohm drain loads, and each drain reaches one pair of the NMOS quad through a 0.81 pF MIM. Each pair commutates the current of its own class A tail, so the class AB input stage's envelope at a two-tone beat never moves the pairs' current and with it their conversion phase. 165 fF MIMs on the common sources halve the pair's phase slope against its current. R_IF is 1.2 kohm with C_IF 1.7 pF, and the IF series resistors R_s (1.1 kohm) make a second pole with the 1 pF output load.
+The core is a folded micromixer. Q1 (common gate) and Q2/Q3 (mirror, Q4 as Q3's cascode) drive their own 1.2 kohm drain loads, and each drain reaches one pair of the NMOS quad through a 0.81 pF MIM. Each branch carries 0.42 mA at tt (0.30 to 0.52 mA over the corners), so Q1 to Q4 run in moderate inversion (gm/Id 14 to 21 per volt, Vgs near the threshold), where the stage's intercept rises with current density (Linearity). Each pair commutates the current of its own class A tail, so the class AB input stage's envelope at a two-tone beat never moves the pairs' current and with it their conversion phase. 165 fF MIMs on the common sources halve the pair's phase slope against its current. R_IF is 1.2 kohm with C_IF 1.7 pF, and the IF series resistors R_s (1.1 kohm) make a second pole with the 1 pF output load.
 
 ### Bias copy
 
@@ -15,28 +15,26 @@ The bench `bias_copy` reads the branch current over the copy's current times the
 | Corner | Branch over copy | Run |
 |---|---|---|
 | tt | 1.000 | `signoff sim signoff/copmix.toml bias_copy`, extracted core |
-| slow_cold | 0.950 | same |
-| slow_hot | 0.964 | same |
-| fast_cold | 1.055 | same |
+| slow_cold | 0.955 | same |
+| slow_hot | 0.969 | same |
+| fast_cold | 1.046 | same |
 
-At the five crossings the extracted core read 0.947 to 1.035 (`make crossings`, doc/crossings.md).
+At the five crossings the extracted core read CROSSING_COPY_RANGE (`make crossings`, doc/crossings.md).
 
-The old copy held Q1c at 0.1 V while Q1 had 0.4 to 0.7 V on its load, and the branch ran 1.21 to 2.07 times the copy. The repair raised S11 at fast_cold from -9.03 to -10.56 dB on the schematic, because gm of Q1 no longer rises there.
+VB_CG is 1.561 V at slow_cold (bias_startup), 59 mV under VDD, so the servo's PMOS load runs in triode there and its loop gain is low. The ratio at slow_cold (0.955) shows that it still holds the branch.
 
 ### Tails
 
-The tails are 20/2 devices in five 4 um fingers, in strong inversion, so their gm is a quarter to a fifth of a short tail's at the same current and their channel noise about a quarter. A replica inside the core biases them. A one-finger copy of Q2 with its gate at IN (through 20 kohm and 0.2 pF, so the copy does not rectify the RF) sits under a one-finger copy of Q1 on VB_CG, which holds it at Q2's drain voltage. A 6:26 PMOS mirror, with an NMOS follower between the copies' drain and the mirror gate and 1 pF for 70 degrees of loop margin, pushes the current into a one-finger replica of the tail. The replica's gate reaches the tails through four 51 kohm segments and 6.3 pF (about 120 kHz), which keep both the replica chain's noise and IN's envelope at the beat off the tail gates. Each tail carries 1.02 to 1.16 times the input branch current.
+The tails are 20/2 devices in five 4 um fingers, in strong inversion, so their gm is a quarter to a fifth of a short tail's at the same current and their channel noise about a quarter. A replica inside the core biases them. A one-finger copy of Q2 with its gate at IN (through 20 kohm and 0.2 pF, so the copy does not rectify the RF) sits under a one-finger copy of Q1 on VB_CG, which holds it at Q2's drain voltage. A 6:18 PMOS mirror, with an NMOS follower between the copies' drain and the mirror gate and 1 pF for 70 degrees of loop margin, pushes the current into a one-finger replica of the tail. The replica's gate reaches the tails through four 51 kohm segments and 6.3 pF (about 120 kHz), which keep both the replica chain's noise and IN's envelope at the beat off the tail gates. Each tail carries 0.76 times the input branch current. A larger share would pull the switches' drains through R_IF into triode at slow_hot, where they keep 0.20 V.
 
-Tail operating point, from scratch runs of the schematic (circuit work, `--schematic`):
+Operating point of the extracted core with the LO at rest (copies of the chain decks run with `op`), and the least tail Vds over the chain's window (chain at 0.4 GHz):
 
-| Corner | Tail current | gm | gm of the former 60/0.15 tails | Least tail Vds |
+| Corner | Branch current | Tail current | Tail gm | Least tail Vds |
 |---|---|---|---|---|
-| tt | 282 uA | 1.04 mS | 4.62 mS | 0.80 V |
-| slow_cold | 231 uA | 1.17 mS | 4.61 mS | 0.82 V |
-| slow_hot | 364 uA | 0.97 mS | 4.85 mS | 0.78 V |
-| fast_cold | 214 uA | 1.16 mS | 5.87 mS | 0.88 V |
-
-The tails now follow Q2, which follows the reference. At fast_cold Q2 carries about half of what the old bias copy gave it, so the tails carry 26 % less than before there.
+| tt | 419 uA | 317 uA | 1.10 mS | 0.78 V |
+| slow_cold | 304 uA | 227 uA | 1.16 mS | 0.82 V |
+| slow_hot | 523 uA | 389 uA | 0.99 mS | 0.77 V |
+| fast_cold | 317 uA | 241 uA | 1.22 mS | 0.87 V |
 
 ### Gate resistance
 
@@ -44,16 +42,16 @@ The extraction carries capacitance only, so gate resistance is an estimate, writ
 
 | Device | Fingers | R_g (ohm) | gm (mS) | gm R_g | Corner of gm |
 |---|---|---|---|---|---|
-| Q1, Q4 | 20 x 4/0.15 | 9.1 | 5.29 | 0.048 | slow_hot |
-| Q2, Q3 | 20 x 4/0.15 | 9.1 | 5.26 | 0.048 | slow_hot |
-| switches | 10 x 4/0.15 | 18.3 | 4.7 (whole tail in one switch) | 0.087 | slow_hot |
-| tails | 5 x 4/2 | 16.8 | 1.17 | 0.020 | slow_cold |
-| Q2 and Q1 copies | 1 x 4/0.15 | 183 | 0.25 | 0.046 | slow_hot |
-| follower | 1 x 4/0.15 | 183 | 0.40 | 0.074 | fast_cold |
-| tail replica | 1 x 4/2 | 84 | 0.23 | 0.020 | slow_cold |
-| PMOS mirror | 6 and 26 x 4/1 | 15.3, 3.5 | 0.17, 0.77 | 0.003 | slow_hot |
+| Q1, Q4 | 20 x 4/0.15 | 9.1 | 7.38 | 0.067 | slow_hot |
+| Q2, Q3 | 20 x 4/0.15 | 9.1 | 7.32 | 0.067 | slow_hot |
+| switches | 10 x 4/0.15 | 18.3 | 4.1 (whole tail in one switch) | 0.075 | slow_hot |
+| tails | 5 x 4/2 | 16.8 | 1.22 | 0.021 | fast_cold |
+| Q2 and Q1 copies | 1 x 4/0.15 | 183 | 0.37 | 0.068 | slow_hot |
+| follower | 1 x 4/0.15 | 183 | 0.38 | 0.070 | fast_cold |
+| tail replica | 1 x 4/2 | 84 | 0.25 | 0.021 | fast_cold |
+| PMOS mirror | 6 and 18 x 4/1 | 15.3, 5.1 | 0.23, 0.71 | 0.004 | slow_hot |
 
-gm is from the schematic's operating point at the corner named.
+gm is from the extracted core's operating point with the LO at rest (the table above). The switch's gm with the whole tail is its at-rest gm scaled by the square root of twice the current, an estimate.
 
 ### IF filtering across the band
 
@@ -67,7 +65,7 @@ At 0.4 GHz RF the f_RF + f_LO line sits at 0.78 GHz, close to the IF poles. With
 
 Schematic core, chain at 0.4 and 2.45 GHz, against the same circuit with 257 ohm. One resistor cannot give both more margin at 0.4 GHz and less loss at 20 MHz, because res_high_po spreads by about 15 % over the corners. The kept length misses the 0.2 dB aim at fast_cold (high R) by 0.01 dB. The row if_clean_band holds at least 30 dB at 0.4 and 0.9 GHz at every corner.
 
-On the extracted core (`signoff sim signoff/copmix.toml chain --corner tt,slow_cold,slow_hot,fast_cold --at frf=4e8,9e8,2.45e9,3e9`) the least figure at 0.4 GHz is 30.52 dB at slow_cold, and 33.9, 31.5 and 35.7 dB at tt, slow_hot and fast_cold. At 0.9 GHz it is 43.2 dB or more.
+On the extracted core (`signoff sim signoff/copmix.toml chain --corner tt,slow_cold,slow_hot,fast_cold --at frf=4e8,9e8,2.45e9,3e9`) the least figure at 0.4 GHz is 30.48 dB at slow_cold, and 34.0, 31.5 and 35.8 dB at tt, slow_hot and fast_cold. At 0.9 GHz it is 43.2 dB or more.
 
 ## Linearity
 
@@ -75,17 +73,17 @@ The linearity repair is the folded core. The first cut's switch pairs commutated
 
 Memory at the beat was the last part. With 5 pF coupling MIMs (a high-pass near 23 MHz with R_D) and a 1 MHz tail-bias low-pass, the envelope still reached the pairs with a phase shift, the two third-order lines differed by 5 to 7 dB and a memoryless cubic read 2.2 to 3.0 dB optimistic. 0.81 pF coupling MIMs (about 160 MHz) and the 120 kHz tail-bias low-pass remove it.
 
-The transistor two-tone (2.450 and 2.455 GHz, -30 dBm a tone) runs inside the bench `model`, row iip3_transistors. On the schematic of the present core (circuit work, `signoff sim ... model --schematic`) it read -11.83, -12.39, -10.38 and -13.60 dBm at tt, slow_cold, slow_hot and fast_cold. The extracted figures are in the datasheet from the final `signoff run`. The tails carry 26 % less at fast_cold than the old 60/0.15 tails, which is why fast_cold is the least.
+The input stage sets the intercept now. It runs in moderate inversion, where the devices' third-order term is large and shrinks as the current density rises, and the LNA's low output impedance drives IN nearly as a voltage, so the stage's exponential law reaches the branch currents. The constant-gm reference is least at -40 C with high R, so the intercept is least cold. XMp_cg's 18 units set 1.64 times the current density that the input match alone needs. In copies of the extracted-core chain more density raised the intercept at ss, -40 C, 1.62 V, high R up to about 1.7 times, while fast_cold peaked near 1.5 times and fell beyond, so 1.64 balances the two. The tail replica's 6:18 mirror holds the tails near their former current (previous section).
 
-At the crossing ss, -40 C, 1.62 V, high R the two-tone IIP3 reads -15.56 dBm on the transistors and -16.19 dBm on the model (`make crossings`, extracted core), under the specification's -15 dBm. The chain runs on its least bias there (reference current 34.9 uA, conversion gain 16.3 dB). No repair has been tried yet, and the item stands in the pending list (iip3_crossing).
+The transistor two-tone runs inside the bench `model` (row iip3_transistors) with tones at 2.450 and 2.455 GHz of -42 dBm each, where the third-order lines rise 3 dB per dB. Near -30 dBm a tone they bend over and the extrapolated intercept reads optimistic, so the bench also prints the slope of the larger line from -48 dBm. In the final `signoff run` the transistors read TBD_IIP3_CORNERS dBm at tt, slow_cold, slow_hot and fast_cold, with slopes of TBD_SLOPES. At the crossings and at -40 C with each process at both ends of the supply the least is TBD_COLD_LEAST (`make crossings`, `make cold-ends`, doc/crossings.md).
 
 ## Headroom and operating point
 
-Least Vds over the window at -40 dBm on the extracted core (chain, all corners and frequencies): Q1 0.47 V (slow_hot, 0.4 GHz), switches 0.23 V (slow_hot, 0.9 GHz), tails 0.78 V (slow_hot, 0.4 GHz). At fast_cold with the 1.2 Vpp LO the quad gates reach 1.935 V in steady state and 1.98 V in the first 0.2 ns, the LO buffer outputs 1.920 V and the switches' Vgs 0.85 V at most (scratch copy of the lo_drive run folder at fast_cold, extracted core, with the gate nodes saved). No MOSFET sees more than 1.98 V across two terminals.
+Least Vds over the window at -40 dBm on the extracted core (chain, all corners and frequencies): Q1 0.24 V (slow_hot, 0.4 GHz), switches 0.20 V (slow_hot, 0.9 GHz), tails 0.77 V (slow_hot, 0.4 GHz). Q1's drain load drops 0.49 V at tt and 0.54 V at slow_hot (bias_copy). At fast_cold with the 1.2 Vpp LO the quad gates reach 1.935 V in steady state and 1.98 V in the first 0.2 ns, the LO buffer outputs 1.920 V and the switches' Vgs 0.85 V at most (scratch copy of the lo_drive run folder at fast_cold, extracted core, with the gate nodes saved). No MOSFET sees more than 1.98 V across two terminals.
 
 ## Noise
 
-`lna_noise` on the final design (extracted core as the LNA's load): 3.30, 2.98, 3.89 and 2.70 dB at worst at tt, slow_cold, slow_hot and fast_cold, all at 0.4 GHz. M_LNA is about 40 % of the output noise, R_f and the source the rest. M_LNA's gate resistance is an estimated 3 ohm element in the schematic (4 um fingers contacted at both ends).
+`lna_noise` on the final design (extracted core as the LNA's load): 3.36, 3.02, 3.96 and 2.73 dB at worst at tt, slow_cold, slow_hot and fast_cold, all at 0.4 GHz. M_LNA is about 40 % of the output noise, R_f and the source the rest. M_LNA's gate resistance is an estimated 3 ohm element in the schematic (4 um fingers contacted at both ends).
 
 The bench `cascade_noise` adds the mixer to the LNA by Friis at 2.45 GHz. The mixer's noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The input stage, tails and bias are taken across SA-SB at 2.45 GHz. The switches, IF loads and LO buffer are taken at 20 MHz with the LO at rest and referred to IN by the transient conversion gain, and the switches' share is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static. At 2.43 GHz each common source carries its 165 fF MIM, the switch sources and the coupling MIM, so the weighted figure is a lower bound and the at-rest figure an upper bound. The bench's note and the datasheet say so. The switch-pair sweep that sets the weight biases its tail at VBT from the operating point, because the new tails do not sit at IN's level.
 
@@ -93,11 +91,11 @@ On the schematic of the present core (circuit work, tail gate at its real level)
 
 ## Power
 
-`chain` at 2.45 GHz on the extracted core: 20.58 mW at tt (limit 22 mW). The LNA is 13.0 mW of it, from the schematic. At slow_hot it reads 22.6 mW and at the low-R crossings more, because the constant-gm currents scale as 1/R_B². The limit holds at typical, where the specification states it.
+`chain` at 2.45 GHz on the extracted core: 21.47 mW at tt (limit 22 mW). The LNA is TBD_LNA_MW mW of it, from the schematic. At slow_hot it reads 23.5 mW and at the low-R crossings more, because the constant-gm currents scale as 1/R_B². The limit holds at typical, where the specification states it.
 
 ## The model
 
-model/copmix.va holds the LNA as an input resistance, a gain and a white input noise source, the cubic y = x + c3i x³ + c3q x² (dx/dt)/ω, a limit for compression, the LO buffer as a tanh limiter, the quad as tanh commutation and the IF as R_IF with C_IF. The bench `model` takes every mixer parameter from runs of the mixer core alone with the bias block at the corner: the transconductance into the switch pairs and the IF admittance from the core with its gates driven at the LO buffer's amplitude, v_switch from a DC sweep of one pair with its tail, and the LO buffer's tanh from four LO transients. The LNA's parameters come from the LNA loaded by the mixer with the LO at rest. The chain's transistor runs serve only the cubic and limit fits (single tone from -50 to -24 dBm for the cubic, on to -10 dBm for the limit) and the comparisons, so cg_error_db at -40 dBm is a prediction. The bench also checks the gain at a 200 mVpp LO, where the commutation is soft and an error in v_switch or lo_gain shows. It prints the input P1dB of the transistors and of the model, and the own row p1db_gap holds them within 1 dB. The figures at each corner are in the datasheet from the final run, and the IIP3 against RF frequency with the range over which the model holds to 1 dB is in doc/model_records.md.
+model/copmix.va holds the LNA as an input resistance, a gain and a white input noise source, the cubic y = x + c3i x³ + c3q x² (dx/dt)/ω, a limit for compression, the LO buffer as a tanh limiter, the quad as tanh commutation and the IF as R_IF with C_IF. The bench `model` takes every mixer parameter from runs of the mixer core alone with the bias block at the corner: the transconductance into the switch pairs and the IF admittance from the core with its gates driven at the LO buffer's amplitude, v_switch from a DC sweep of one pair with its tail, and the LO buffer's tanh from four LO transients. The LNA's parameters come from the LNA loaded by the mixer with the LO at rest. The chain's transistor runs serve only the cubic and limit fits (single tone from -50 to -24 dBm for the cubic, on to -10 dBm for the limit) and the comparisons. The cubic is the square term of a fit in the square and the fourth power of the level, because the transistors' gain change bends over the window and a square term alone would average the bend into the small-signal term. The model's two-tone is then read at the transistors' level of -42 dBm a tone, so cg_error_db at -40 dBm is a prediction. The bench also checks the gain at a 200 mVpp LO, where the commutation is soft and an error in v_switch or lo_gain shows. It prints the input P1dB of the transistors and of the model, and the own row p1db_gap holds them within 1 dB. The figures at each corner are in the datasheet from the final run, and the IIP3 against RF frequency with the range over which the model holds to 1 dB is in doc/model_records.md.
 
 Trial of the gain check, run on the model branch before the present tails and R_s were merged (extracted previous core, `signoff sim` of the bench `model` at each corner, then one model parameter changed on each corner's final model and the gain check rerun on a scratch copy):
 
@@ -123,9 +121,9 @@ GP and GN run as mirror trunks 3 um either side of the axis, and both IF trunks 
 | drain_p | 1.786 | 1.797 | 1.185 | 1.185 |
 | drain_n | 2.336 | 2.338 | 0.247 | 0.247 |
 
-Before the redraw drain_p coupled 4.34 fF to GP and 1.45 fF to GN, and the LO line at the IF was -42.4 dBc at tt. It is now -74.4 dBc at tt and -68.3 dBc at worst (slow_hot), chain at 2.45 GHz on the extracted core.
+Before the redraw drain_p coupled 4.34 fF to GP and 1.45 fF to GN, and the LO line at the IF was -42.4 dBc at tt. It is now -73.7 dBc at tt and -68.4 dBc at worst (slow_hot), chain at 2.45 GHz on the extracted core.
 
-`signoff run signoff/copmix_mixer.toml`: SIGNOFF PASS, zero DRC errors in both decks, LVS match, 25784 um², core_conversion_gain 18.5 dB at worst (slow_cold). The extracted core costs about 2.0 dB of gain against the schematic at tt (22.39 against 20.37 dB). Most of it is the wiring and well capacitance on SA and SB (125 fF a node, 38 fF of it to DA or DB through the coupling MIM's overlap).
+`signoff run signoff/copmix_mixer.toml`: SIGNOFF PASS, zero DRC errors in both decks, LVS match, 25784 um², core_conversion_gain 20.6 dB at worst (slow_cold). The extracted core costs about 1.6 dB of gain against the schematic at tt (25.39 against 23.78 dB, chain at 2.45 GHz with and without `--schematic`). Most of it is the wiring and well capacitance on SA and SB (125 fF a node, 38 fF of it to DA or DB through the coupling MIM's overlap).
 
 ### Well junctions
 
@@ -158,6 +156,7 @@ The tail-bias fault was regenerated for the replica and the redrawn core, and it
 
 ## Design failures
 
+- At 0.26 mA a branch the input stage's two-tone intercept fell under -15 dBm at -40 C (-17.6 dBm at ss, 1.62 V, high R, read at -42 dBm a tone), because the stage runs in moderate inversion and the reference is least cold. The branches now run at 1.64 times that density with the tails held.
 - The switch pairs first commutated the class AB stage's current, and its envelope moved their conversion phase (IIP3 -17.4 dBm at tt). The folded core with class A tails fixed it.
 - 5 pF coupling MIMs and a 1 MHz tail-bias low-pass let the envelope back in with a phase shift, and the model read 2.2 to 3.0 dB optimistic. 0.81 pF MIMs and a 120 kHz low-pass fixed it.
 - The bias copy held Q1c at 0.1 V, and DIBL ran the branch 1.21 to 2.07 times the copy. The copy now runs on a scaled drain load with a servo on VB_CG.
