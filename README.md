@@ -27,35 +27,35 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz). Conversion gain is the diffe
 
 ## Results
 
-From `signoff run signoff/copmix.toml` in the clean-clone `.ci/run` of commit c87df2b (`make test`, 29 min 35 s on 8 cores), worst case over tt, slow_cold, slow_hot and fast_cold unless the row says otherwise. The mixer core is the Magic-extracted layout in every transistor run, and the LNA, LO buffer and bias are schematic, so the LNA rows come from the schematic LNA loaded by the extracted core, and the power row from the schematic LNA, LO buffer and bias with the extracted core.
+From `signoff run signoff/copmix.toml` in the clean-clone `.ci/run` of commit 7269b84 (`make test`, 26 min 49 s on 8 cores), worst case over tt, slow_cold, slow_hot and fast_cold unless the row says otherwise. The mixer core is the Magic-extracted layout in every transistor run, and the LNA, LO buffer and bias are schematic, so the LNA rows come from the schematic LNA loaded by the extracted core, and the power row from the schematic LNA, LO buffer and bias with the extracted core.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 18.5 dB | slow_cold, 2.45 GHz | extracted core |
-| S11, 0.4 to 2.5 GHz | at most -8 dB | -10.3 dB | slow_hot | schematic LNA |
-| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.89 dB | slow_hot | schematic LNA |
-| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.31 dB | fast_cold | extracted core |
-| IF imbalance at 2.45 GHz | at most 1 dB | 0.009 dB | slow_cold | extracted core |
-| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.30 dB | tt | extracted core |
-| Receiver IIP3 at 2.45 GHz, tones 5 MHz apart | at least -15 dBm | -14.4 dBm | fast_cold | model |
-| Supply power, tt, 1.8 V, 27 C | at most 22 mW | 20.6 mW | tt | schematic LNA, LO buffer and bias with the extracted core |
-| Model conversion gain against the transistors | at most 1 dB | 0.29 dB | slow_hot | model against extracted core |
-| IF line over the largest other line, tt | at least 30 dB | 64.9 dB | tt | extracted core |
+| Conversion gain at 0.4, 0.9, 2.45 GHz | at least 14 dB | 20.9 dB | slow_cold, 2.45 GHz | extracted core |
+| S11, 0.4 to 2.5 GHz | at most -8 dB | -9.36 dB | fast_cold | schematic LNA |
+| LNA noise figure, 0.4 to 2.5 GHz | at most 5 dB | 3.96 dB | slow_hot | schematic LNA |
+| Gain change from 1.2 Vpp to 400 mVpp LO | at most 1 dB | 0.30 dB | fast_cold | extracted core |
+| IF imbalance at 2.45 GHz | at most 1 dB | 0.008 dB | fast_cold | extracted core |
+| IF imbalance, mean plus 3 sigma of 12 mismatch samples | at most 1 dB | 0.33 dB | tt | extracted core |
+| Receiver IIP3 at 2.45 GHz, tones 5 MHz apart, -42 dBm a tone | at least -15 dBm | -13.1 dBm | fast_cold | model |
+| Supply power, tt, 1.8 V, 27 C | at most 22 mW | 21.5 mW | tt | schematic LNA, LO buffer and bias with the extracted core |
+| Model conversion gain against the transistors | at most 1 dB | 0.30 dB | slow_hot | model against extracted core |
+| IF line over the largest other line, tt | at least 30 dB | 64.7 dB | tt | extracted core |
 | IF line over the largest other line | at least 30 dB | 61.2 dB | slow_cold | extracted core |
-| LNA loop phase margin | at least 45 deg | 68.6 deg | slow_cold | schematic LNA |
-| LNA loop gain margin | at least 10 dB | 37.9 dB | slow_cold | schematic LNA; at slow_hot the phase does not reach -180 deg up to 30 GHz, and its 38.5 dB is a bound, the loop gain at 30 GHz |
+| LNA loop phase margin | at least 45 deg | 75.2 deg | slow_cold | schematic LNA |
+| LNA loop gain margin | at least 10 dB | 38.4 dB | slow_cold | schematic LNA; at slow_hot the phase does not reach -180 deg up to 30 GHz, and its 38.6 dB is a bound, the loop gain at 30 GHz |
 | Bias reference current after the supply ramp | at least 20 uA | 36.7 uA | fast_cold | schematic bias |
 | Bias settling from the ramp start | at most 120 us | 94.6 us | slow_cold | schematic bias |
-| Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -30 dBm (own row) | at least -15 dBm | -13.9 dBm | fast_cold | extracted core |
-| Model intercept against the transistors' (own row) | at most 1 dB | 0.49 dB | fast_cold | model against extracted core |
-| Model gain against the transistors at a 200 mVpp LO (own row) | at most 1 dB | 0.30 dB | slow_hot | model against extracted core |
-| Model P1dB against the transistors' (own row) | at most 1 dB | 0.07 dB | slow_cold | model against extracted core |
+| Two-tone IIP3 on the transistors, 2.450 and 2.455 GHz at -42 dBm a tone (own row) | at least -15 dBm | -13.2 dBm | fast_cold | extracted core |
+| Model intercept against the transistors' at -42 dBm a tone (own row) | at most 1 dB | 0.11 dB | slow_hot | model against extracted core |
+| Model gain against the transistors at a 200 mVpp LO (own row) | at most 1 dB | 0.28 dB | slow_hot | model against extracted core |
+| Model P1dB against the transistors' (own row) | at most 1 dB | 0.04 dB | tt | model against extracted core |
 | IF line over the largest other line at 0.4 and 0.9 GHz (own row) | at least 30 dB | 30.5 dB | slow_cold, 0.4 GHz | extracted core |
-| Mixer branch current over the bias copy's (own row) | 0.85 to 1.15 | 0.95 to 1.06 | slow_cold, fast_cold | extracted core |
-| Conversion gain at 3 GHz (stretch) | at least 14 dB | 16.4 dB | slow_cold | extracted core |
-| Cascade noise figure at tt (stretch) | at most 5.5 dB | 7.79 dB, not met | tt | extracted core, mixer term a .noise estimate and a lower bound |
+| Mixer branch current over the bias copy's (own row) | 0.85 to 1.15 | 0.955 to 1.046 | slow_cold, fast_cold | extracted core |
+| Conversion gain at 3 GHz (stretch) | at least 14 dB | 19.0 dB | slow_cold | extracted core |
+| Cascade noise figure at tt (stretch) | at most 5.5 dB | 6.20 dB, not met | tt | extracted core, mixer term a .noise estimate and a lower bound |
 
-The datasheet (doc/datasheet.md) holds the same table generated from that run, with every corner, the power by block, the compression points and the main curves. The input P1dB on the transistors is -14.7 dBm at tt, -15.3 at slow_cold, -15.1 at slow_hot and -16.9 at fast_cold, for a 250 ns burst. Held for 4 us at tt the gain falls 1.5 dB already at -16 dBm, so the settled P1dB is lower (design notes, Compression). The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and the layout fault caught. copmix ends SIGNOFF OPEN, because the planted tail-bias fault is not caught on the present core and stands in the pending list. Each block's bench also ran at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
+The two-tone intercepts are read at -42 dBm a tone, where the third-order lines rise 3 dB per dB (2.93 to 3.01 dB per dB from -48 dBm over the corners). At the crossings and at -40 C with each process at both ends of the supply the transistors read -13.54 dBm and the model -14.14 dBm at worst, both at ss, 1.62 V, high R (doc/crossings.md). The datasheet (doc/datasheet.md) holds the same table generated from that run, with every corner, the power by block, the compression points and the main curves. The input P1dB on the transistors is -19.1 dBm at tt, -18.9 at slow_cold, -21.5 at slow_hot and -22.3 at fast_cold, for a 250 ns burst. Held for 4 us at tt the gain falls 5.07 dB at -16 dBm, so the settled P1dB is lower (design notes, Compression). The drawn core passes `signoff run signoff/copmix_mixer.toml` (kind analog) with zero DRC errors in the KLayout and Magic decks, an LVS match and the layout fault caught. copmix ends SIGNOFF OPEN, because the planted tail-bias fault is not caught on the present core and stands in the pending list. Each block's bench also ran at the five crossings of process, supply, temperature and passives (doc/crossings.md). Everything that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ![Mixer core layout](doc/copmix_mixer_layout.png)
 

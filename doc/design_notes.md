@@ -19,7 +19,7 @@ The bench `bias_copy` reads the branch current over the copy's current times the
 | slow_hot | 0.969 | same |
 | fast_cold | 1.046 | same |
 
-At the five crossings the extracted core read CROSSING_COPY_RANGE (`make crossings`, doc/crossings.md).
+At the five crossings the extracted core read 0.953 to 1.027 (`make crossings`, doc/crossings.md).
 
 VB_CG is 1.561 V at slow_cold (bias_startup), 59 mV under VDD, so the servo's PMOS load runs in triode there and its loop gain is low. The ratio at slow_cold (0.955) shows that it still holds the branch.
 
@@ -75,7 +75,7 @@ Memory at the beat was the last part. With 5 pF coupling MIMs (a high-pass near 
 
 The input stage sets the intercept now. It runs in moderate inversion, where the devices' third-order term is large and shrinks as the current density rises, and the LNA's low output impedance drives IN nearly as a voltage, so the stage's exponential law reaches the branch currents. The constant-gm reference is least at -40 C with high R, so the intercept is least cold. XMp_cg's 18 units set 1.64 times the current density that the input match alone needs. In copies of the extracted-core chain more density raised the intercept at ss, -40 C, 1.62 V, high R up to about 1.7 times, while fast_cold peaked near 1.5 times and fell beyond, so 1.64 balances the two. The tail replica's 6:18 mirror holds the tails near their former current (previous section).
 
-The transistor two-tone runs inside the bench `model` (row iip3_transistors) with tones at 2.450 and 2.455 GHz of -42 dBm each, where the third-order lines rise 3 dB per dB. Near -30 dBm a tone they bend over and the extrapolated intercept reads optimistic, so the bench also prints the slope of the larger line from -48 dBm. In the final `signoff run` the transistors read TBD_IIP3_CORNERS dBm at tt, slow_cold, slow_hot and fast_cold, with slopes of TBD_SLOPES. At the crossings and at -40 C with each process at both ends of the supply the least is TBD_COLD_LEAST (`make crossings`, `make cold-ends`, doc/crossings.md).
+The transistor two-tone runs inside the bench `model` (row iip3_transistors) with tones at 2.450 and 2.455 GHz of -42 dBm each, where the third-order lines rise 3 dB per dB. Near -30 dBm a tone they bend over and the extrapolated intercept reads optimistic, so the bench also prints the slope of the larger line from -48 dBm. In the clean-clone .ci/run of commit 7269b84 the transistors read -10.62, -11.94, -10.43 and -13.17 dBm at tt, slow_cold, slow_hot and fast_cold, with slopes of 2.93 to 3.01, and the model within 0.11 dB of them. At the crossings and at -40 C with each process at both ends of the supply the least is -13.54 dBm on the transistors and -14.14 dBm on the model, both at ss, -40 C, 1.62 V, high R (`make crossings`, `make cold-ends`, doc/crossings.md).
 
 ## Headroom and operating point
 
@@ -87,11 +87,11 @@ Least Vds over the window at -40 dBm on the extracted core (chain, all corners a
 
 The bench `cascade_noise` adds the mixer to the LNA by Friis at 2.45 GHz. The mixer's noise figure is a .noise estimate, because ngspice has no periodic noise analysis. The input stage, tails and bias are taken across SA-SB at 2.45 GHz. The switches, IF loads and LO buffer are taken at 20 MHz with the LO at rest and referred to IN by the transient conversion gain, and the switches' share is weighted by the time average of the pair's transconductance over the LO period. That weight is quasi-static. At 2.43 GHz each common source carries its 165 fF MIM, the switch sources and the coupling MIM, so the weighted figure is a lower bound and the at-rest figure an upper bound. The bench's note and the datasheet say so. The switch-pair sweep that sets the weight biases its tail at VBT from the operating point, because the new tails do not sit at IN's level.
 
-On the schematic of the present core (circuit work, tail gate at its real level) the cascade read 6.65 dB at tt, against 6.74 dB on the old extracted core. The mixer's F - 1 splits as switches 8.7, IF series resistors 5.9, Q3 4.4, tails 4.3 (8.6 before), R_IF 3.6 and Q1 3.3. The tails' share halved, and the 1.1 kohm IF series resistors took back about 0.35 dB of it. On the present extracted core the final CI run's `cascade_noise` read 7.79 dB at tt (11.89 dB at rest), worse than the schematic's 6.65 dB, because the extracted core has about 2 dB less conversion gain to refer the IF part through. The stretch row (5.5 dB) is not met. No split of that run was made.
+In the clean-clone .ci/run of commit 7269b84 `cascade_noise` read 6.20 dB at tt (9.55 dB with the switches at rest). The LNA contributes 2.91 dB with 10.9 dB of available gain, and the mixer 14.5 dB: a noise factor of 1 + 11.2 from the commutated part (input stage, tails and bias) and 15.8 from the IF part (the switches 9.1 weighted and 68.2 at rest, the IF and gate resistors and the LO buffer 6.7), referred through 12.65 dB of conversion gain from IN to the IF. The stretch row (5.5 dB) is not met.
 
 ## Power
 
-`chain` at 2.45 GHz on the extracted core: 21.47 mW at tt (limit 22 mW). The LNA is TBD_LNA_MW mW of it, from the schematic. At slow_hot it reads 23.5 mW and at the low-R crossings more, because the constant-gm currents scale as 1/R_B². The limit holds at typical, where the specification states it.
+`chain` at 2.45 GHz on the extracted core: 21.47 mW at tt (limit 22 mW). The LNA is 13.0 mW of it, from the schematic (`make block-power`). At slow_hot it reads 23.5 mW and at the low-R crossings more, because the constant-gm currents scale as 1/R_B². The limit holds at typical, where the specification states it.
 
 ## The model
 
@@ -131,18 +131,18 @@ Magic has no p-well to deep n-well diode and extracts that junction as 0.12 fF/u
 
 | Corner | CG at 2.45 GHz, extracted | with the wells | if_sfdr at 0.4 GHz, with the wells |
 |---|---|---|---|
-| tt | 20.37 dB | 19.67 dB | 33.8 dB |
-| slow_cold | 18.51 dB | 17.58 dB | 30.4 dB |
-| slow_hot | 20.03 dB | 19.18 dB | 31.5 dB |
-| fast_cold | 21.64 dB | 21.16 dB | 35.6 dB |
+| tt | 23.78 dB | 23.21 dB | 33.9 dB |
+| slow_cold | 20.89 dB | 20.07 dB | 30.4 dB |
+| slow_hot | 22.91 dB | 22.20 dB | 31.4 dB |
+| fast_cold | 24.88 dB | 24.49 dB | 35.7 dB |
 
 Every row that the chain holds (conversion gain, if_clean, if_clean_band, if_imbalance) is still met with the wells added. The pending list keeps the tool gap.
 
 ### Compression
 
-The single-tone sweep runs at -50, -44, -36, -30 and -24 dBm for the cubic and at -18, -16, -14 and -10 dBm for the limit. In the clean-clone .ci/run of commit 0375490 (extracted core, 2 dB steps from -20 to -10 dBm) the transistors' 1 dB points lay between -16.9 dBm (fast_cold) and -14.7 dBm (tt), and -12 dBm compressed by 3.7 to 6.0 dB, past the 3 dB to which the limit is fitted, so the sweep keeps 2 dB steps around the knees and drops -20 and -12 dBm. The model's P1dB was within 0.08 dB of the transistors' at every corner. Its limit is fitted to that same sweep, so p1db_gap checks that the limit's shape can follow the transistors' knee and predicts nothing; unlike model_agreement and iip3_gap it is not a prediction. A sweep that compresses by less than 1 dB sets no limit: the model keeps its default, the bench prints no P1dB, and the row p1db_gap then has no value and fails.
+The single-tone sweep runs at -50, -44, -36, -30 and -24 dBm for the cubic and at -18, -16, -14 and -10 dBm for the limit. In the clean-clone .ci/run of commit 7269b84 the transistors' 1 dB points lie between -22.3 dBm (fast_cold) and -18.9 dBm (slow_cold), -19.1 dBm at tt, and the model's within 0.05 dB of them. The burst P1dB is set by the tails, since at the knee the pair's RF current reaches about twice the tail's mean. The input stage now delivers about 1.5 times the RF current into the switch pairs while the tails carry about 1.1 times their former current, so the P1dB sits about 4 to 5 dB under that of the previous core (-14.7 dBm at tt, -16.9 dBm at fast_cold). No row of the specification holds the P1dB. Its limit is fitted to that same sweep, so p1db_gap checks that the limit's shape can follow the transistors' knee and predicts nothing; unlike model_agreement and iip3_gap it is not a prediction. A sweep that compresses by less than 1 dB sets no limit: the model keeps its default, the bench prints no P1dB, and the row p1db_gap then has no value and fails.
 
-The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that start 25 to 100 ns earlier moves the gain by under 0.003 dB up to -24 dBm, but by 0.13 to 0.51 dB at -10 dBm: at large signals the chain has not settled. `make p1db-settled` (run at commit d87e279) holds the tone for 4 us, three time constants of the tail-bias low-pass, at tt on the extracted core. The gain at -50 dBm agrees with the 250 ns run within 0.002 dB, but at -16, -14 and -12 dBm it has fallen 1.50, 5.77 and 13.4 dB (against +0.02, -1.50 and -3.71 dB in the 250 ns runs), and Q1's least Vds is 0.09 V at -16 dBm and below zero at -14 dBm. So the settled P1dB at tt lies under -16 dBm, more than 1.3 dB under the printed -14.7 dBm, and the model's limit, fitted to the 250 ns runs, shares the error. The slow node was not found, and the two-tone was not rerun with a long hold (pending item p1db_settling). The planted tail-bias fault, whose low-pass is ten times faster, no longer compresses by 1 dB up to -10 dBm at tt and slow_hot within 250 ns, which shows that the tail bias takes part in the slow change.
+The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that start 25 to 100 ns earlier moves the gain by under 0.003 dB up to -24 dBm, but by 0.13 to 0.51 dB at -10 dBm: at large signals the chain has not settled. `make p1db-settled` (run at commit 4c8d401) holds the tone for 4 us, three time constants of the tail-bias low-pass, at tt on the extracted core. The gain at -50 dBm agrees with the 250 ns run within 0.002 dB, but at -16 and -14 dBm it has fallen 5.07 and 10.6 dB (against 2.55 and 4.48 dB in the 250 ns runs of the bench model), and Q1's least Vds is 0.004 V at -16 dBm and below zero at -14 dBm. So the settled P1dB at tt lies under -16 dBm, and the model's limit, fitted to the 250 ns runs, shares the error. The slow node was not found, and the two-tone was not rerun with a long hold (pending item p1db_settling). The planted tail-bias fault, whose low-pass is ten times faster, no longer compresses by 1 dB up to -10 dBm at tt and slow_hot within 250 ns, which shows that the tail bias takes part in the slow change.
 
 ## Planted faults
 
@@ -152,7 +152,7 @@ The P1dB is that of a 250 ns run. Reading the tt run's IF line over windows that
 | the four tail-bias segments 5.2 um long in place of 52, schematic and layout | tests/faults/tail_bias_short.patch | `spec:iip3_gap` |
 | one unit of the Q2/Q3 centroid drained into MB | tests/faults/centroid_wiring.patch | `lvs` (copmix_mixer) |
 
-The tail-bias fault was regenerated for the replica and the redrawn core, and it is not caught on the present design. In the clean-clone .ci/run of commit 0375490 the faulted copy read iip3_gap 0.05, 0.25, 0.39 and 0.29 dB at tt, slow_cold, slow_hot and fast_cold (0.22, 0.14, 0.005 and 0.42 dB without the fault), and the transistors' two-tone intercept moved by under 0.1 dB. The fault was aimed at the model's intercept when the tails had 3.7 to 5.4 times more gm, and on that core the faulted copy read an intercept gap of 1.34 dB at tt. It still moves compression (previous section). It stays in, as the pending item copmix:faults:tail_bias_short, so copmix ends SIGNOFF OPEN.
+The tail-bias fault is not caught on the present design. In the clean-clone .ci/run of commit 7269b84 the faulted copy read iip3_gap 0.21, 0.50, 0.26 and 0.07 dB at tt, slow_cold, slow_hot and fast_cold (0.07, 0.08, 0.11 and 0.06 dB without the fault), and the transistors' two-tone intercept moved by 0.24 dB or less. The fault was aimed at the model's intercept when the tails had 3.7 to 5.4 times more gm. It moves compression instead: with it the model's P1dB misses the transistors' by 2.03 dB at fast_cold. It stays in, as the pending item copmix:faults:tail_bias_short, so copmix ends SIGNOFF OPEN.
 
 ## Design failures
 
@@ -174,4 +174,4 @@ The tail-bias fault was regenerated for the replica and the redrawn core, and it
 
 ## Run times
 
-On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The faulted copies repeat it at every corner, so it sets most of CI's time: the clean-clone .ci/run of commit c87df2b took 29 min 35 s on 8 cores (964 s for the rows and 650 s for the faults of copmix), that of commit d87e279 31 min 53 s (1003 s and 720 s), over the 30 minutes aimed at, and that of commit 2dbdfc8 26 min 24 s (865 s and 555 s). About 12 minutes of it is the faulted copy of the tail-bias fault, which is not caught.
+On the present extracted core the chain transient at 2.45 GHz takes about 60 s of one core (the serial `signoff sim signoff/copmix.toml model --corner tt` of commit a779181 logged 56 to 63 s a chain run). The bench `model` needs about 18 minutes of core time a corner and runs its independent ngspice runs four at a time: 4 min 53 s at tt alone (commit c87df2b). The bench runs two transistor two-tones a corner (-42 and -48 dBm a tone). The faulted copies repeat it at every corner, so it sets most of CI's time: the clean-clone .ci/run of commit 7269b84 took 26 min 49 s on 8 cores (892 s for the rows and 554 s for the faults of copmix) and printed 195.8 CPU-minutes of user and 1.8 of system time for everything that it ran, over the 100 CPU-minutes budgeted for copmix and copmix_mixer. About 9 minutes of the wall time is the faulted copy of the tail-bias fault, which is not caught.
