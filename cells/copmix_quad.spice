@@ -19,7 +19,7 @@ XCsb SB VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * SWITCHES
 * each pair sits in an isolated p-well tied to its common source
 * 40 um: crossing Vgs near 0.63 V at half the tail current keeps VB_SW low. Ten 4 um fingers contacted at
-* both ends give R_g near 18 ohm (ten of 183 ohm). With the whole 0.37 mA tail of slow_hot in one switch,
+* both ends give R_g near 18 ohm (ten of 183 ohm). With the whole 0.39 mA tail of slow_hot in one switch,
 * gm R_g is 0.09.
 XM1 IFP GP SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XM2 IFN GN SA SA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48

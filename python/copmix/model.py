@@ -31,7 +31,7 @@ OSDI = Path("build/model/copmix.osdi")
 JOBS = 4
 
 # FIT WINDOW
-# From -50 to -24 dBm available, ending 8 dB under the 1 dB compression point. The complex gain is fitted
+# From -50 to -24 dBm available, where the gain has moved by under 0.5 dB at every corner. The complex gain is fitted
 # with terms in the square and the fourth power of the tone's amplitude. The second takes up the bend of the
 # larger levels, so the first is the small-signal third-order term that the two-tone at TWO_TONE_DBM sees.
 # A square term alone leaves a misfit about a hundred times the transient's own error. -40 dBm is left out,
@@ -40,9 +40,10 @@ FIT_LEVELS_DBM = (-50.0, -44.0, -36.0, -30.0, -24.0)
 FIT_ORDER = 2
 
 # COMPRESSION LEVELS
-# The single-tone sweep goes on to -10 dBm for the limit and the 1 dB compression point. The transistors
-# compress abruptly, with the 1 dB points between -17 and -14.6 dBm over the corners, so the steps are 2 dB
-# there and the point is interpolated between them. -12 dBm compresses by more than LIMIT_FIT_DB at every
+# The single-tone sweep goes on to -10 dBm for the limit and the 1 dB compression point, which is
+# interpolated between levels. The 2 dB steps were set where the 1 dB points lay on an earlier core (-17 to
+# -14.6 dBm). On the present core they lie from -22.3 to -18.9 dBm, so at slow_hot and fast_cold the point is
+# interpolated across the 6 dB from -24 to -18 dBm. -12 dBm compresses by more than LIMIT_FIT_DB at every
 # corner, so the limit fit would not use it.
 COMPRESSION_LEVELS_DBM = (-18.0, -16.0, -14.0, -10.0)
 SWEEP_LEVELS_DBM = FIT_LEVELS_DBM + COMPRESSION_LEVELS_DBM

@@ -44,14 +44,14 @@ The extraction carries capacitance only, so gate resistance is an estimate, writ
 |---|---|---|---|---|---|
 | Q1, Q4 | 20 x 4/0.15 | 9.1 | 7.38 | 0.067 | slow_hot |
 | Q2, Q3 | 20 x 4/0.15 | 9.1 | 7.32 | 0.067 | slow_hot |
-| switches | 10 x 4/0.15 | 18.3 | 4.1 (whole tail in one switch) | 0.075 | slow_hot |
+| switches | 10 x 4/0.15 | 18.3 | 5.0 (whole tail in one switch) | 0.092 | slow_hot |
 | tails | 5 x 4/2 | 16.8 | 1.22 | 0.021 | fast_cold |
 | Q2 and Q1 copies | 1 x 4/0.15 | 183 | 0.37 | 0.068 | slow_hot |
 | follower | 1 x 4/0.15 | 183 | 0.38 | 0.070 | fast_cold |
 | tail replica | 1 x 4/2 | 84 | 0.25 | 0.021 | fast_cold |
 | PMOS mirror | 6 and 18 x 4/1 | 15.3, 5.1 | 0.23, 0.71 | 0.004 | slow_hot |
 
-gm is from the extracted core's operating point with the LO at rest (the table above). The switch's gm with the whole tail is its at-rest gm scaled by the square root of twice the current, an estimate.
+gm is from the extracted core's operating point with the LO at rest (the table above). The switch's gm with the whole tail (389 uA) comes from a single-device run at slow_hot.
 
 ### IF filtering across the band
 
