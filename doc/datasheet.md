@@ -59,7 +59,7 @@ The LO sits on the low side (f_LO = f_RF - 20 MHz) and is 400 mVpp differential 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 07:48 UTC) unless its caption names another run. The run's inputs are the present files.
+Every figure below comes from `signoff run signoff/copmix.toml` (signoff 1.6c, verdict OPEN, report written 2026-12-24 07:48 UTC) unless its caption names another run. The run predates the present files in: cells/copmix_micromixer.spice, cells/copmix_quad.spice.
 
 | Row | Figure | Limit | Worst | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
