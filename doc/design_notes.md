@@ -75,7 +75,7 @@ Memory at the beat was the last part. With 5 pF coupling MIMs (a high-pass near 
 
 The input stage sets the intercept now. It runs in moderate inversion, where the devices' third-order term is large and shrinks as the current density rises, and the LNA's low output impedance drives IN nearly as a voltage, so the stage's exponential law reaches the branch currents. The constant-gm reference is least at -40 C with high R, so the intercept is least cold. XMp_cg's 18 units set 1.64 times the current density that the input match alone needs. In copies of the extracted-core chain more density raised the intercept at ss, -40 C, 1.62 V, high R up to about 1.7 times, while fast_cold peaked near 1.5 times and fell beyond, so 1.64 balances the two. The tail replica's 6:18 mirror holds the tails near their former current (previous section).
 
-The transistor two-tone runs inside the bench `model` (row iip3_transistors) with tones at 2.450 and 2.455 GHz of -42 dBm each, where the third-order lines rise 3 dB per dB. Near -30 dBm a tone they bend over and the extrapolated intercept reads optimistic, so the bench also prints the slope of the larger line from -48 dBm. In the clean-clone .ci/run of commit 7269b84 the transistors read -10.62, -11.94, -10.43 and -13.17 dBm at tt, slow_cold, slow_hot and fast_cold, with slopes of 2.93 to 3.01, and the model within 0.11 dB of them. At the crossings and at -40 C with each process at both ends of the supply the least is -13.54 dBm on the transistors and -14.14 dBm on the model, both at ss, -40 C, 1.62 V, high R (`make crossings`, `make cold-ends`, doc/crossings.md).
+The transistor two-tone runs inside the bench `model` (row iip3_transistors) with tones at 2.450 and 2.455 GHz of -42 dBm each, where the third-order lines rise 3 dB per dB. Near -30 dBm a tone they bend over and the extrapolated intercept reads optimistic, so the bench also prints the slope of the larger line from -48 dBm. In the clean-clone .ci/run of commit 7269b84 the transistors read -10.62, -11.94, -10.43 and -13.17 dBm at tt, slow_cold, slow_hot and fast_cold, with slopes of 2.93 to 3.01, and the model within 0.11 dB of them. With the tones held for 4 us before the window (a copy of the fast_cold two-tone deck of that run, tstart 4 us, tstop 4.2 us) the transistors read -13.19 dBm against -13.17 dBm in the 350 ns run, so the intercept is settled. At the crossings and at -40 C with each process at both ends of the supply the least is -13.54 dBm on the transistors and -14.14 dBm on the model, both at ss, -40 C, 1.62 V, high R (`make crossings`, `make cold-ends`, doc/crossings.md).
 
 ## Headroom and operating point
 
